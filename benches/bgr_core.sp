@@ -21,6 +21,7 @@ vibias ibias 0 0.6
 .nodeset v(vg)=0.9 v(vctat)=0.65 v(vr1)=0.65
 
 .control
+set num_threads=1
 op
 let iptat_ua = i(vita) * 1e6
 let vctat_v = v(vctat)

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The first review of the sensor plan found eleven cases (R1 to R11), and a second reading of the plan and the specification found three more (S1 to S3). Each row below gives the case, the fix that the plan adopted, and the test or run that shows the fix. A test marked *present* runs in CI now. One marked *to come* belongs to a cell or bench that is not built yet, and its item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - R1
+     - high
+     - With one Q2 unit the output falls from about 2 MHz to 75 kHz, the bench window holds no edge pair and the run is voided instead of failing ``err2pt``.
+     - The ``osc`` bench lengthens its window by a fixed factor a bounded number of times and takes the period from its edges.
+     - ``signoff sim`` of ``osc`` on a copy with ``pnp_ratio_1to1`` prints ``err2pt_c`` above 5. To come with the ``osc`` bench.
+   * - R2
+     - high
+     - A single capacitor with a reset held by the comparator starts the next ramp at the new reference, and a timed reset pulse leaves 1.35 C of curvature.
+     - Ping-pong oscillator: each capacitor is held reset for the whole of the other half-cycle.
+     - A ``relax`` bench at -40, 40 and 125 C prints the lowest capacitor voltage at each ramp start and each half-cycle against C V/I_T. To come with ``relax``.
+   * - R3
+     - medium
+     - Switching the comparator reference kicks about 9.6 fC into the OTA input at V_CTAT, a 70 mV step whose sign changes with temperature.
+     - Nothing switches on V_CTAT or V_PTAT, and V_PTAT carries a small MIM capacitor.
+     - The ``osc`` bench at tt, -40, 40 and 125 C with and without an ideal reference buffer, reporting the period difference. To come with ``osc``.
+   * - R4
+     - medium
+     - No plain input pair covers the comparator's 0.49 to 0.835 V range at ss, -40 C and 1.7 V.
+     - A wide ``pfet_01v8_lvt`` pair, and WALTS checks comparator and OTA headroom at every corner.
+     - A WALTS unit test just past the headroom limit in each direction, and the crossings study at ``ss_1v7`` and ``ss_rclow_1v7``. To come with the comparator sizing.
+   * - R5
+     - medium
+     - Comparator delay and reset time add curvature that the per-corner line keeps, and rounding K to whole segments adds up to 0.84 C.
+     - A two-point error budget, a delay limit of 1/20 of a half-cycle, and a segment grid on which one R_P segment moves K by 0.25 or less.
+     - The segment grid is present: ``walts size`` takes the least R1 segment count whose K step is within 0.25, with unit tests at 0.25 and 0.24. The ``osc`` comparison with ideal and real comparator is to come.
+   * - R6
+     - high
+     - N-well leakage to the substrate passes 1 nA at 125 C, and the extracted netlist has no well diode.
+     - A long-channel PMOS header feeds VDD_INT, only the header and the PWRUP stage keep a well on VDD_1V8, and the ``power`` bench adds the kit's junction diodes from measured wells.
+     - The well-measurement script against a hand calculation, and the ``power`` bench with the diodes. To come. The ``bgr_core`` mirror well is tied to its VDDI port, which the header will feed.
+   * - R7
+     - low
+     - The planning leakage table read ngspice's gmin floor.
+     - Leakage points run with gmin at 1e-15 or less.
+     - A unit test of one device's leakage at two gmin values, and the ``power`` bench setting gmin. To come.
+   * - R8
+     - medium
+     - Quantisation alone can fail the counted row at the ``ff_rchigh_1v9`` corner.
+     - The counted row is budgeted with the extrapolation gain of about 2.1.
+     - A case in ``tests/cases/`` with the ``ff_rchigh`` counts for the count and line-fit code. To come with the counted row.
+   * - R9
+     - high
+     - About 560 transients from cold start would pass 60 minutes on 2 cores.
+     - Each ``osc`` point starts near the oscillating state, a bench sweeps its temperatures in one run, and each landing records the CPU time of its sign-off run.
+     - The CPU time of ``signoff run`` is printed by ``make test`` and recorded in each closing note (present). The 2-core run is to come with the ``osc`` bench.
+   * - R10
+     - medium
+     - Faults aimed at spec rows fail CI while their rows still fail without the fault.
+     - Each spec-row fault lands with the change that first meets its row on the extracted sensor.
+     - The ``faults`` check in that landing's CI. Present for ``ln8_as_8`` and ``no_pnp_guard_ring``, to come for the three spec-row faults.
+   * - R11
+     - low
+     - The one-point row misses by about 31 C at ``ss_rclow_1v7`` because the frequency scales as 1/(R1 C).
+     - None in the frequency reading. The duty-cycle reading, which depends on neither R nor C, is printed beside it.
+     - The ``osc`` bench printing ``err1pt_c`` at every corner. To come.
+
+Second review
+-------------
+
+These cases were found by reading the plan. None of the parts they concern is built yet, so the arithmetic below is all that was run. Each rule now stands in the reason of the pending row named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Rule
+     - Pending row, status
+   * - S1
+     - high
+     - The hub counts right after power-up, but ``osc`` starts near the oscillating state and settling has no tolerance. A frequency 5 % off at 15 us that decays with 20 us is 2.6 % off on average over the next 30.52 us, which is 6 C at 233 K.
+     - Settling ends when every output period stays within 0.1 % of its final value. It is measured from PWRUP_1V8 at every corner and temperature, and the worst is the hub's wait.
+     - ``tempsens:spec:iavg``. Not built yet.
+   * - S2
+     - high
+     - At power-up both ramps can lead their references. A NOR latch with set and reset both high drives both outputs low, both reset switches open, both capacitors charge to the rail and the sensor stops.
+     - Set and reset both high must close both reset switches, and a ``relax`` bench case that starts with both capacitors above their references must reach oscillation.
+     - ``brief:cell:relax``. Not built yet.
+   * - S3
+     - medium
+     - The hub's window is not synchronous with the output, so it counts 271 or 272 edges for 271.5 half-cycles. With counts of 215, 271 and 326 at -40, 25 and 85 C the line reads -36.1 C (3.9 C error), but 216, 271 and 327 read -33.9 C (6.1 C error).
+     - The counted row takes the worst two-point error over every window phase at 25 C, 85 C and the test temperature, and the resolution is set from that.
+     - ``brief:stretch:err2pt_counted``. Not built yet.
