@@ -3,15 +3,16 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
+WALTS := PYTHONPATH=src $(PYTHON) -m walts
 CELLS := bgr_core
 
-.PHONY: all size netlist layout predict signoff test pytest clean
+.PHONY: all size netlist layout guard-ring predict signoff test pytest clean
 
 all: size netlist layout signoff
 
 # SIZING
 size:
-	walts size spec/tempsens.toml
+	$(WALTS) size spec/tempsens.toml
 
 # SCHEMATICS
 netlist: $(CELLS:%=build/xschem/%.spice)
@@ -29,9 +30,12 @@ build/layout/%.gds: layout/%.tcl layout/%_sizes.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	@test -s $@
 
+guard-ring: build/layout/bgr_core.gds
+	$(PYTHON_EXE) layout/check_guard_ring.py build/layout/bgr_core.gds
+
 # PREDICTION CHECK
 predict: size netlist
-	walts predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice
+	$(WALTS) predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice
 
 # SIGN-OFF
 signoff: netlist layout
@@ -40,7 +44,7 @@ signoff: netlist layout
 pytest: netlist layout
 	$(PYTHON) -m pytest -q tests
 
-test: pytest
+test: pytest predict
 	/usr/bin/time -f 'signoff run CPU time: %U s user, %S s system, %e s elapsed' \
 		signoff run signoff/tempsens.toml
 

@@ -3,7 +3,7 @@ set bgr_core(pnp_model) sky130_fd_pr__pnp_05v5_W3p40L3p40
 set bgr_core(pnp_grid) {Q2 Q2 Q2 Q2 Q1 Q2 Q2 Q2 Q2}
 set bgr_core(res_model) sky130_fd_pr__res_xhigh_po_0p69
 set bgr_core(res_w) 0.69
-set bgr_core(res_l) 2.16
+set bgr_core(res_l) 2.13
 set bgr_core(r1_segments) 4
 set bgr_core(rp_segments) 46
 set bgr_core(res_order) {D P P P P P P A P P P P P P P P P P P A P P P P P P P P P P P P A P P P P P P P P P P P A P P P P P P D}

@@ -1,0 +1,5 @@
+import sys
+
+from walts.cli import main
+
+sys.exit(main())

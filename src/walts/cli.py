@@ -1,0 +1,85 @@
+import argparse
+import sys
+from pathlib import Path
+
+from walts import WaltsError, bgr_core, predict
+from walts.files import write_all
+from walts.layout import bgr_core_sizes_tcl
+from walts.schematic import bgr_core_schematic, bgr_core_symbol
+from walts.spec import load_table
+
+BUILD = Path("build/walts")
+
+
+def _source_name(spec_path, root):
+    try:
+        return spec_path.resolve().relative_to(root.resolve()).as_posix()
+    except ValueError:
+        return spec_path.as_posix()
+
+
+def command_size(arguments):
+    root = Path(arguments.root)
+    spec_path = Path(arguments.spec)
+    table = load_table(spec_path, "bgr_core")
+    sizes = bgr_core.size(table, root / BUILD / "size")
+
+    source = _source_name(spec_path, root)
+    outputs = {
+        root / "xschem" / "bgr_core.sch": bgr_core_schematic(sizes, source),
+        root / "xschem" / "bgr_core.sym": bgr_core_symbol(source),
+        root / "layout" / "bgr_core_sizes.tcl": bgr_core_sizes_tcl(sizes, source),
+    }
+    changed = write_all(outputs)
+
+    resistors = sizes.resistors
+    print(f"R1        {resistors.r1_ohm / 1e3:.3f} kOhm for {table['iptat_ua']:g} uA at "
+          f"{table['temp_c']:g} C")
+    print(f"segment   R = {resistors.fit.slope:.1f} ohm/um * L {resistors.fit.offset:+.1f} ohm, "
+          f"L = {resistors.res_l_um:.2f} um")
+    print(f"R1, R_P   {resistors.r1_segments} and {resistors.rp_segments} segments, "
+          f"K = {resistors.k_ratio:g}, R1 = {resistors.r1_fit_ohm / 1e3:.3f} kOhm")
+    print(f"mirror    W = {sizes.mirror_w_um:g} um, L = {sizes.mirror_l_um:g} um "
+          f"({sizes.mirror_density_ua_per_um:.3f} uA/um at V_ov = {table['mirror_vov_v']:g} V)")
+    for path in outputs:
+        state = "written" if path in changed else "unchanged"
+        print(f"{state:<9} {path}")
+    return 0
+
+
+def command_predict(arguments):
+    root = Path(arguments.root)
+    table = load_table(Path(arguments.spec), "bgr_core")
+    figures, text = predict.run(table, root, Path(arguments.netlist), root / BUILD / "predict")
+    print(text)
+    failed = [figure.name for figure in figures if not figure.passed]
+    if failed:
+        print(f"prediction check failed: {', '.join(failed)}")
+        return 1
+    print("prediction check passed")
+    return 0
+
+
+def parser():
+    main_parser = argparse.ArgumentParser(prog="walts", description="WALTS sizing tool")
+    main_parser.add_argument("--root", default=".", help="project root (default: .)")
+    commands = main_parser.add_subparsers(dest="command", required=True)
+
+    size = commands.add_parser("size", help="size bgr_core and write its schematic and sizes")
+    size.add_argument("spec", help="specification table, e.g. spec/tempsens.toml")
+    size.set_defaults(handler=command_size)
+
+    check = commands.add_parser("predict", help="predicted against simulated figures")
+    check.add_argument("spec", help="specification table, e.g. spec/tempsens.toml")
+    check.add_argument("--netlist", required=True, help="netlisted bgr_core schematic")
+    check.set_defaults(handler=command_predict)
+    return main_parser
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except WaltsError as error:
+        print(f"walts: error: {error}", file=sys.stderr)
+        return 2

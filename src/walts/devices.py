@@ -1,0 +1,153 @@
+import math
+from dataclasses import dataclass
+
+from walts import ngspice
+from walts.ngspice import SimulationError
+
+RES_MODEL = "sky130_fd_pr__res_xhigh_po_0p69"
+RES_W_UM = 0.69
+PNP_MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+PFET_MODEL = "sky130_fd_pr__pfet_01v8"
+
+CORNER = "tt"
+RES_SWEEP_L_UM = (2.0, 4.0, 8.0)
+PFET_SWEEP_W_UM = 5.0
+PFET_SWEEP_VSD_V = 1.1
+PFET_SWEEP_VDD_V = 1.8
+PNP_SWEEP_STEP_A = 50e-9
+PNP_SWEEP_STOP_A = 20e-6
+
+
+@dataclass(frozen=True)
+class LinearFit:
+    slope: float                # ohm per um
+    offset: float               # ohm
+
+    def at(self, length_um):
+        return self.slope * length_um + self.offset
+
+
+def _header(title, temp_c):
+    return (f"* {title}\n"
+            f".lib {ngspice.model_library()} {CORNER}\n"
+            f".temp {temp_c:g}\n")
+
+
+# RESISTOR SEGMENT
+
+def resistor_fit(temp_c, current_a, run_dir, lengths_um=RES_SWEEP_L_UM):
+    """R = slope * L + offset of one res_xhigh_po_0p69 segment, fitted over a few lengths.
+
+    Each segment carries the core current, because the resistance drops by about 1 %
+    at 1 V across a segment, and a segment of R1 sees only some 13 mV."""
+    deck = _header("res_xhigh_po_0p69 segment against length", temp_c)
+    names = []
+    for index, length in enumerate(lengths_um):
+        deck += (f"i{index} 0 n{index} {current_a:.6e}\n"
+                 f"x{index} n{index} 0 0 {RES_MODEL} l={length:g}\n")
+        names.append(f"r{index}_ohm")
+    deck += ".control\nset num_threads=1\nop\n"
+    for index, name in enumerate(names):
+        deck += f"let {name} = v(n{index}) / {current_a:.6e}\n"
+    deck += f"print {' '.join(names)}\n.endc\n.end\n"
+
+    output = ngspice.run(deck, run_dir, "res_segment")
+    values = ngspice.printed_values(output, names, run_dir / "res_segment.out")
+    resistances = [values[name] for name in names]
+    fit = _least_squares(lengths_um, resistances)
+
+    for length, resistance in zip(lengths_um, resistances):
+        if resistance <= 0 or abs(fit.at(length) / resistance - 1) > 0.005:
+            raise SimulationError(
+                f"{run_dir}: segment resistance is not linear in L "
+                f"({resistance:.1f} ohm at L = {length:g} um, fit {fit.at(length):.1f})")
+    return fit
+
+
+def _least_squares(xs, ys):
+    count = len(xs)
+    mean_x = sum(xs) / count
+    mean_y = sum(ys) / count
+    slope = (sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys))
+             / sum((x - mean_x) ** 2 for x in xs))
+    return LinearFit(slope, mean_y - slope * mean_x)
+
+
+# PFET CURRENT DENSITY
+
+def pfet_sweep(temp_c, length_um, run_dir):
+    """Drain current per um of width against V_SG, at fixed V_SD."""
+    width = PFET_SWEEP_W_UM
+    drain_v = PFET_SWEEP_VDD_V - PFET_SWEEP_VSD_V
+    deck = _header("pfet_01v8 current density against V_SG", temp_c)
+    deck += (f"vs s 0 {PFET_SWEEP_VDD_V:g}\n"
+             f"vg g 0 {PFET_SWEEP_VDD_V:g}\n"
+             f"vd d 0 {drain_v:g}\n"
+             f"xm d g s s {PFET_MODEL} w={width:g} l={length_um:g} nf=1\n"
+             ".control\nset num_threads=1\n"
+             f"dc vg {PFET_SWEEP_VDD_V:g} 0 -0.005\n"
+             f"let vsg = {PFET_SWEEP_VDD_V:g} - v(g)\n"
+             f"let jd = -i(vs) / {width:g}\n"
+             "set wr_singlescale\nset wr_vecnames\n"
+             "wrdata pfet_sweep.txt vsg jd\n"
+             ".endc\n.end\n")
+    ngspice.run(deck, run_dir, "pfet_sweep")
+    columns = ngspice.read_columns(run_dir / "pfet_sweep.txt", ["vsg", "jd"])
+    return columns["vsg"], columns["jd"]
+
+
+def density_at_vov(vsg, density, vov_v):
+    """Current density where 2 I_D / g_m equals vov_v.
+
+    The search starts at full gate drive and walks down. It stops where the overdrive
+    stops falling, because below threshold the curve flattens and leakage bends it
+    around again."""
+    points = sorted(zip(vsg, density), reverse=True)
+    previous = None
+    for index in range(1, len(points) - 1):
+        (v_high, j_high), (v_mid, j_mid), (v_low, j_low) = points[index - 1:index + 2]
+        if min(j_high, j_mid, j_low) <= 0:
+            break
+        gm_over_id = (math.log(j_high) - math.log(j_low)) / (v_high - v_low)
+        if gm_over_id <= 0:
+            break
+        vov = 2 / gm_over_id
+        if previous and vov > previous[0]:
+            break
+        if previous and vov <= vov_v <= previous[0]:
+            weight = (previous[0] - vov_v) / (previous[0] - vov)
+            return math.exp(math.log(previous[1]) + weight * (math.log(j_mid) - math.log(previous[1])))
+        if previous is None and vov < vov_v:
+            raise SimulationError(
+                f"overdrive {vov_v} V is above {vov:.3f} V, the largest of the pfet sweep")
+        previous = (vov, j_mid)
+    raise SimulationError(f"overdrive {vov_v} V is not reached in the pfet sweep")
+
+
+# PNP UNIT
+
+def pnp_sweep(temp_c, run_dir):
+    """V_BE of one diode-connected PNP unit against emitter current."""
+    deck = _header("pnp_05v5_W3p40L3p40 unit, diode-connected, V_BE against I_E", temp_c)
+    deck += (f"ie 0 e {PNP_SWEEP_STEP_A:.3e}\n"
+             f"xq 0 0 e {PNP_MODEL}\n"
+             ".control\nset num_threads=1\n"
+             f"dc ie {PNP_SWEEP_STEP_A:.3e} {PNP_SWEEP_STOP_A:.3e} {PNP_SWEEP_STEP_A:.3e}\n"
+             "let vbe_v = v(e)\n"
+             "set wr_singlescale\nset wr_vecnames\n"
+             "wrdata pnp_sweep.txt vbe_v\n"
+             ".endc\n.end\n")
+    ngspice.run(deck, run_dir, "pnp_sweep")
+    columns = ngspice.read_columns(run_dir / "pnp_sweep.txt", ["i-sweep", "vbe_v"])
+    return columns["i-sweep"], columns["vbe_v"]
+
+
+def vbe_at(currents, vbe, current_a):
+    """V_BE at current_a, interpolated linearly in log current."""
+    points = sorted(zip(currents, vbe))
+    for (i_low, v_low), (i_high, v_high) in zip(points, points[1:]):
+        if i_low <= current_a <= i_high and i_low > 0:
+            weight = math.log(current_a / i_low) / math.log(i_high / i_low)
+            return v_low + weight * (v_high - v_low)
+    raise SimulationError(
+        f"{current_a:.3e} A lies outside the PNP sweep ({points[0][0]:.1e} to {points[-1][0]:.1e} A)")

@@ -1,0 +1,30 @@
+import os
+import tempfile
+from pathlib import Path
+
+
+def write_all(outputs):
+    """Write {path: text} so that each file is either its old or its new self.
+
+    Every text is staged next to its target before the first rename, and a file
+    whose bytes would not change is left alone, so its time stamp stays."""
+    staged = []
+    try:
+        for path, text in outputs.items():
+            path = Path(path)
+            data = text.encode("utf-8")
+            if path.is_file() and path.read_bytes() == data:
+                continue
+            path.parent.mkdir(parents=True, exist_ok=True)
+            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            with os.fdopen(handle, "wb") as stream:
+                stream.write(data)
+            os.chmod(temporary, 0o644)
+            staged.append((temporary, path))
+        for temporary, path in staged:
+            os.replace(temporary, path)
+    finally:
+        for temporary, _ in staged:
+            if os.path.exists(temporary):
+                os.unlink(temporary)
+    return [path for _, path in staged]

@@ -1,0 +1,114 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from walts import WaltsError
+
+
+class NetlistError(WaltsError):
+    pass
+
+
+SIZE_KEYS = ("l", "w", "nf", "mult", "m")
+SIZE_DEFAULTS = {"nf": 1.0, "mult": 1.0, "m": 1.0}
+ABSENT = float("-inf")          # sorts like a number, unlike None
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nodes: tuple
+    model: str
+    parameters: dict
+
+    def signature(self):
+        """Model, nodes and sizes; the instance name and layout parameters are left out."""
+        sizes = []
+        for key in SIZE_KEYS:
+            value = self.parameters.get(key)
+            if value is None:
+                value = SIZE_DEFAULTS.get(key, ABSENT)
+            else:
+                try:
+                    value = float(value)
+                except ValueError:
+                    raise NetlistError(f"{self.name}: {key}={value} is not a number") from None
+            sizes.append((key, value))
+        return (self.model, self.nodes, tuple(sizes))
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: tuple
+    instances: tuple
+
+
+def restore_top(text):
+    """Undo the commenting out of .subckt and .ends that xschem applies to a top cell."""
+    return re.sub(r"^\*\*(\.subckt|\.ends)\b", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def _tokens(line):
+    return re.findall(r"""(?:[^\s'"{}]|'[^']*'|"[^"]*"|\{[^}]*\})+""", line)
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line before any statement")
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return [line.strip() for line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
+def parse_subcircuit(text, name, source):
+    """The named subcircuit of a SPICE netlist; only subcircuit instances (X) are accepted."""
+    text = restore_top(text)
+    inside = None
+    ports = None
+    instances = []
+    for line in _logical_lines(text):
+        tokens = _tokens(line)
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if len(tokens) >= 2 and tokens[1] == name:
+                inside = True
+                ports = tuple(token for token in tokens[2:] if "=" not in token)
+            else:
+                inside = False
+        elif keyword == ".ends":
+            if inside:
+                return Subcircuit(name, ports, tuple(instances))
+            inside = None
+        elif inside:
+            if not keyword.startswith("x"):
+                raise NetlistError(f"{source}: {tokens[0]}: only kit subcircuit instances are expected")
+            positional = [token for token in tokens[1:] if "=" not in token]
+            if len(positional) < 2:
+                raise NetlistError(f"{source}: {tokens[0]}: no model")
+            parameters = {}
+            for token in tokens[1:]:
+                if "=" in token:
+                    key, value = token.split("=", 1)
+                    parameters[key.lower()] = value
+            instances.append(Instance(tokens[0], tuple(positional[:-1]), positional[-1], parameters))
+    if ports is None:
+        raise NetlistError(f"{source}: no .subckt {name}")
+    raise NetlistError(f"{source}: .subckt {name} has no .ends")
+
+
+def read_subcircuit(path, name):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read the netlist: {error.strerror}") from None
+    return parse_subcircuit(text, name, path)
+
+
+def signatures(subcircuit):
+    return sorted(instance.signature() for instance in subcircuit.instances)

@@ -1,0 +1,111 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from walts import WaltsError
+
+
+class SimulationError(WaltsError):
+    pass
+
+
+KIT = "sky130A"
+
+SPICEINIT = """\
+set num_threads=1
+set rndseed=1
+"""
+
+# Lines that make a run count as failed, even when ngspice exits with 0.
+FAILURE_PATTERNS = re.compile(
+    r"error|fatal|checkvalid|aborted|interrupted|could not find|unknown subckt|"
+    r"unknown model|singular matrix|timestep too small|no such",
+    re.IGNORECASE)
+
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+
+
+def model_library():
+    pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
+    library = Path(pdk_root) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise SimulationError(f"model library {library} not found (check PDK_ROOT)")
+    return library
+
+
+def run(deck, run_dir, name, extra_files=None):
+    """Run one deck in batch mode in an emptied run folder and return its output."""
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise SimulationError("ngspice not found on PATH")
+
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    for file_name, text in (extra_files or {}).items():
+        (run_dir / file_name).write_text(text)
+    deck_path = run_dir / f"{name}.sp"
+    deck_path.write_text(deck)
+
+    result = subprocess.run([executable, "-b", deck_path.name], cwd=run_dir,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (run_dir / f"{name}.out").write_text(output)
+
+    if result.returncode != 0:
+        raise SimulationError(
+            f"ngspice exited with {result.returncode} on {deck_path}: {_first_failure(output)}")
+    failure = _first_failure(output, default=None)
+    if failure:
+        raise SimulationError(f"ngspice reported a failure on {deck_path}: {failure}")
+    return output
+
+
+def printed_values(output, names, source):
+    """Values printed as 'name = value', each exactly once."""
+    found = {}
+    for line in output.splitlines():
+        match = VALUE_LINE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise SimulationError(f"{source}: {match.group(1)} printed more than once")
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{source}: no value printed for {', '.join(missing)}")
+    return found
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: ngspice wrote no data file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise SimulationError(f"{path}: too few rows")
+    header = lines[0]
+    for name in names:
+        if name not in header:
+            raise SimulationError(f"{path}: column {name} missing")
+    columns = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(header):
+            raise SimulationError(f"{path}:{number}: expected {len(header)} columns")
+        try:
+            for name in names:
+                columns[name].append(float(row[header.index(name)]))
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a number") from None
+    return columns
+
+
+def _first_failure(output, default="no message"):
+    for line in output.splitlines():
+        if FAILURE_PATTERNS.search(line):
+            return line.strip()
+    return default

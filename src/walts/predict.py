@@ -1,0 +1,177 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from walts import WaltsError, bgr_core, devices, ngspice
+from walts.netlist import read_subcircuit, restore_top
+
+BENCH = Path("benches/bgr_core.sp")
+SUPPLY_V = 1.8
+
+IPTAT_REL_TOL = 0.10            # a factor of 2 in current is far outside
+VCTAT_ABS_TOL_V = 0.010         # a factor of 2 in current moves V_CTAT by about 18 mV
+
+
+@dataclass(frozen=True)
+class Figure:
+    name: str
+    unit: str
+    predicted: float
+    simulated: float
+    relative_limit: float = None
+    absolute_limit: float = None
+
+    @property
+    def difference(self):
+        return self.simulated - self.predicted
+
+    @property
+    def relative_error(self):
+        return self.difference / self.predicted
+
+    @property
+    def passed(self):
+        if self.relative_limit is not None and abs(self.relative_error) > self.relative_limit:
+            return False
+        if self.absolute_limit is not None and abs(self.difference) > self.absolute_limit:
+            return False
+        return True
+
+    def limit_text(self):
+        if self.relative_limit is not None:
+            return f"{self.relative_limit * 100:g} %"
+        if self.unit == "V":
+            return f"{self.absolute_limit * 1e3:g} mV"
+        return f"{self.absolute_limit:g} {self.unit}"
+
+    def difference_text(self):
+        if self.unit == "V":
+            return f"{self.difference * 1e3:+.2f} mV"
+        return f"{self.difference:+.4f} {self.unit}"
+
+
+def iptat_figure(predicted_ua, simulated_ua):
+    return Figure("iptat_ua", "uA", predicted_ua, simulated_ua, relative_limit=IPTAT_REL_TOL)
+
+
+def vctat_figure(predicted_v, simulated_v):
+    return Figure("vctat_v", "V", predicted_v, simulated_v, absolute_limit=VCTAT_ABS_TOL_V)
+
+
+# PREDICTION
+
+def predicted_figures(table, build_dir):
+    fit = bgr_core.resistor_fit(table, build_dir / "res_segment")
+    resistors = bgr_core.size_resistors(table, fit)
+    iptat = bgr_core.iptat_a(resistors.r1_fit_ohm, table["temp_c"], table["pnp_ratio"])
+
+    currents, vbe = devices.pnp_sweep(table["temp_c"], build_dir / "pnp_unit")
+    vctat = devices.vbe_at(currents, vbe, iptat)
+    return resistors, iptat * 1e6, vctat
+
+
+# SIMULATION
+
+def bench_deck(bench_text, netlist_name, temp_c):
+    lines = bench_text.splitlines()
+    if not lines or not lines[0].strip():
+        raise WaltsError(f"{BENCH}: the first line must be the title")
+    if not any(re.match(r"\s*\.control\b", line, re.IGNORECASE) for line in lines):
+        raise WaltsError(f"{BENCH}: no .control block")
+    added = [
+        f".lib {ngspice.model_library()} {devices.CORNER}",
+        f".include {netlist_name}",
+        f".param vdd={SUPPLY_V:g}",
+        f".temp {temp_c:g}",
+    ]
+    deck = [lines[0], "* run copy written by walts predict", *added]
+    for line in lines[1:]:
+        deck.append(line)
+        if re.match(r"\s*\.control\b", line, re.IGNORECASE):
+            deck.append("set num_threads=1")
+    return "\n".join(deck) + "\n"
+
+
+def r1_string(subcircuit, source):
+    """Segment lengths of the resistor string from VR1 to E2, in order."""
+    segments = {}
+    for instance in subcircuit.instances:
+        if instance.model == devices.RES_MODEL and instance.nodes[0] != instance.nodes[1]:
+            segments.setdefault(instance.nodes[0], []).append(instance)
+    lengths = []
+    node = "VR1"
+    while node != "E2":
+        following = segments.get(node, [])
+        if len(following) != 1 or len(lengths) > bgr_core.MAX_R1_SEGMENTS:
+            raise WaltsError(f"{source}: no single resistor string from VR1 to E2 "
+                             f"(node {node} has {len(following)} segments leaving it)")
+        try:
+            lengths.append(float(following[0].parameters["l"]))
+        except (KeyError, ValueError):
+            raise WaltsError(f"{source}: {following[0].name} has no length") from None
+        node = following[0].nodes[1]
+    return lengths
+
+
+def check_sizes(subcircuit, resistors, pnp_ratio, source):
+    """The netlist must hold the sizes that the prediction is made for."""
+    lengths = r1_string(subcircuit, source)
+    if len(lengths) != resistors.r1_segments or any(
+            abs(length - resistors.res_l_um) > 0.001 for length in lengths):
+        found = ", ".join(f"{length:g}" for length in lengths)
+        raise WaltsError(
+            f"{source}: R1 is {len(lengths)} segments of L = {found} um, the table sizes "
+            f"{resistors.r1_segments} of {resistors.res_l_um:g} um (run walts size, then "
+            "make netlist)")
+    units = sum(1 for instance in subcircuit.instances
+                if instance.model == devices.PNP_MODEL and instance.nodes[-1] == "E2")
+    if units != pnp_ratio:
+        raise WaltsError(f"{source}: Q2 has {units} PNP units, the table asks for {pnp_ratio}")
+
+
+def read_inputs(root, netlist_path):
+    """Netlist and bench texts, read before any sweep so that a missing file fails early."""
+    netlist_path = Path(netlist_path)
+    if not netlist_path.is_file():
+        raise WaltsError(f"{netlist_path}: netlist not found (run make netlist first)")
+    subcircuit = read_subcircuit(netlist_path, "bgr_core")
+    bench_path = root / BENCH
+    try:
+        bench_text = bench_path.read_text()
+    except OSError as error:
+        raise WaltsError(f"{bench_path}: cannot read the bench: {error.strerror}") from None
+    return subcircuit, restore_top(netlist_path.read_text()), bench_text
+
+
+def simulated_figures(netlist_text, bench_text, temp_c, run_dir):
+    deck = bench_deck(bench_text, "bgr_core.spice", temp_c)
+    output = ngspice.run(deck, run_dir, "bgr_core", extra_files={"bgr_core.spice": netlist_text})
+    values = ngspice.printed_values(output, ["iptat_ua", "vctat_v"], run_dir / "bgr_core.out")
+    return values["iptat_ua"], values["vctat_v"]
+
+
+# CHECK
+
+def report(figures):
+    lines = [f"{'figure':<10} {'predicted':>10} {'simulated':>10} {'difference':>12} "
+             f"{'relative':>9} {'limit':>7}  result"]
+    for figure in figures:
+        lines.append(
+            f"{figure.name:<10} {figure.predicted:>10.5g} {figure.simulated:>10.5g} "
+            f"{figure.difference_text():>12} "
+            f"{figure.relative_error * 100:>+7.2f} % {figure.limit_text():>7}  "
+            f"{'pass' if figure.passed else 'FAIL'}")
+    return "\n".join(lines)
+
+
+def run(table, root, netlist_path, build_dir):
+    subcircuit, netlist_text, bench_text = read_inputs(root, netlist_path)
+    resistors, iptat_ua, vctat_v = predicted_figures(table, build_dir)
+    check_sizes(subcircuit, resistors, table["pnp_ratio"], netlist_path)
+    simulated_iptat, simulated_vctat = simulated_figures(
+        netlist_text, bench_text, table["temp_c"], build_dir / "bench")
+    figures = [iptat_figure(iptat_ua, simulated_iptat), vctat_figure(vctat_v, simulated_vctat)]
+    header = (f"bgr_core at {devices.CORNER}, {SUPPLY_V:g} V, {table['temp_c']:g} C: "
+              f"R1 = {resistors.r1_segments} x {resistors.res_l_um:.2f} um = "
+              f"{resistors.r1_fit_ohm / 1e3:.3f} kOhm")
+    return figures, header + "\n" + report(figures)

@@ -39,10 +39,24 @@ The specification is `signoff/tempsens.limits.toml`, a copy of the locked table,
 | Command | What it does |
 |---|---|
 | `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off |
-| `make test` | netlists every schematic, builds every layout, runs pytest and then `signoff run signoff/tempsens.toml` |
+| `make test` | netlists every schematic, builds every layout, runs pytest and the prediction check, then `signoff run signoff/tempsens.toml` |
 | `make predict` | sizes, netlists and compares WALTS's predicted I_PTAT and V_CTAT with ngspice at tt, 1.8 V and 27 C |
+| `make guard-ring` | checks with KLayout that the PNP array of `bgr_core` lies inside a closed p+ tap ring on VSS |
 
-Everything generated lands in `build/`, which is never committed. `walts size spec/tempsens.toml` rewrites `xschem/bgr_core.sch`, `xschem/bgr_core.sym` and `layout/bgr_core_sizes.tcl`, and a second run on the same table changes none of them.
+Everything generated lands in `build/`, which is never committed.
+
+## WALTS
+
+WALTS is installed with `pip install -e .` and gives the command `walts` (Python 3.11). `walts size spec/tempsens.toml` rewrites `xschem/bgr_core.sch`, `xschem/bgr_core.sym` and `layout/bgr_core_sizes.tcl`, and a second run on the same table changes none of them. A missing or garbled table stops it with an error that names the file and the key, and then it writes nothing. `walts predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice` is the prediction check, which fails when I_PTAT is more than 10 % or V_CTAT more than 10 mV away from the simulation. The sizes, the prediction and the extracted figures of `bgr_core` are in `doc/bgr_core.md`.
+
+## Faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `ln8_as_8` | ln(8) replaced by 8 in WALTS | `make predict` fails on I_PTAT and V_CTAT |
+| `no_pnp_guard_ring` | guard ring around the PNP array deleted from the generator | `make guard-ring` fails |
 
 ## Tools
 
