@@ -30,11 +30,11 @@ WALTS takes the R1 target from V_T ln(8) / I_PTAT at the table's temperature. Th
 | I_PTAT | 2.002 uA | 2.0232 uA | +1.06 % |
 | V_CTAT | 0.69777 V | 0.69801 V | +0.23 mV |
 
-These figures come from `make predict` on 2026-12-24. The simulated current is 1 % above the prediction. A separate ngspice run of one PNP unit at 2 uA beside one at 0.25 uA (tt, 27 C) gives a V_BE difference of 54.45 mV, 1.2 % above V_T ln(8) = 53.78 mV, which the prediction assumes. The same run puts the current gain at 14.4 and 13.6, which explains only 0.1 mV of it. In the bench run with extra prints, the amplifier leaves VR1 0.19 mV below VCTAT, so 54.26 mV stands across R1, and the ITA copy carries 0.2 % more current than R1.
+These figures come from `make predict` in `.ci/run` on a clean clone on 2026-12-24. The simulated current is 1 % above the prediction. A separate ngspice run of one PNP unit at 2 uA beside one at 0.25 uA (tt, 27 C) gives a V_BE difference of 54.45 mV, 1.2 % above V_T ln(8) = 53.78 mV, which the prediction assumes. The same run puts the current gain at 14.4 and 13.6, which explains only 0.1 mV of it. In the bench run with extra prints, the amplifier leaves VR1 0.19 mV below VCTAT, so 54.26 mV stands across R1, and the ITA copy carries 0.2 % more current than R1.
 
 ## Extracted cell
 
-The figures below come from `signoff run signoff/tempsens.toml --only drc,lvs,pex,spec` on 2026-12-24, with the bench `bgr_core` on the extracted netlist (`build/signoff/tempsens/spec/values.csv`). Mismatch was not simulated.
+The figures below come from `signoff run signoff/tempsens.toml` in the same `.ci/run`, with the bench `bgr_core` on the extracted netlist (`build/signoff/tempsens/spec/values.csv`). Mismatch was not simulated.
 
 | Corner | I_PTAT -40 C (uA) | I_PTAT 27 C (uA) | I_PTAT 125 C (uA) | V_CTAT -40 C (V) | V_CTAT 27 C (V) | V_CTAT 125 C (V) |
 |---|---|---|---|---|---|---|
