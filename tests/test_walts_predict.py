@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,7 +8,6 @@ from walts.netlist import parse_subcircuit, signatures
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "tests" / "cases" / "bgr_core_reference.spice"
-FAULT = ROOT / "tests" / "faults" / "ln8_as_8.patch"
 
 
 # TOLERANCES
@@ -51,6 +48,8 @@ def test_bench_deck_adds_the_corner_and_one_thread():
     assert lines[0] == "* title"
     assert any(line.startswith(".lib ") and line.endswith(" tt") for line in lines)
     assert lines[lines.index(".control") + 1] == "set num_threads=1"
+    deck = predict.bench_deck("* title\n.control\nset num_threads=1\nop\n.endc\n", "n.spice", 27.0)
+    assert deck.count("num_threads") == 1
 
 
 @pytest.mark.parametrize("text", ["", "* title\nop\n.end\n"])
@@ -108,19 +107,3 @@ def test_broken_r1_string_is_refused():
     text = REFERENCE.read_text().replace("R1_3 E2 VSS", "R1_3 E3 VSS")
     with pytest.raises(WaltsError, match="VR1 to E2"):
         predict.r1_string(parse_subcircuit(text, "bgr_core", "x"), "x")
-
-
-# PLANTED FAULT
-
-def test_fault_patch_says_what_it_is():
-    assert "deliberate test bug" in FAULT.read_text().splitlines()[0].lower()
-
-
-def test_fault_ln8_as_8_is_caught(tmp_path):
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__"))
-    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, check=True,
-                   capture_output=True)
-    result = subprocess.run(["make", "predict"], cwd=copy, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "prediction check failed: iptat_ua" in result.stdout

@@ -75,24 +75,15 @@ def test_wrong_type_names_file_line_and_key(tmp_path, capsys, old, new, key):
     assert before == after
 
 
-def test_value_not_above_zero_is_refused(tmp_path, capsys):
-    path = write_spec(tmp_path, good_text().replace("iptat_ua = 2.0", "iptat_ua = -2.0"))
+@pytest.mark.parametrize("old, new, named", [
+    ("iptat_ua = 2.0", "iptat_ua = -2.0", "iptat_ua"),
+    ("k_ratio = 11.5", "k_ratio = 11.5\nk_raito = 11.5", "k_raito"),
+    ("[bgr_core]", "[bgr]", "[bgr_core]"),
+])
+def test_bad_table_is_refused(tmp_path, capsys, old, new, named):
+    path = write_spec(tmp_path, good_text().replace(old, new))
     code, error, before, after = run_size(tmp_path, path, capsys)
-    assert code != 0 and "iptat_ua" in error
-    assert before == after
-
-
-def test_unknown_key_is_refused(tmp_path, capsys):
-    path = write_spec(tmp_path, good_text().replace("k_ratio = 11.5", "k_ratio = 11.5\nk_raito = 11.5"))
-    code, error, before, after = run_size(tmp_path, path, capsys)
-    assert code != 0 and "k_raito" in error
-    assert before == after
-
-
-def test_missing_table_is_refused(tmp_path, capsys):
-    path = write_spec(tmp_path, good_text().replace("[bgr_core]", "[bgr]"))
-    code, error, before, after = run_size(tmp_path, path, capsys)
-    assert code != 0 and "[bgr_core]" in error
+    assert code != 0 and named in error
     assert before == after
 
 

@@ -33,6 +33,15 @@ def _header(title, temp_c):
             f".temp {temp_c:g}\n")
 
 
+def _sweep(deck, run_dir, name, columns, written=None):
+    """Ends a deck whose .control block is open, runs it and reads its wrdata columns."""
+    deck += ("set wr_singlescale\nset wr_vecnames\n"
+             f"wrdata {name}.txt {' '.join(written or columns)}\n"
+             ".endc\n.end\n")
+    ngspice.run(deck, run_dir, name)
+    return ngspice.read_columns(run_dir / f"{name}.txt", columns)
+
+
 # RESISTOR SEGMENT
 
 def resistor_fit(temp_c, current_a, run_dir, lengths_um=RES_SWEEP_L_UM):
@@ -87,12 +96,8 @@ def pfet_sweep(temp_c, length_um, run_dir):
              ".control\nset num_threads=1\n"
              f"dc vg {PFET_SWEEP_VDD_V:g} 0 -0.005\n"
              f"let vsg = {PFET_SWEEP_VDD_V:g} - v(g)\n"
-             f"let jd = -i(vs) / {width:g}\n"
-             "set wr_singlescale\nset wr_vecnames\n"
-             "wrdata pfet_sweep.txt vsg jd\n"
-             ".endc\n.end\n")
-    ngspice.run(deck, run_dir, "pfet_sweep")
-    columns = ngspice.read_columns(run_dir / "pfet_sweep.txt", ["vsg", "jd"])
+             f"let jd = -i(vs) / {width:g}\n")
+    columns = _sweep(deck, run_dir, "pfet_sweep", ["vsg", "jd"])
     return columns["vsg"], columns["jd"]
 
 
@@ -133,12 +138,8 @@ def pnp_sweep(temp_c, run_dir):
              f"xq 0 0 e {PNP_MODEL}\n"
              ".control\nset num_threads=1\n"
              f"dc ie {PNP_SWEEP_STEP_A:.3e} {PNP_SWEEP_STOP_A:.3e} {PNP_SWEEP_STEP_A:.3e}\n"
-             "let vbe_v = v(e)\n"
-             "set wr_singlescale\nset wr_vecnames\n"
-             "wrdata pnp_sweep.txt vbe_v\n"
-             ".endc\n.end\n")
-    ngspice.run(deck, run_dir, "pnp_sweep")
-    columns = ngspice.read_columns(run_dir / "pnp_sweep.txt", ["i-sweep", "vbe_v"])
+             "let vbe_v = v(e)\n")
+    columns = _sweep(deck, run_dir, "pnp_sweep", ["i-sweep", "vbe_v"], written=["vbe_v"])
     return columns["i-sweep"], columns["vbe_v"]
 
 

@@ -84,10 +84,11 @@ def bench_deck(bench_text, netlist_name, temp_c):
         f".param vdd={SUPPLY_V:g}",
         f".temp {temp_c:g}",
     ]
+    threads = any(re.match(r"\s*set\s+num_threads\s*=\s*1\s*$", line) for line in lines)
     deck = [lines[0], "* run copy written by walts predict", *added]
     for line in lines[1:]:
         deck.append(line)
-        if re.match(r"\s*\.control\b", line, re.IGNORECASE):
+        if not threads and re.match(r"\s*\.control\b", line, re.IGNORECASE):
             deck.append("set num_threads=1")
     return "\n".join(deck) + "\n"
 
