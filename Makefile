@@ -1,17 +1,33 @@
-PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python3
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it names the folder that holds sky130A)
+endif
+ifndef PYTHON_EXE
+$(error PYTHON_EXE is not set; it names a Python that has the klayout module)
+endif
+
+PYTHON3 ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 WALTS := PYTHONPATH=src $(PYTHON) -m walts
 CELLS := bgr_core
 
-.PHONY: all size netlist layout guard-ring predict signoff test pytest clean
+.PHONY: all venv size netlist layout guard-ring predict signoff test pytest clean
 
 all: size netlist layout signoff
 
+# PYTHON ENVIRONMENT
+# The venv sees the system packages and adds pytest and an editable walts.
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON3) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q -e '.[test]'
+	@touch $@
+
 # SIZING
-size:
+size: $(VENV)/installed
 	$(WALTS) size spec/tempsens.toml
 
 # SCHEMATICS
@@ -41,11 +57,11 @@ predict: size netlist
 signoff: netlist layout
 	signoff run signoff/tempsens.toml
 
-pytest: netlist layout
+pytest: $(VENV)/installed netlist layout
 	$(PYTHON) -m pytest -q tests
 
 test: pytest predict
-	/usr/bin/time -f 'signoff run CPU time: %U s user, %S s system, %e s elapsed' \
+	time -f 'signoff run CPU time: %U s user, %S s system, %e s elapsed' \
 		signoff run signoff/tempsens.toml
 
 clean:

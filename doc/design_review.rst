@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first review of the sensor plan found eleven cases (R1 to R11), and a second reading of the plan and the specification found three more (S1 to S3). Each row below gives the case, the fix that the plan adopted, and the test or run that shows the fix. A test marked *present* runs in CI now. One marked *to come* belongs to a cell or bench that is not built yet, and its item stands in ``signoff/pending``.
+The first review of the sensor plan found eleven cases (R1 to R11), and a second reading of the plan and the specification found three more (S1 to S3). The review of the first cell and of the resistor change found nine (R12 to R20). Each row below gives the case, the fix that the plan adopted, and the test or run that shows the fix. A test marked *present* runs in CI now. One marked *to come* belongs to a cell or bench that is not built yet, and its item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -100,3 +100,63 @@ These cases were found by reading the plan. None of the parts they concern is bu
      - The hub's window is not synchronous with the output, so it counts 271 or 272 edges for 271.5 half-cycles. With counts of 215, 271 and 326 at -40, 25 and 85 C the line reads -36.1 C (3.9 C error), but 216, 271 and 327 read -33.9 C (6.1 C error).
      - The counted row takes the worst two-point error over every window phase at 25 C, 85 C and the test temperature, and the resolution is set from that.
      - ``brief:stretch:err2pt_counted``. Not built yet.
+
+Review of the first cell
+------------------------
+
+The extracted ``bgr_core`` was run at every locked corner, its bench, layout and sizing were read, and one more reader then worked the resistor law through both of the kit's model sets (R12 to R20). R19 corrects R6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - R12
+     - high
+     - The combined models that the sign-off loads drop the temperature coefficient of ``res_xhigh_po``, so an R_P in that material passes the flat view (0.75 C) and misses the card view (5.89 C).
+     - R_P mixes ``res_xhigh_po`` with a positive-coefficient kit resistor, and a card-view make target stands in for what ``signoff`` cannot see.
+     - The card target in ``make test`` and a hand comparison of one segment of each material against the model card. To come. The deck ``tests/cases/res_segment_views.sp`` gives the segment in both views (present, run by hand).
+   * - R13
+     - medium
+     - One mirror finger per branch leaves about 4 % sigma between the timing currents.
+     - At least four fingers per branch, ITA with ITB and VCTAT with VR1 in common centroid.
+     - 20-sample stretch rows of ITB/ITA sigma and of the highest V_PTAT. To come.
+   * - R14
+     - medium
+     - VG sits near 0.41 V at sf, -40 C and 1.7 V.
+     - WALTS checks the OTA output range against the lowest VG of every corner.
+     - A WALTS unit test on each side of the limit, and the ``bgr`` bench at the crossings. To come.
+   * - R15
+     - low
+     - The bench amplifier's gain of 2000 left VR1 0.14 to 0.22 mV below VCTAT, an error of 0.2 to 0.5 % in I_PTAT that changes with temperature.
+     - A bench gain of 1e6, and the R1-branch current printed beside the ITA copy.
+     - Present: the stretch row ``bgr_core_loop_offset`` holds the error within 0.01 % at every corner and temperature, and the bench prints ``ir1_ua``.
+   * - R16
+     - medium
+     - VG floats when VDDI collapses behind the header.
+     - ``bgr`` drives VG to a defined level in power-down and at power-up.
+     - The ``bgr`` power-down point and its start-up row. To come.
+   * - R17
+     - high
+     - The mixed R_P reaches about 2 C, and the card set's resistor corners set the worst case.
+     - The law is budgeted at 2.0 C over both views and every corner, and the comparator headroom check takes references up to 0.95 V.
+     - WALTS prints both views' error at every corner, and the card target runs ll, hh, hl and lh. To come.
+   * - R18
+     - medium
+     - The ratio of the two resistor materials moves with no corner.
+     - WALTS and the card target print the ratio case at plus and minus 16 %.
+     - A WALTS test with the second sheet moved by 16 %. To come.
+   * - R19
+     - high
+     - The plan's well diode was the p+ to n-well junction, not the n-well to substrate one.
+     - The ``power`` bench uses ``diode_ps2nw`` with its corner multipliers.
+     - The well-measurement script against a hand calculation, and a single-diode run. To come. The ``bgr_core`` power-down current (present, stretch row ``bgr_core_pd_current``) has no well diode in it.
+   * - R20
+     - low
+     - The plan said that R1 falls by 11 % over temperature in the card view, where it falls by 20 %.
+     - The sentence was corrected.
+     - The hand comparison of R12. To come.

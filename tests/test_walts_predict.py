@@ -1,8 +1,9 @@
+import math
 from pathlib import Path
 
 import pytest
 
-from walts import WaltsError, bgr_core, ngspice, predict
+from walts import WaltsError, bgr_core, devices, ngspice, predict
 from walts.devices import LinearFit
 from walts.netlist import parse_subcircuit, signatures
 
@@ -26,6 +27,33 @@ def test_vctat_tolerance(simulated, passed):
     assert predict.vctat_figure(0.700, simulated).passed is passed
 
 
+# 1 / 10 is exactly the limit 0.1 in floating point, so these sit on the limit itself.
+@pytest.mark.parametrize("simulated, passed", [(11.0, True), (9.0, True), (11.0001, False), (8.9999, False)])
+def test_iptat_tolerance_at_the_limit(simulated, passed):
+    assert predict.iptat_figure(10.0, simulated).passed is passed
+
+
+@pytest.mark.parametrize("simulated, passed", [
+    (0.70999, True), (0.71001, False), (0.69001, True), (0.68999, False),
+])
+def test_vctat_tolerance_near_the_limit(simulated, passed):
+    assert predict.vctat_figure(0.700, simulated).passed is passed
+
+
+@pytest.mark.parametrize("predicted, simulated", [
+    (math.nan, 2.0), (2.0, math.nan), (math.inf, 2.0), (2.0, math.inf), (2.0, -math.inf), (0.0, 2.0),
+])
+def test_iptat_figure_that_is_not_finite_fails(predicted, simulated):
+    assert predict.iptat_figure(predicted, simulated).passed is False
+
+
+@pytest.mark.parametrize("predicted, simulated", [
+    (math.nan, 0.698), (0.698, math.nan), (math.inf, 0.698), (0.698, -math.inf),
+])
+def test_vctat_figure_that_is_not_finite_fails(predicted, simulated):
+    assert predict.vctat_figure(predicted, simulated).passed is False
+
+
 def test_factor_of_two_in_current_fails_both_figures():
     # V_CTAT moves by V_T ln 2 = 17.9 mV at 27 C when the current halves
     shift = bgr_core.thermal_voltage(27.0) * 0.693147
@@ -38,6 +66,21 @@ def test_report_marks_each_figure():
     lines = predict.report(figures).splitlines()
     assert lines[1].startswith("iptat_ua") and lines[1].endswith("pass")
     assert lines[2].startswith("vctat_v") and lines[2].endswith("FAIL")
+
+
+# PREDICTED FIGURES
+
+def test_vctat_is_read_at_the_predicted_current(monkeypatch, tmp_path):
+    monkeypatch.setattr(bgr_core, "resistor_fit", lambda table, run_dir: LinearFit(3154.6, -2.8))
+    monkeypatch.setattr(devices, "pnp_sweep", lambda temp_c, run_dir: ([1e-6, 4e-6], [0.60, 0.64]))
+    table = {"iptat_ua": 2.0, "temp_c": 27.0, "pnp_ratio": 8, "k_ratio": 11.5, "k_step_max": 0.25}
+    _, iptat_ua, vctat_v = predict.predicted_figures(table, tmp_path)
+
+    # R1 = 4 x (3154.6 x 2.13 - 2.8) = 26866.0 ohm, and V_T ln 8 = 53.785 mV at 27 C
+    assert iptat_ua == pytest.approx(53.785e-3 / 26866.0 * 1e6, rel=1e-4)
+    # 2.002 uA lies half an octave of four above 1 uA
+    assert vctat_v == pytest.approx(0.60 + 0.04 * math.log(iptat_ua) / math.log(4), abs=1e-5)
+    assert vctat_v == pytest.approx(0.6200, abs=2e-4)
 
 
 # BENCH AND OUTPUT
@@ -66,8 +109,26 @@ def test_printed_values_needs_each_value_once():
         ngspice.printed_values("iptat_ua = 2.0\n", ["iptat_ua", "vctat_v"], "x")
     with pytest.raises(WaltsError, match="more than once"):
         ngspice.printed_values(output + "iptat_ua = 3.0\n", ["iptat_ua"], "x")
-    with pytest.raises(WaltsError):
-        ngspice.printed_values("iptat_ua = nan\n", ["iptat_ua"], "x")
+    for garbled in ("nan", "-nan", "inf", "2.0.1", "2,0"):
+        with pytest.raises(WaltsError, match="iptat_ua"):
+            ngspice.printed_values(f"iptat_ua = {garbled}\n", ["iptat_ua"], "x")
+
+
+def test_read_columns_refuses_bad_tables(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("a b\n1 2\n3 4\n")
+    assert ngspice.read_columns(path, ["a", "b"]) == {"a": [1.0, 3.0], "b": [2.0, 4.0]}
+    for text, words in [("a b\n1 2\n3 nan\n", "not a finite number"),
+                        ("a b\n1 2\n3 inf\n", "not a finite number"),
+                        ("a b\n1 2\n3 x\n", "not a number"),
+                        ("a b\n1 2\n3\n", "columns"),
+                        ("a c\n1 2\n3 4\n", "column b missing"),
+                        ("a b\n1 2\n", "too few rows")]:
+        path.write_text(text)
+        with pytest.raises(WaltsError, match=words):
+            ngspice.read_columns(path, ["a", "b"])
+    with pytest.raises(WaltsError, match="no data file"):
+        ngspice.read_columns(tmp_path / "none.txt", ["a"])
 
 
 # NETLIST SIZES
@@ -95,6 +156,47 @@ def test_stale_netlist_is_refused(sizes, ratio):
         predict.check_sizes(reference(), sizes, ratio, REFERENCE)
 
 
+def one_segment_changed(length):
+    text = REFERENCE.read_text().replace("XR1_3 R1_2 R1_3 VSS sky130_fd_pr__res_xhigh_po_0p69 L=2.13",
+                                         f"XR1_3 R1_2 R1_3 VSS sky130_fd_pr__res_xhigh_po_0p69 L={length}")
+    assert text != REFERENCE.read_text()
+    return parse_subcircuit(text, "bgr_core", "x")
+
+
+@pytest.mark.parametrize("length", ["2.12", "2.14", "4.26"])
+def test_one_r1_segment_of_another_length_is_refused(length):
+    with pytest.raises(WaltsError, match="table"):
+        predict.check_sizes(one_segment_changed(length), resistors(), 8, "x")
+
+
+def q2_units_changed(count):
+    lines = REFERENCE.read_text().splitlines()
+    units = [line for line in lines if line.startswith("XQ2_")]
+    first = lines.index(units[0])
+    extra = [f"XQ2_{index + 1} VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40" for index in range(count)]
+    lines[first:first + len(units)] = extra
+    return parse_subcircuit("\n".join(lines), "bgr_core", "x")
+
+
+@pytest.mark.parametrize("count, passed", [(7, False), (8, True), (9, False), (1, False)])
+def test_q2_unit_count_in_both_directions(count, passed):
+    subcircuit = q2_units_changed(count)
+    if passed:
+        predict.check_sizes(subcircuit, resistors(), 8, "x")
+        return
+    with pytest.raises(WaltsError, match=f"Q2 has {count} PNP units, the table asks for 8"):
+        predict.check_sizes(subcircuit, resistors(), 8, "x")
+
+
+def test_absent_multiplier_counts_as_one():
+    def signature(text):
+        return parse_subcircuit(f".subckt c a b\n{text}\n.ends\n", "c", "x").instances[0].signature()
+    plain = signature("X1 a b VSS sky130_fd_pr__res_xhigh_po_0p69 L=2.13")
+    assert plain == signature("X1 a b VSS sky130_fd_pr__res_xhigh_po_0p69 L=2.13 mult=1 m=1 nf=1")
+    assert plain != signature("X1 a b VSS sky130_fd_pr__res_xhigh_po_0p69 L=2.13 mult=2")
+    assert plain != signature("X1 a b VSS sky130_fd_pr__res_xhigh_po_0p69 L=2.13 m=2")
+
+
 def test_netlisted_schematic_matches_the_reference():
     netlist = ROOT / "build" / "xschem" / "bgr_core.spice"
     assert netlist.is_file(), "run make netlist first"
@@ -107,3 +209,25 @@ def test_broken_r1_string_is_refused():
     text = REFERENCE.read_text().replace("R1_3 E2 VSS", "R1_3 E3 VSS")
     with pytest.raises(WaltsError, match="VR1 to E2"):
         predict.r1_string(parse_subcircuit(text, "bgr_core", "x"), "x")
+
+
+# PNP CASE
+
+def test_pnp_delta_vbe_case(tmp_path):
+    # the deck behind the note on the +1 % of I_PTAT in doc/bgr_core.md
+    lines = (ROOT / "tests" / "cases" / "pnp_delta_vbe.sp").read_text().splitlines()
+    deck = "\n".join([lines[0], f".lib {ngspice.model_library()} tt", ".temp 27", *lines[1:]]) + "\n"
+    output = ngspice.run(deck, tmp_path / "run", "pnp_delta_vbe")
+    values = ngspice.printed_values(output, ["dvbe_mv", "beta1", "beta2"], "pnp_delta_vbe")
+
+    ideal_mv = bgr_core.delta_vbe(27.0, 8) * 1e3
+    assert ideal_mv == pytest.approx(53.785, abs=0.001)
+    assert values["dvbe_mv"] == pytest.approx(54.45, abs=0.02)
+    assert values["beta1"] == pytest.approx(14.4, abs=0.05)
+    assert values["beta2"] == pytest.approx(13.6, abs=0.05)
+
+    # base currents change the collector current ratio, which explains about 0.1 mV of the gap
+    gain_mv = bgr_core.thermal_voltage(27.0) * 1e3 * math.log(
+        (1 + 1 / values["beta2"]) / (1 + 1 / values["beta1"]))
+    assert gain_mv == pytest.approx(0.098, abs=0.005)
+    assert values["dvbe_mv"] - ideal_mv - gain_mv > 0.5

@@ -43,8 +43,21 @@ def test_r1_segment_count_at_the_k_step(step, count):
 
 
 def test_r1_segment_count_has_a_bound():
-    with pytest.raises(SizingError, match="k_step_max"):
-        bgr_core.r1_segment_count(0.001)
+    assert bgr_core.r1_segment_count(0.01) == 100
+    with pytest.raises(SizingError, match="more than 100") as error:
+        bgr_core.r1_segment_count(0.0099)
+    assert error.value.key == "k_step_max"
+
+
+@pytest.mark.parametrize("k_ratio, rp_segments", [(0.125, 1), (0.1249, None), (0.01, None)])
+def test_k_ratio_that_gives_no_rp_segment(k_ratio, rp_segments):
+    table = {"k_step_max": 0.25, "k_ratio": k_ratio}
+    if rp_segments:
+        assert bgr_core.segment_grid(table)[:2] == (4, rp_segments)
+        return
+    with pytest.raises(SizingError, match="no R_P segment") as error:
+        bgr_core.segment_grid(table)
+    assert error.value.key == "k_ratio"
 
 
 def test_rp_segment_count():
@@ -73,15 +86,19 @@ def test_res_order_is_symmetric_with_dummies_at_the_ends(r1_segments, rp_segment
 
 
 def test_res_order_refuses_an_asymmetric_grid():
-    with pytest.raises(SizingError, match="symmetric"):
+    with pytest.raises(SizingError, match="symmetric") as error:
         bgr_core.resistor_order(5, 57)
+    assert error.value.key == "k_step_max"
 
 
 def test_pnp_grid():
     assert bgr_core.pnp_grid(8) == ("Q2",) * 4 + ("Q1",) + ("Q2",) * 4
-    for ratio in (7, 15, 3):
-        with pytest.raises(SizingError, match="pnp_ratio"):
+    assert bgr_core.pnp_grid(24)[12] == "Q1"
+    assert bgr_core.pnp_grid(24).count("Q1") == 1
+    for ratio in (7, 9, 15, 3):
+        with pytest.raises(SizingError, match="odd square") as error:
             bgr_core.pnp_grid(ratio)
+        assert error.value.key == "pnp_ratio"
 
 
 def test_segment_length_rounding():
@@ -90,6 +107,51 @@ def test_segment_length_rounding():
     assert bgr_core.size_resistors(table, fit).res_l_um == pytest.approx(2.16)
     fit = LinearFit(3154.6, -2.8)       # a sweep at the core current
     assert bgr_core.size_resistors(table, fit).res_l_um == pytest.approx(2.13)
+
+
+# LENGTH, WIDTH AND LINEARITY LIMITS
+
+@pytest.mark.parametrize("segment_ohm, length", [(10.0, 0.01), (4.9, None), (-20.0, None)])
+def test_segment_length_must_be_positive(segment_ohm, length):
+    fit = LinearFit(1000.0, 0.0)
+    if length:
+        assert bgr_core.segment_length(segment_ohm, fit) == pytest.approx(length)
+        return
+    with pytest.raises(SizingError, match="not positive") as error:
+        bgr_core.segment_length(segment_ohm, fit)
+    assert error.value.key == "iptat_ua"
+
+
+@pytest.mark.parametrize("current_a, width", [(0.25e-6, 0.5), (0.2499e-6, None), (2e-6, 2.0)])
+def test_least_mirror_width(current_a, width):
+    density = 1e-6               # A per um
+    if width:
+        assert bgr_core.mirror_width(current_a, density) == width
+        return
+    with pytest.raises(SizingError, match="below 0.5 um") as error:
+        bgr_core.mirror_width(current_a, density)
+    assert error.value.key == "iptat_ua"
+
+
+# The middle of three points on R = 3000 L is moved by the factor. The least-squares line
+# then misses a point by 0.497 % at 0.58 % and by 0.506 % at 0.59 %, against 0.5 %.
+@pytest.mark.parametrize("factor, linear", [
+    (1.0058, True), (1.0059, False), (0.9942, True), (0.9941, False),
+])
+def test_resistor_linearity_limit(factor, linear):
+    lengths = (2.0, 4.0, 8.0)
+    resistances = [6000.0, 12000.0 * factor, 24000.0]
+    if linear:
+        fit = devices.linear_fit(lengths, resistances, "case")
+        assert fit.slope == pytest.approx(3000.0, rel=0.01)
+        return
+    with pytest.raises(SimulationError, match="not linear"):
+        devices.linear_fit(lengths, resistances, "case")
+
+
+def test_resistor_fit_refuses_a_non_positive_resistance():
+    with pytest.raises(SimulationError, match="not linear"):
+        devices.linear_fit((2.0, 4.0, 8.0), (0.0, 0.0, 0.0), "case")
 
 
 # DEVICE LOOK-UPS
@@ -131,13 +193,19 @@ def read_outputs(root):
     return {name: (root / name).read_bytes() for name in OUTPUTS}
 
 
-def test_size_twice_gives_the_committed_files(tmp_path):
+def test_size_twice_gives_the_committed_files(tmp_path, capsys):
     (tmp_path / "spec").mkdir()
     shutil.copy(ROOT / "spec" / "tempsens.toml", tmp_path / "spec" / "tempsens.toml")
     spec = str(tmp_path / "spec" / "tempsens.toml")
 
     assert main(["--root", str(tmp_path), "size", spec]) == 0
     first = read_outputs(tmp_path)
+    printed = capsys.readouterr().out
+    for sweep in ("res_segment", "pfet_sweep"):
+        assert re.search(rf"^ngspice +{sweep} in ", printed, re.MULTILINE)
+    summary = (tmp_path / "build" / "walts" / "size" / "summary.md").read_text()
+    assert "| R1, R_P | 4 and 46 segments, K = 11.5" in summary
+    assert summary in printed
     assert main(["--root", str(tmp_path), "size", spec]) == 0
     assert read_outputs(tmp_path) == first
     assert first == read_outputs(ROOT), "committed outputs differ from walts size on the table"

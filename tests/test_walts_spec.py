@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from walts.cli import main
+from walts.spec import BGR_CORE_KEYS, SpecError, load_table
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "tempsens.toml"
@@ -74,6 +75,87 @@ def test_wrong_type_names_file_line_and_key(tmp_path, capsys, old, new, key):
     assert f"tempsens.toml:{line}:" in error and key in error
     assert before == after
 
+
+def replace_value(text, key, value):
+    lines = [f"{key} = {value}" if row.split("=")[0].strip() == key else row
+             for row in text.splitlines()]
+    assert f"{key} = {value}" in lines
+    return "\n".join(lines) + "\n"
+
+
+def read_with(tmp_path, key, value):
+    return load_table(write_spec(tmp_path, replace_value(good_text(), key, value)), "bgr_core")
+
+
+# RANGES
+
+NUMBERS = sorted(BGR_CORE_KEYS)
+
+
+@pytest.mark.parametrize("key", NUMBERS)
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_nan_and_inf_are_refused(tmp_path, key, value):
+    with pytest.raises(SpecError, match=rf"tempsens.toml:\d+: \[bgr_core\] {key}:"):
+        read_with(tmp_path, key, value)
+
+
+def test_integer_is_accepted_for_a_number(tmp_path):
+    table = read_with(tmp_path, "temp_c", "27")
+    assert table["temp_c"] == 27.0 and isinstance(table["temp_c"], float)
+    assert read_with(tmp_path, "iptat_ua", "2")["iptat_ua"] == 2.0
+
+
+# (key, accepted at the limit, refused just past it)
+LIMITS = [
+    ("iptat_ua", "0.5", "0.499"), ("iptat_ua", "10.0", "10.01"), ("iptat_ua", "0.5", "0"),
+    ("temp_c", "-40", "-40.1"), ("temp_c", "125", "125.1"), ("temp_c", "27", "-300"),
+    ("k_ratio", "0.001", "0"), ("k_ratio", "100", "100.1"),
+    ("k_step_max", "0.01", "0"), ("k_step_max", "1.0", "1.01"),
+    ("pnp_ratio", "8", "0"),
+    ("mirror_l_um", "0.15", "0.149"), ("mirror_l_um", "20", "20.1"),
+    ("mirror_vov_v", "0.1", "0.099"), ("mirror_vov_v", "0.5", "0.501"), ("mirror_vov_v", "0.19", "5"),
+    ("pullup_w_um", "0.42", "0.419"), ("pullup_w_um", "100", "100.1"),
+    ("pullup_l_um", "0.15", "0.149"), ("pullup_l_um", "100", "100.1"),
+]
+
+
+@pytest.mark.parametrize("key, inside, past", LIMITS)
+def test_range_limits(tmp_path, key, inside, past):
+    assert read_with(tmp_path, key, inside)[key] == float(inside)
+    with pytest.raises(SpecError, match=rf"tempsens.toml:\d+: \[bgr_core\] {key}: must be"):
+        read_with(tmp_path, key, past)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("temp_c", "-300"), ("iptat_ua", "1e-9"), ("mirror_vov_v", "5"), ("iptat_ua", "0"),
+])
+def test_out_of_range_is_refused_before_any_sweep(tmp_path, capsys, key, value):
+    path = write_spec(tmp_path, replace_value(good_text(), key, value))
+    line = next(number for number, row in enumerate(path.read_text().splitlines(), 1)
+                if row.startswith(f"{key} ="))
+    code, error, before, after = run_size(tmp_path, path, capsys)
+    assert code != 0
+    assert f"tempsens.toml:{line}: [bgr_core] {key}: must be" in error
+    assert before == after
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("k_step_max", "0.34", "cannot be placed symmetrically"),
+    ("k_step_max", "0.001", "more than 100 R1 segments"),
+    ("k_ratio", "0.01", "gives no R_P segment"),
+    ("pnp_ratio", "9", "odd square"),
+])
+def test_sizing_errors_name_file_line_and_key(tmp_path, capsys, key, value, words):
+    path = write_spec(tmp_path, replace_value(good_text(), key, value))
+    line = next(number for number, row in enumerate(path.read_text().splitlines(), 1)
+                if row.startswith(f"{key} ="))
+    code, error, before, after = run_size(tmp_path, path, capsys)
+    assert code != 0
+    assert f"tempsens.toml:{line}: [bgr_core] {key}:" in error and words in error
+    assert before == after
+
+
+# OTHER BAD INPUT
 
 @pytest.mark.parametrize("old, new, named", [
     ("iptat_ua = 2.0", "iptat_ua = -2.0", "iptat_ua"),

@@ -8,11 +8,16 @@ CHARGE = 1.602176634e-19        # C
 ZERO_CELSIUS = 273.15           # K
 
 MAX_R1_SEGMENTS = 100
+MIN_MIRROR_W_UM = 0.5
 MIRROR_ORDER = ("DUMMY", "ITA", "VPTAT", "VCTAT", "VR1", "IBIAS", "ITB", "DUMMY")
 
 
 class SizingError(WaltsError):
-    pass
+    """A table value that the sizing cannot serve; key names the table entry to change."""
+
+    def __init__(self, message, key):
+        super().__init__(message)
+        self.key = key
 
 
 @dataclass(frozen=True)
@@ -69,7 +74,7 @@ def r1_segment_count(k_step_max):
     for count in range(1, MAX_R1_SEGMENTS + 1):
         if 1 / count <= k_step_max:
             return count
-    raise SizingError(f"k_step_max = {k_step_max} needs more than {MAX_R1_SEGMENTS} R1 segments")
+    raise SizingError(f"{k_step_max:g} needs more than {MAX_R1_SEGMENTS} R1 segments", "k_step_max")
 
 
 def rp_segment_count(k_ratio, r1_segments):
@@ -89,7 +94,7 @@ def resistor_order(r1_segments, rp_segments):
     if r1_segments % 2 == 1 and total % 2 == 0:
         raise SizingError(
             f"{r1_segments} R1 and {rp_segments} R_P segments cannot be placed symmetrically "
-            "(an odd R1 count needs an odd total); change k_ratio or k_step_max")
+            "(an odd R1 count needs an odd total); change k_step_max or k_ratio", "k_step_max")
     order = ["P"] * total
     for index in range(r1_segments // 2):
         position = (2 * index + 1) * total // (2 * r1_segments)
@@ -104,8 +109,8 @@ def pnp_grid(pnp_ratio):
     """Common-centroid square of units with Q1 in the centre."""
     side = math.isqrt(pnp_ratio + 1)
     if side * side != pnp_ratio + 1 or side % 2 == 0:
-        raise SizingError(
-            f"pnp_ratio = {pnp_ratio} does not fill an odd square around Q1 (8, 24 or 48 do)")
+        raise SizingError(f"{pnp_ratio} does not fill an odd square around Q1 (8, 24 or 48 do)",
+                          "pnp_ratio")
     units = ["Q2"] * (side * side)
     units[len(units) // 2] = "Q1"
     return tuple(units)
@@ -117,16 +122,15 @@ def segment_grid(table):
     r1_segments = r1_segment_count(table["k_step_max"])
     rp_segments = rp_segment_count(table["k_ratio"], r1_segments)
     if rp_segments < 1:
-        raise SizingError(f"k_ratio = {table['k_ratio']} gives no R_P segment")
+        raise SizingError(f"{table['k_ratio']:g} gives no R_P segment on {r1_segments} R1 segments",
+                          "k_ratio")
     return r1_segments, rp_segments, resistor_order(r1_segments, rp_segments)
 
 
 def size_resistors(table, fit):
     target = r1_ohm(table["iptat_ua"] * 1e-6, table["temp_c"], table["pnp_ratio"])
     r1_segments, rp_segments, order = segment_grid(table)
-    length = round(round_to((target / r1_segments - fit.offset) / fit.slope, 0.01), 2)
-    if length <= 0:
-        raise SizingError(f"segment length {length} um is not positive")
+    length = segment_length(target / r1_segments, fit)
     return ResistorSizes(
         r1_ohm=target,
         r1_segments=r1_segments,
@@ -137,25 +141,47 @@ def size_resistors(table, fit):
     )
 
 
+def segment_length(segment_ohm, fit):
+    length = round(round_to((segment_ohm - fit.offset) / fit.slope, 0.01), 2)
+    if length <= 0:
+        raise SizingError(f"gives a segment length of {length:g} um, which is not positive",
+                          "iptat_ua")
+    return length
+
+
+def mirror_width(current_a, density_a_per_um):
+    width = round(round_to(current_a / density_a_per_um, 0.5), 1)
+    if width < MIN_MIRROR_W_UM:
+        raise SizingError(f"gives a mirror width of {width:g} um, below {MIN_MIRROR_W_UM:g} um "
+                          "(raise iptat_ua or lower mirror_vov_v)", "iptat_ua")
+    return width
+
+
+def check_table(table):
+    """Checks that need no sweep, so that bad input fails before any ngspice run."""
+    pnp_grid(table["pnp_ratio"])
+    segment_grid(table)
+
+
 def resistor_fit(table, run_dir):
     return devices.resistor_fit(table["temp_c"], table["iptat_ua"] * 1e-6, run_dir)
 
 
 def size(table, build_dir):
     """Every size of bgr_core from the [bgr_core] table; runs its own sweeps under build_dir."""
-    # table-only checks first, so bad input fails before any sweep
+    check_table(table)
     grid = pnp_grid(table["pnp_ratio"])
-    segment_grid(table)
 
     fit = resistor_fit(table, build_dir / "res_segment")
     resistors = size_resistors(table, fit)
 
     vsg, density = devices.pfet_sweep(table["temp_c"], table["mirror_l_um"],
                                       build_dir / "pfet_mirror")
-    mirror_density = devices.density_at_vov(vsg, density, table["mirror_vov_v"])
-    mirror_w = round(round_to(table["iptat_ua"] * 1e-6 / mirror_density, 0.5), 1)
-    if mirror_w < 0.5:
-        raise SizingError(f"mirror width {mirror_w} um is below 0.5 um")
+    try:
+        mirror_density = devices.density_at_vov(vsg, density, table["mirror_vov_v"])
+    except devices.SimulationError as error:
+        raise SizingError(str(error), "mirror_vov_v") from None
+    mirror_w = mirror_width(table["iptat_ua"] * 1e-6, mirror_density)
 
     return BgrCoreSizes(
         resistors=resistors,

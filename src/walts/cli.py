@@ -2,13 +2,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from walts import WaltsError, bgr_core, predict
+from walts import WaltsError, bgr_core, ngspice, predict
+from walts.bgr_core import SizingError
 from walts.files import write_all
 from walts.layout import bgr_core_sizes_tcl
 from walts.schematic import bgr_core_schematic, bgr_core_symbol
-from walts.spec import load_table
+from walts.spec import SpecError, load_table, where
 
 BUILD = Path("build/walts")
+SECTION = "bgr_core"
 
 
 def _source_name(spec_path, root):
@@ -18,11 +20,53 @@ def _source_name(spec_path, root):
         return spec_path.as_posix()
 
 
+def _read_table(spec_path):
+    table = load_table(spec_path, SECTION)
+    with _named(spec_path):
+        bgr_core.check_table(table)
+    ngspice.model_library()
+    return table
+
+
+class _named:
+    """Turns a SizingError into an error that names the file, the line and the key."""
+
+    def __init__(self, spec_path):
+        self.spec_path = spec_path
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if isinstance(error, SizingError):
+            raise SpecError(f"{where(self.spec_path, SECTION, error.key)} {error}") from None
+        return False
+
+
+def summary(table, sizes, source):
+    resistors = sizes.resistors
+    rows = [
+        ("R1", f"{resistors.r1_ohm / 1e3:.3f} kOhm for {table['iptat_ua']:g} uA at "
+               f"{table['temp_c']:g} C"),
+        ("Segment", f"R = {resistors.fit.slope:.1f} ohm/um * L {resistors.fit.offset:+.1f} ohm, "
+                    f"L = {resistors.res_l_um:.2f} um"),
+        ("R1, R_P", f"{resistors.r1_segments} and {resistors.rp_segments} segments, "
+                    f"K = {resistors.k_ratio:g}, R1 = {resistors.r1_fit_ohm / 1e3:.3f} kOhm"),
+        ("Mirror", f"W = {sizes.mirror_w_um:g} um, L = {sizes.mirror_l_um:g} um "
+                   f"({sizes.mirror_density_ua_per_um:.3f} uA/um at V_ov = {table['mirror_vov_v']:g} V)"),
+        ("Pull-up", f"W = {sizes.pullup_w_um:g} um, L = {sizes.pullup_l_um:g} um"),
+    ]
+    lines = [f"# bgr_core sizes from {source}", "", "| Part | Size |", "|---|---|"]
+    lines += [f"| {part} | {size} |" for part, size in rows]
+    return "\n".join(lines) + "\n"
+
+
 def command_size(arguments):
     root = Path(arguments.root)
     spec_path = Path(arguments.spec)
-    table = load_table(spec_path, "bgr_core")
-    sizes = bgr_core.size(table, root / BUILD / "size")
+    table = _read_table(spec_path)
+    with _named(spec_path):
+        sizes = bgr_core.size(table, root / BUILD / "size")
 
     source = _source_name(spec_path, root)
     outputs = {
@@ -32,25 +76,23 @@ def command_size(arguments):
     }
     changed = write_all(outputs)
 
-    resistors = sizes.resistors
-    print(f"R1        {resistors.r1_ohm / 1e3:.3f} kOhm for {table['iptat_ua']:g} uA at "
-          f"{table['temp_c']:g} C")
-    print(f"segment   R = {resistors.fit.slope:.1f} ohm/um * L {resistors.fit.offset:+.1f} ohm, "
-          f"L = {resistors.res_l_um:.2f} um")
-    print(f"R1, R_P   {resistors.r1_segments} and {resistors.rp_segments} segments, "
-          f"K = {resistors.k_ratio:g}, R1 = {resistors.r1_fit_ohm / 1e3:.3f} kOhm")
-    print(f"mirror    W = {sizes.mirror_w_um:g} um, L = {sizes.mirror_l_um:g} um "
-          f"({sizes.mirror_density_ua_per_um:.3f} uA/um at V_ov = {table['mirror_vov_v']:g} V)")
+    text = summary(table, sizes, source)
+    summary_path = root / BUILD / "size" / "summary.md"
+    summary_path.write_text(text)
+    print(text, end="")
     for path in outputs:
         state = "written" if path in changed else "unchanged"
         print(f"{state:<9} {path}")
+    print(f"summary   {summary_path}")
     return 0
 
 
 def command_predict(arguments):
     root = Path(arguments.root)
-    table = load_table(Path(arguments.spec), "bgr_core")
-    figures, text = predict.run(table, root, Path(arguments.netlist), root / BUILD / "predict")
+    spec_path = Path(arguments.spec)
+    table = _read_table(spec_path)
+    with _named(spec_path):
+        figures, text = predict.run(table, root, Path(arguments.netlist), root / BUILD / "predict")
     print(text)
     failed = [figure.name for figure in figures if not figure.passed]
     if failed:

@@ -11,6 +11,7 @@ PFET_MODEL = "sky130_fd_pr__pfet_01v8"
 
 CORNER = "tt"
 RES_SWEEP_L_UM = (2.0, 4.0, 8.0)
+LINEARITY_LIMIT = 0.005
 PFET_SWEEP_W_UM = 5.0
 PFET_SWEEP_VSD_V = 1.1
 PFET_SWEEP_VDD_V = 1.8
@@ -63,12 +64,16 @@ def resistor_fit(temp_c, current_a, run_dir, lengths_um=RES_SWEEP_L_UM):
     output = ngspice.run(deck, run_dir, "res_segment")
     values = ngspice.printed_values(output, names, run_dir / "res_segment.out")
     resistances = [values[name] for name in names]
-    fit = _least_squares(lengths_um, resistances)
+    return linear_fit(lengths_um, resistances, run_dir)
 
+
+def linear_fit(lengths_um, resistances, source):
+    """Straight line through the segment resistances, refused when a point is 0.5 % off it."""
+    fit = _least_squares(lengths_um, resistances)
     for length, resistance in zip(lengths_um, resistances):
-        if resistance <= 0 or abs(fit.at(length) / resistance - 1) > 0.005:
+        if not resistance > 0 or abs(fit.at(length) / resistance - 1) > LINEARITY_LIMIT:
             raise SimulationError(
-                f"{run_dir}: segment resistance is not linear in L "
+                f"{source}: segment resistance is not linear in L "
                 f"({resistance:.1f} ohm at L = {length:g} um, fit {fit.at(length):.1f})")
     return fit
 

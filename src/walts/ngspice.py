@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -24,14 +25,16 @@ FAILURE_PATTERNS = re.compile(
     r"unknown model|singular matrix|timestep too small|no such",
     re.IGNORECASE)
 
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
 def model_library():
-    pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError(f"PDK_ROOT is not set (it names the folder that holds {KIT})")
     library = Path(pdk_root) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
-        raise SimulationError(f"model library {library} not found (check PDK_ROOT)")
+        raise SimulationError(f"PDK_ROOT = {pdk_root} holds no {KIT} model library ({library})")
     return library
 
 
@@ -50,6 +53,7 @@ def run(deck, run_dir, name, extra_files=None):
         (run_dir / file_name).write_text(text)
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(deck)
+    print(f"ngspice   {name} in {run_dir}", flush=True)
 
     result = subprocess.run([executable, "-b", deck_path.name], cwd=run_dir,
                             capture_output=True, text=True)
@@ -73,7 +77,7 @@ def printed_values(output, names, source):
         if match and match.group(1) in names:
             if match.group(1) in found:
                 raise SimulationError(f"{source}: {match.group(1)} printed more than once")
-            found[match.group(1)] = float(match.group(2))
+            found[match.group(1)] = _number(match.group(2), f"{source}: {match.group(1)}")
     missing = [name for name in names if name not in found]
     if missing:
         raise SimulationError(f"{source}: no value printed for {', '.join(missing)}")
@@ -96,12 +100,19 @@ def read_columns(path, names):
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(header):
             raise SimulationError(f"{path}:{number}: expected {len(header)} columns")
-        try:
-            for name in names:
-                columns[name].append(float(row[header.index(name)]))
-        except ValueError:
-            raise SimulationError(f"{path}:{number}: not a number") from None
+        for name in names:
+            columns[name].append(_number(row[header.index(name)], f"{path}:{number}: {name}"))
     return columns
+
+
+def _number(text, source):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{source} = {text} is not a number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{source} = {text} is not a finite number")
+    return value
 
 
 def _first_failure(output, default="no message"):

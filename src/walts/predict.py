@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -27,10 +28,16 @@ class Figure:
 
     @property
     def relative_error(self):
+        if self.predicted == 0:
+            return math.nan
         return self.difference / self.predicted
 
     @property
     def passed(self):
+        if not (math.isfinite(self.predicted) and math.isfinite(self.simulated)):
+            return False
+        if self.relative_limit is not None and self.predicted == 0:
+            return False
         if self.relative_limit is not None and abs(self.relative_error) > self.relative_limit:
             return False
         if self.absolute_limit is not None and abs(self.difference) > self.absolute_limit:

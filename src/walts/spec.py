@@ -1,6 +1,7 @@
 import math
 import re
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from walts import WaltsError
@@ -10,17 +11,39 @@ class SpecError(WaltsError):
     pass
 
 
-# Keys of each table, with their type and whether they must be positive.
+@dataclass(frozen=True)
+class Key:
+    kind: type
+    low: float = None           # inclusive
+    high: float = None          # inclusive
+    above: float = None         # exclusive lower bound
+    reason: str = ""
+
+    def check(self, value):
+        """None when the value is in range, else the reason."""
+        if self.above is not None and not value > self.above:
+            return f"must be above {self.above:g}"
+        if self.low is not None and self.high is not None and not self.low <= value <= self.high:
+            return f"must be from {self.low:g} to {self.high:g}{self.reason}"
+        if self.low is not None and not value >= self.low:
+            return f"must be at least {self.low:g}{self.reason}"
+        if self.high is not None and not value <= self.high:
+            return f"must be at most {self.high:g}{self.reason}"
+        return None
+
+
+# Ranges are what the sizing can serve, so a value that it would refuse after its
+# sweeps is refused here instead.
 BGR_CORE_KEYS = {
-    "iptat_ua": (float, True),
-    "temp_c": (float, False),
-    "k_ratio": (float, True),
-    "k_step_max": (float, True),
-    "pnp_ratio": (int, True),
-    "mirror_l_um": (float, True),
-    "mirror_vov_v": (float, True),
-    "pullup_w_um": (float, True),
-    "pullup_l_um": (float, True),
+    "iptat_ua": Key(float, low=0.5, high=10.0),
+    "temp_c": Key(float, low=-40.0, high=125.0, reason=" (the sensor's range)"),
+    "k_ratio": Key(float, above=0.0, high=100.0),
+    "k_step_max": Key(float, above=0.0, high=1.0),
+    "pnp_ratio": Key(int, low=1),
+    "mirror_l_um": Key(float, low=0.15, high=20.0, reason=" (pfet_01v8 length)"),
+    "mirror_vov_v": Key(float, low=0.1, high=0.5, reason=" (range of the pfet sweep)"),
+    "pullup_w_um": Key(float, low=0.42, high=100.0, reason=" (pfet_01v8 width)"),
+    "pullup_l_um": Key(float, low=0.15, high=100.0, reason=" (pfet_01v8 length)"),
 }
 
 TYPE_NAMES = {float: "a number", int: "a whole number"}
@@ -29,16 +52,9 @@ TYPE_NAMES = {float: "a number", int: "a whole number"}
 def load_table(path, section, keys=BGR_CORE_KEYS):
     """Read one table of the specification file and check its keys."""
     path = Path(path)
+    text = _read(path)
     try:
-        raw = path.read_bytes()
-    except OSError as error:
-        raise SpecError(f"{path}: cannot read the specification: {error.strerror}") from None
-
-    try:
-        text = raw.decode("utf-8")
         document = tomllib.loads(text)
-    except UnicodeDecodeError:
-        raise SpecError(f"{path}: not a UTF-8 text file") from None
     except tomllib.TOMLDecodeError as error:
         raise SpecError(_toml_message(path, text, error)) from None
 
@@ -48,26 +64,40 @@ def load_table(path, section, keys=BGR_CORE_KEYS):
 
     for key in table:
         if key not in keys:
-            line = _key_line(text, section, key)
-            raise SpecError(f"{path}:{line}: [{section}] {key}: unknown key")
+            raise SpecError(f"{where(path, section, key, text)} unknown key")
 
     values = {}
-    for key, (kind, positive) in keys.items():
+    for key, rule in keys.items():
         if key not in table:
             raise SpecError(f"{path}: [{section}] {key}: key is missing")
         value = table[key]
-        line = _key_line(text, section, key)
-        if not _has_type(value, kind):
-            raise SpecError(
-                f"{path}:{line}: [{section}] {key}: must be {TYPE_NAMES[kind]}, "
-                f"got {type(value).__name__} {value!r}")
-        value = kind(value)
+        if not _has_type(value, rule.kind):
+            raise SpecError(f"{where(path, section, key, text)} must be {TYPE_NAMES[rule.kind]}, "
+                            f"got {type(value).__name__} {value!r}")
+        value = rule.kind(value)
         if not math.isfinite(value):
-            raise SpecError(f"{path}:{line}: [{section}] {key}: must be finite, got {value!r}")
-        if positive and value <= 0:
-            raise SpecError(f"{path}:{line}: [{section}] {key}: must be above 0, got {value!r}")
+            raise SpecError(f"{where(path, section, key, text)} must be finite, got {value!r}")
+        problem = rule.check(value)
+        if problem:
+            raise SpecError(f"{where(path, section, key, text)} {problem}, got {value!r}")
         values[key] = value
     return values
+
+
+def where(path, section, key, text=None):
+    """'FILE:LINE: [SECTION] KEY:' for a message about one key."""
+    if text is None:
+        text = _read(Path(path))
+    return f"{path}:{_key_line(text, section, key)}: [{section}] {key}:"
+
+
+def _read(path):
+    try:
+        return path.read_bytes().decode("utf-8")
+    except OSError as error:
+        raise SpecError(f"{path}: cannot read the specification: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise SpecError(f"{path}: not a UTF-8 text file") from None
 
 
 def _has_type(value, kind):
@@ -88,8 +118,8 @@ def _toml_message(path, text, error):
     lines = text.splitlines()
     source = lines[number - 1].strip() if 0 < number <= len(lines) else ""
     key = re.match(r"\s*([A-Za-z0-9_\-\[\]. ]+?)\s*=", source)
-    where = f" key {key.group(1)}:" if key else ""
-    return f"{path}:{number}:{where} invalid TOML: {reason} (line reads: {source})"
+    at_key = f" key {key.group(1)}:" if key else ""
+    return f"{path}:{number}:{at_key} invalid TOML: {reason} (line reads: {source})"
 
 
 def _key_line(text, section, key):

@@ -1,0 +1,115 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from walts.cli import main
+
+ROOT = Path(__file__).resolve().parents[1]
+REFERENCE = ROOT / "tests" / "cases" / "bgr_core_reference.spice"
+
+
+# STAND-IN NGSPICE
+
+def stand_in(tmp_path, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    if script is not None:
+        path = folder / "ngspice"
+        path.write_text("#!/bin/sh\n" + script)
+        path.chmod(0o755)
+    return folder
+
+
+def project(tmp_path):
+    root = tmp_path / "project"
+    (root / "spec").mkdir(parents=True)
+    (root / "benches").mkdir()
+    shutil.copy(ROOT / "spec" / "tempsens.toml", root / "spec")
+    shutil.copy(ROOT / "benches" / "bgr_core.sp", root / "benches")
+    return root
+
+
+def run_walts(root, command):
+    arguments = ["--root", str(root), command, str(root / "spec" / "tempsens.toml")]
+    if command == "predict":
+        arguments += ["--netlist", str(REFERENCE)]
+    return main(arguments)
+
+
+FAILURES = [
+    (None, "ngspice not found on PATH"),
+    ("echo 'Circuit: stand-in'\nexit 3\n", "ngspice exited with 3"),
+    ("echo 'Error: unknown subckt: x1'\nexit 0\n", "reported a failure"),
+]
+
+
+@pytest.mark.parametrize("command", ["size", "predict"])
+@pytest.mark.parametrize("script, words", FAILURES, ids=["missing", "exit_3", "error_text"])
+def test_failed_ngspice_run_is_an_error(tmp_path, monkeypatch, capsys, command, script, words):
+    root = project(tmp_path)
+    monkeypatch.setenv("PATH", str(stand_in(tmp_path, script)))
+    assert run_walts(root, command) == 2
+    assert words in capsys.readouterr().err
+    assert not (root / "xschem").exists() and not (root / "layout").exists()
+
+
+# KIT
+
+def test_wrong_kit_fails_at_once(tmp_path, monkeypatch, capsys):
+    root = project(tmp_path)
+    kit = tmp_path / "nokit"
+    kit.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setenv("PATH", str(stand_in(tmp_path, "exit 0\n")))
+    for command in ("size", "predict"):
+        assert run_walts(root, command) == 2
+        error = capsys.readouterr().err
+        assert f"PDK_ROOT = {kit} holds no sky130A model library" in error
+    assert not (root / "build").exists()
+
+
+def test_unset_kit_is_named(tmp_path, monkeypatch, capsys):
+    root = project(tmp_path)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert run_walts(root, "size") == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    assert not (root / "build").exists()
+
+
+# MAKEFILE AND COMMITTED FILES
+
+@pytest.mark.parametrize("name", ["PDK_ROOT", "PYTHON_EXE"])
+def test_make_names_an_unset_variable(name):
+    environment = {key: value for key, value in os.environ.items() if key != name}
+    result = subprocess.run(["make", "-n", "size"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert f"{name} is not set" in result.stderr
+
+
+def test_xschemrc_stops_on_an_unset_kit(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    environment["HOME"] = str(tmp_path)
+    (tmp_path / ".xschem").mkdir()
+    result = subprocess.run(
+        ["xschem", "--rcfile", "xschem/xschemrc", "-n", "-s", "-q", "-x", "-o", str(tmp_path),
+         "xschem/bgr_core.sch"], cwd=ROOT, env=environment, capture_output=True, text=True,
+        timeout=120)
+    assert result.returncode != 0
+    assert not (tmp_path / "bgr_core.spice").exists()
+
+
+def test_no_machine_path_in_a_committed_file():
+    listed = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True)
+    if listed.returncode != 0:
+        pytest.fail(f"git ls-files failed: {listed.stderr}")
+    found = []
+    for name in listed.stdout.split():
+        text = (ROOT / name).read_text(errors="replace")
+        for prefix in ("/opt/", "/root/", "/work/", "/home/", "/tmp/"):
+            if prefix in text:
+                found.append(f"{name}: {prefix}")
+    assert not found

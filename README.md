@@ -11,7 +11,7 @@ The sensor turns temperature into the frequency of a square wave. A bandgap core
 | PWRUP_1V8 | input | high to run, low for power-down |
 | OSC_TEMP_1V8 | output | square wave whose frequency rises with temperature, held low in power-down |
 
-The specification is `signoff/tempsens.limits.toml`, a copy of the locked table, and the items that are not built or not met yet are listed in `signoff/pending`.
+The specification is `signoff/tempsens.limits.toml`, a copy of the locked table. The items that are not built or not met yet are listed in `signoff/pending`.
 
 ## Cells
 
@@ -20,7 +20,7 @@ The specification is `signoff/tempsens.limits.toml`, a copy of the locked table,
 | `bgr_core` | schematic written by WALTS, layout from a Magic generator, DRC, LVS and extraction in `signoff run` |
 | `bgr_ota`, `bgr`, `cmp`, `relax`, `tempsens`, `sar_cdac`, `sar_cmp` | not built yet |
 
-`bgr_core` holds Q1 and eight separate Q2 units of `pnp_05v5_W3p40L3p40` in a 3x3 common-centroid array inside a p+ guard ring on VSS, R1 and R_P as interdigitated strings of equal `res_xhigh_po_0p69` segments with a dummy at each end, and the long-channel PMOS mirror with its power-down pull-up.
+`bgr_core` holds Q1 and eight separate Q2 units of `pnp_05v5_W3p40L3p40` in a 3x3 common-centroid array inside a p+ guard ring on VSS, R1 and R_P as interdigitated strings of equal `res_xhigh_po_0p69` segments with a dummy at each end, and the long-channel PMOS mirror with its power-down pull-up. Its sizes, its prediction check and its extracted figures are in `doc/bgr_core.md`.
 
 | Port | Description |
 |---|---|
@@ -34,20 +34,52 @@ The specification is `signoff/tempsens.limits.toml`, a copy of the locked table,
 | ITA, ITB | timing current outputs |
 | IBIAS | bias current output |
 
+## Set-up
+
+The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem`, `magic`, `netgen`, `klayout`, `make` and `python3` (3.11). Two variables must be set:
+
+| Variable | Meaning |
+|---|---|
+| `PDK_ROOT` | the folder that holds `sky130A` |
+| `PYTHON_EXE` | a Python that has the `klayout` module, for the layout checks |
+
+`make` and `make test` stop with a message that names either variable when it is unset. Both commands prepare their own Python environment on first use: a virtual environment in `build/venv` that sees the system packages and adds pytest and WALTS (`pip install -e .`), which needs PyPI once. Nothing else has to be installed by hand. `.ci/run` installs the Debian packages that the flow uses (`make`, `patch`, `rsync`, `time`) and calls `make test`.
+
 ## Use
 
-| Command | What it does |
-|---|---|
-| `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off |
-| `make test` | netlists every schematic, builds every layout, runs pytest and the prediction check, then `signoff run signoff/tempsens.toml` |
-| `make predict` | sizes, netlists and compares WALTS's predicted I_PTAT and V_CTAT with ngspice at tt, 1.8 V and 27 C |
-| `make guard-ring` | checks with KLayout that the PNP array of `bgr_core` lies inside a closed p+ tap ring on VSS |
+| Command | What it does | Time on 8 cores |
+|---|---|---|
+| `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off | about 1.5 min |
+| `make test` | netlists every schematic, builds every layout, runs pytest and the prediction check, then `signoff run signoff/tempsens.toml` | about 2 min |
+| `make predict` | sizes, netlists and compares WALTS's predicted I_PTAT and V_CTAT with ngspice at tt, 1.8 V and 27 C | about 20 s |
+| `make guard-ring` | checks with KLayout that the PNP array of `bgr_core` lies inside a closed p+ tap ring on VSS | a few seconds |
 
-Everything generated lands in `build/`, which is never committed.
+The times are those of the runs named in `doc/bgr_core.md`.
+
+`signoff` is the project's sign-off. Only `SIGNOFF PASS` on the last line of `signoff run signoff/tempsens.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is today's verdict: the five binding rows of the specification wait for the oscillator and power benches. A run leaves its results in `build/signoff/tempsens/`:
+
+| File | Contents |
+|---|---|
+| `spec/table.md` | every row with its worst value and where it occurs |
+| `spec/values.csv` | every printed figure at every corner and temperature |
+| `report.json` | the verdict, the figures and each check with its items |
+
+## Views
+
+Generated files land in `build/`, which is never committed, with one exception. `walts size spec/tempsens.toml` rewrites `xschem/bgr_core.sch`, `xschem/bgr_core.sym` and `layout/bgr_core_sizes.tcl`, which are committed and each say that `walts size` generated them. A second run on the same table changes none of them.
+
+| View | How to open it, from the project root |
+|---|---|
+| schematic | `xschem --rcfile xschem/xschemrc xschem/bgr_core.sch` (without the project's rc file the kit's symbols, the PNP among them, are missing) |
+| layout in Magic | `cd build/layout && magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc bgr_core.mag` |
+| layout in KLayout | `klayout build/layout/bgr_core.gds` |
+| netlist | `build/xschem/bgr_core.spice`, and the extracted one in `build/signoff/tempsens/netlists/bgr_core.spice` |
 
 ## WALTS
 
-WALTS is installed with `pip install -e .` and gives the command `walts` (Python 3.11). `walts size spec/tempsens.toml` rewrites `xschem/bgr_core.sch`, `xschem/bgr_core.sym` and `layout/bgr_core_sizes.tcl`, and a second run on the same table changes none of them. A missing or garbled table stops it with an error that names the file and the key, and then it writes nothing. `walts predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice` is the prediction check, which fails when I_PTAT is more than 10 % or V_CTAT more than 10 mV away from the simulation. The sizes, the prediction and the extracted figures of `bgr_core` are in `doc/bgr_core.md`.
+`walts size spec/tempsens.toml` sizes `bgr_core` and prints its sizes, which it also writes to `build/walts/size/summary.md`. `walts predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice` is the prediction check, which fails when I_PTAT is more than 10 % or V_CTAT more than 10 mV away from the simulation. Both print a line as each ngspice run starts.
+
+A missing or garbled table, or a value outside the range that the sizing can serve, stops either command with an error that names the file, the line and the key, before any simulation runs, and then nothing is written. A missing ngspice, a failed ngspice run or a wrong kit under `PDK_ROOT` stops them too.
 
 ## Faults
 
@@ -57,9 +89,3 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 |---|---|---|
 | `ln8_as_8` | ln(8) replaced by 8 in WALTS | `make predict` fails on I_PTAT and V_CTAT |
 | `no_pnp_guard_ring` | guard ring around the PNP array deleted from the generator | `make guard-ring` fails |
-
-## Tools
-
-The project needs these tools on PATH: `signoff`, `ngspice`, `xschem`, `magic`, `netgen` and `klayout`, with the SKY130 kit under `$PDK_ROOT` and a Python that has the `klayout` module in `$PYTHON_EXE`. `.ci/run` installs the Debian and Python packages that the flow uses and calls `make test`.
-
-`signoff` is the project's sign-off. Only `SIGNOFF PASS` on the last line of `signoff run signoff/tempsens.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
