@@ -10,6 +10,9 @@ from walts.cli import main
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "tests" / "cases" / "bgr_core_reference.spice"
 
+# built from parts so that this file does not hold them
+MACHINE_PATHS = tuple(f"/{folder}/" for folder in ("opt", "root", "work", "home", "tmp"))
+
 
 # STAND-IN NGSPICE
 
@@ -109,7 +112,7 @@ def test_no_machine_path_in_a_committed_file():
     found = []
     for name in listed.stdout.split():
         text = (ROOT / name).read_text(errors="replace")
-        for prefix in ("/opt/", "/root/", "/work/", "/home/", "/tmp/"):
+        for prefix in MACHINE_PATHS:
             if prefix in text:
                 found.append(f"{name}: {prefix}")
     assert not found
