@@ -13,30 +13,21 @@ REFERENCE = ROOT / "tests" / "cases" / "bgr_core_reference.spice"
 
 # TOLERANCES
 
-@pytest.mark.parametrize("simulated, passed", [
-    (2.19, True), (2.21, False), (1.81, True), (1.79, False), (1.0, False), (4.0, False),
+# 1 / 10 is exactly the limit 0.1 in floating point, so 10 against 11 or 9 sits on it.
+@pytest.mark.parametrize("predicted, simulated, passed", [
+    (2.0, 2.19, True), (2.0, 2.21, False), (2.0, 1.81, True), (2.0, 1.79, False),
+    (2.0, 1.0, False), (2.0, 4.0, False),
+    (10.0, 11.0, True), (10.0, 9.0, True), (10.0, 11.0001, False), (10.0, 8.9999, False),
 ])
-def test_iptat_tolerance(simulated, passed):
-    assert predict.iptat_figure(2.0, simulated).passed is passed
+def test_iptat_tolerance(predicted, simulated, passed):
+    assert predict.iptat_figure(predicted, simulated).passed is passed
 
 
 @pytest.mark.parametrize("simulated, passed", [
     (0.7095, True), (0.7105, False), (0.6905, True), (0.6895, False),
-])
-def test_vctat_tolerance(simulated, passed):
-    assert predict.vctat_figure(0.700, simulated).passed is passed
-
-
-# 1 / 10 is exactly the limit 0.1 in floating point, so these sit on the limit itself.
-@pytest.mark.parametrize("simulated, passed", [(11.0, True), (9.0, True), (11.0001, False), (8.9999, False)])
-def test_iptat_tolerance_at_the_limit(simulated, passed):
-    assert predict.iptat_figure(10.0, simulated).passed is passed
-
-
-@pytest.mark.parametrize("simulated, passed", [
     (0.70999, True), (0.71001, False), (0.69001, True), (0.68999, False),
 ])
-def test_vctat_tolerance_near_the_limit(simulated, passed):
+def test_vctat_tolerance(simulated, passed):
     assert predict.vctat_figure(0.700, simulated).passed is passed
 
 
@@ -78,7 +69,7 @@ def test_vctat_is_read_at_the_predicted_current(monkeypatch, tmp_path):
 
     # R1 = 4 x (3154.6 x 2.13 - 2.8) = 26866.0 ohm, and V_T ln 8 = 53.785 mV at 27 C
     assert iptat_ua == pytest.approx(53.785e-3 / 26866.0 * 1e6, rel=1e-4)
-    # 2.002 uA lies half an octave of four above 1 uA
+    # log base 4 of 2.002 is 0.5007, so V_CTAT is half way between 0.60 and 0.64 V
     assert vctat_v == pytest.approx(0.60 + 0.04 * math.log(iptat_ua) / math.log(4), abs=1e-5)
     assert vctat_v == pytest.approx(0.6200, abs=2e-4)
 
