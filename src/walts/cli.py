@@ -1,5 +1,6 @@
 import argparse
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from walts import WaltsError, bgr_core, ngspice, predict
@@ -28,19 +29,13 @@ def _read_table(spec_path):
     return table
 
 
-class _named:
+@contextmanager
+def _named(spec_path):
     """Turns a SizingError into an error that names the file, the line and the key."""
-
-    def __init__(self, spec_path):
-        self.spec_path = spec_path
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, error, trace):
-        if isinstance(error, SizingError):
-            raise SpecError(f"{where(self.spec_path, SECTION, error.key)} {error}") from None
-        return False
+    try:
+        yield
+    except SizingError as error:
+        raise SpecError(f"{where(spec_path, SECTION, error.key)} {error}") from None
 
 
 def summary(table, sizes, source):
