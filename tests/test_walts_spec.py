@@ -83,6 +83,11 @@ def replace_value(text, key, value):
     return "\n".join(lines) + "\n"
 
 
+def key_line(path, key):
+    return next(number for number, row in enumerate(path.read_text().splitlines(), 1)
+                if row.startswith(f"{key} ="))
+
+
 def read_with(tmp_path, key, value):
     return load_table(write_spec(tmp_path, replace_value(good_text(), key, value)), "bgr_core")
 
@@ -131,8 +136,7 @@ def test_range_limits(tmp_path, key, inside, past):
 ])
 def test_out_of_range_is_refused_before_any_sweep(tmp_path, capsys, key, value):
     path = write_spec(tmp_path, replace_value(good_text(), key, value))
-    line = next(number for number, row in enumerate(path.read_text().splitlines(), 1)
-                if row.startswith(f"{key} ="))
+    line = key_line(path, key)
     code, error, before, after = run_size(tmp_path, path, capsys)
     assert code != 0
     assert f"tempsens.toml:{line}: [bgr_core] {key}: must be" in error
@@ -147,8 +151,7 @@ def test_out_of_range_is_refused_before_any_sweep(tmp_path, capsys, key, value):
 ])
 def test_sizing_errors_name_file_line_and_key(tmp_path, capsys, key, value, words):
     path = write_spec(tmp_path, replace_value(good_text(), key, value))
-    line = next(number for number, row in enumerate(path.read_text().splitlines(), 1)
-                if row.startswith(f"{key} ="))
+    line = key_line(path, key)
     code, error, before, after = run_size(tmp_path, path, capsys)
     assert code != 0
     assert f"tempsens.toml:{line}: [bgr_core] {key}:" in error and words in error
