@@ -13,7 +13,7 @@ XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q 
 WALTS := PYTHONPATH=src $(PYTHON) -m walts
 CELLS := bgr_core
 
-.PHONY: all venv size netlist layout guard-ring predict signoff test pytest clean
+.PHONY: all venv size netlist layout guard-ring predict card signoff test pytest clean
 
 all: size netlist layout signoff
 
@@ -53,6 +53,12 @@ guard-ring: build/layout/bgr_core.gds
 predict: size netlist
 	$(WALTS) predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice
 
+# CARD VIEW
+# The sign-off models drop the temperature coefficient of res_xhigh_po, so the law is
+# also judged on the kit's libs.tech/ngspice models here.
+card: netlist
+	$(WALTS) card --netlist build/xschem/bgr_core.spice
+
 # SIGN-OFF
 signoff: netlist layout
 	signoff run signoff/tempsens.toml
@@ -60,7 +66,7 @@ signoff: netlist layout
 pytest: $(VENV)/installed netlist layout
 	$(PYTHON) -m pytest -q tests
 
-test: pytest predict
+test: pytest predict card
 	time -f 'signoff run CPU time: %U s user, %S s system, %e s elapsed' \
 		signoff run signoff/tempsens.toml
 

@@ -119,17 +119,17 @@ The extracted ``bgr_core`` was run at every locked corner, its bench, layout and
      - high
      - The combined models that the sign-off loads drop the temperature coefficient of ``res_xhigh_po``, so an R_P in that material passes the flat view (0.75 C) and misses the card view (5.89 C).
      - R_P mixes ``res_xhigh_po`` with a positive-coefficient kit resistor, and a card-view make target stands in for what ``signoff`` cannot see.
-     - The card target in ``make test`` and a hand comparison of one segment of each material against the model card. To come. The deck ``tests/cases/res_segment_views.sp`` gives the segment in both views (present, run by hand).
+     - Present: ``make card`` runs in ``make test`` (worst 1.96 C, card view, ll and lh, -40 C), ``signoff/pending`` holds the 'tool:' row ``brief:tool:card_view``, and pytest runs ``tests/cases/res_segment_views.sp`` in both views against a hand calculation from the model card (``doc/bgr_core.md``).
    * - R13
      - medium
      - One mirror finger per branch leaves about 4 % sigma between the timing currents.
      - At least four fingers per branch, ITA with ITB and VCTAT with VR1 in common centroid.
-     - 20-sample stretch rows of ITB/ITA sigma and of the highest V_PTAT. To come.
+     - Present: stretch rows ``bgr_core_mirror_sigma`` (sigma of ITB/ITA over 20 samples at -40 C, at most 1 %, 0.80 %) and ``bgr_core_vptat_max_mc`` (0.779 V at most). Four 2/12 um fingers per branch in two common-centroid rows.
    * - R14
      - medium
      - VG sits near 0.41 V at sf, -40 C and 1.7 V.
      - WALTS checks the OTA output range against the lowest VG of every corner.
-     - A WALTS unit test on each side of the limit, and the ``bgr`` bench at the crossings. To come.
+     - A WALTS unit test on each side of the limit, and the ``bgr`` bench at the crossings. To come with ``bgr_ota``. The longer mirror (L = 12 um for R13) lowers VG to 0.346 V at ss_1v7 and -40 C, which the ``bgr_core`` bench now prints as ``vg_v``.
    * - R15
      - low
      - The bench amplifier's gain of 2000 left VR1 0.14 to 0.22 mV below VCTAT, an error of 0.2 to 0.5 % in I_PTAT that changes with temperature.
@@ -144,12 +144,12 @@ The extracted ``bgr_core`` was run at every locked corner, its bench, layout and
      - high
      - The mixed R_P reaches about 2 C, and the card set's resistor corners set the worst case.
      - The law is budgeted at 2.0 C over both views and every corner, and the comparator headroom check takes references up to 0.95 V.
-     - WALTS prints both views' error at every corner, and the card target runs ll, hh, hl and lh. To come.
+     - Present: ``walts size`` prints both views' error at every corner, ``make card`` runs both views at every locked corner and at ll, hh, hl and lh, and the stretch rows ``bgr_core_law`` (at most 2.0 C) and ``bgr_core_vptat_max`` (at most 0.95 V) hold the flat view at every locked corner. The comparator headroom check comes with ``cmp``.
    * - R18
      - medium
      - The ratio of the two resistor materials moves with no corner.
      - WALTS and the card target print the ratio case at plus and minus 16 %.
-     - A WALTS test with the second sheet moved by 16 %. To come.
+     - Present: ``walts size`` and ``make card`` print the ratio case (2.51 C and 2.52 C at worst), WALTS prefers among close mixes the one with the smaller ratio error, and pytest holds the sheet factor of the law against a hand calculation.
    * - R19
      - high
      - The plan's well diode was the p+ to n-well junction, not the n-well to substrate one.
@@ -159,4 +159,4 @@ The extracted ``bgr_core`` was run at every locked corner, its bench, layout and
      - low
      - The plan said that R1 falls by 11 % over temperature in the card view, where it falls by 20 %.
      - The sentence was corrected.
-     - The hand comparison of R12. To come.
+     - Present: the hand comparison of R12 (the card segment of ``res_xhigh_po`` falls by 20 % from -40 to 125 C).

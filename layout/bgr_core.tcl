@@ -6,6 +6,8 @@ source layout/bgr_core_sizes.tcl
 set grid 0.005
 set via_size 0.26
 set via_pad 0.32
+set via2_size 0.28
+set via2_pad 0.4
 set ring_width 0.6
 set ring_gap 0.4
 set ring_strip 0.17
@@ -14,16 +16,31 @@ set route_width 0.4
 set route_space 0.3
 set tap_to_res 0.6
 set res_space 0.48
-set row_gap 1.0
+# rows 1.3 um apart: the kit's rpm and urpm markers (0.2 um round each bar,
+# and gaps under 0.84 um closed) then stay apart between the rows, so that
+# bars of the two materials that meet corner to corner leave no marker
+# narrower than 1.27 um
+set row_gap 1.3
 set head_track0 0.24
 set head_track_pitch 0.55
 set channel_gap 0.4
-set mirror_space 0.5
 set well_margin 0.3
+set m3_width 0.4
+set m3_space 0.3
+
+# the kit models that this generator can draw
+set res_letters {A P S D}
+set res_kit_models {sky130_fd_pr__res_xhigh_po_0p69 sky130_fd_pr__res_high_po_0p69}
+set branches {VCTAT VR1 ITA ITB VPTAT IBIAS}
+set port_order {VDDI VSS PWRUP VG VCTAT VR1 VPTAT ITA ITB IBIAS}
 
 # HELPERS
 proc units_of {um} {
     return [expr {int(round($um / $::grid))}]
+}
+
+proc on_grid {um} {
+    return [expr {[units_of $um] * $::grid}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -40,12 +57,21 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 proc via1 {x y} {
-    set half [expr {$::via_pad / 2.0}]
-    rect metal1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect metal2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    set half [expr {$::via_size / 2.0}]
-    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    square metal1 $x $y $::via_pad
+    square metal2 $x $y $::via_pad
+    square via1 $x $y $::via_size
+}
+
+proc via2 {x y} {
+    square metal2 $x $y $::via2_pad
+    square metal3 $x $y $::via2_pad
+    square via2 $x $y $::via2_size
 }
 
 # a closed ring of one layer, given by its outer box
@@ -95,7 +121,7 @@ proc layer_bbox {cell layer {area {}}} {
 }
 
 # places a kit device with its bounding box's lower left corner at x y;
-# returns the cell's name and the offset from cell to top coordinates
+# returns the cell's name, the offset from cell to top coordinates and the size
 proc place {name device parameters x y} {
     box values [units_of $x] [units_of $y] [units_of $x] [units_of $y]
     magic::gencell sky130::$device $name {*}$parameters
@@ -114,6 +140,26 @@ proc place {name device parameters x y} {
     return [list $cell [expr {$x - $x1}] [expr {$y - $y1}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
+# draws a kit device into a scratch cell, which is never saved, to learn its
+# size before it is placed; returns the cell and the offset from its own
+# coordinates to those of its lower left corner, and its size
+proc measure {device parameters} {
+    load $::scratch_cell -silent
+    set name probe[incr ::probe_index]
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$parameters
+    if {[instance list exists $name] eq {}} {
+        load $::top_cell -silent
+        error "the kit's generator drew no $device"
+    }
+    set cell [instance list celldef $name]
+    load $cell -silent
+    select top cell
+    lassign [to_um [box values]] x1 y1 x2 y2
+    load $::top_cell -silent
+    return [list $cell [expr {-$x1}] [expr {-$y1}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
 proc shift {values dx dy} {
     lassign $values x1 y1 x2 y2
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
@@ -124,9 +170,17 @@ proc mid {a b} {
 }
 
 proc port_label {name layer x1 y1 x2 y2} {
+    set index [lsearch -exact $::port_order $name]
+    if {$index < 0} {
+        error "$name is no port of bgr_core"
+    }
+    if {[info exists ::labelled($name)]} {
+        error "the port $name is labelled twice"
+    }
+    set ::labelled($name) 1
     box values [units_of $x1] [units_of $y1] [units_of $x2] [units_of $y2]
     label $name FreeSans 0.3um 0 0 0 c $layer
-    port make [incr ::port_index]
+    port make [expr {$index + 1}]
 }
 
 # START
@@ -137,9 +191,10 @@ if {abs([cif scale out] - $grid) > 1e-6} {
 }
 file mkdir build/layout
 set top_cell bgr_core
+set scratch_cell bgr_core_scratch
+set probe_index 0
 set drawn_cells {}
 load $top_cell -silent
-set port_index 0
 
 # PNP ARRAY AND GUARD RING
 set pnp_model $bgr_core(pnp_model)
@@ -195,26 +250,100 @@ foreach key [array names pnp] {
 }
 
 # RESISTOR ARRAY
-set res_model $bgr_core(res_model)
-set res_parameters [dict merge [sky130::${res_model}_defaults] \
-    [list w $bgr_core(res_w) l $bgr_core(res_l) guard 0]]
-set res_order $bgr_core(res_order)
-set res_count [llength $res_order]
-if {$res_count % 2} {
-    error "res_order holds $res_count segments, which do not fold into two equal rows"
+# Every letter of res_rows is one bar of one kit model: A of R1, P and S of
+# R_P (two materials in one chain), D a dummy.
+set res_models $bgr_core(res_models)
+if {[llength $res_models] % 2} {
+    error "res_models is no list of letters and models: {$res_models}"
 }
-foreach letter $res_order {
-    if {$letter ni {A P D}} {
-        error "res_order holds an unknown segment '$letter'"
+dict for {letter model} $res_models {
+    if {$letter ni $res_letters} {
+        error "res_models names an unknown segment '$letter' (known: $res_letters)"
+    }
+    if {$model ni $res_kit_models} {
+        error "res_models gives $letter the model $model, which this generator does not draw\
+            (only [join $res_kit_models { and }])"
     }
 }
-foreach {letter expected} [list A $bgr_core(r1_segments) P $bgr_core(rp_segments)] {
-    set found [llength [lsearch -all -exact $res_order $letter]]
+foreach letter {A P D} {
+    if {![dict exists $res_models $letter]} {
+        error "res_models gives no model for the segment '$letter'"
+    }
+}
+set res_rows $bgr_core(res_rows)
+if {[llength $res_rows] != 2} {
+    error "res_rows holds [llength $res_rows] rows, not two"
+}
+set res_columns [llength [lindex $res_rows 0]]
+if {[llength [lindex $res_rows 1]] != $res_columns} {
+    error "res_rows holds rows of $res_columns and [llength [lindex $res_rows 1]] segments, not of equal length"
+}
+if {$res_columns == 0} {
+    error "res_rows holds no segment"
+}
+foreach row_letters $res_rows {
+    foreach letter $row_letters {
+        if {![dict exists $res_models $letter]} {
+            error "res_rows holds an unknown segment '$letter'"
+        }
+    }
+}
+set all_letters [concat {*}$res_rows]
+foreach {letters expected what} [list {A} $bgr_core(r1_segments) r1_segments \
+        {P S} $bgr_core(rp_segments) rp_segments] {
+    set found 0
+    foreach letter $letters {
+        incr found [llength [lsearch -all -exact $all_letters $letter]]
+    }
     if {$found != $expected} {
-        error "res_order holds $found $letter segments, not $expected"
+        error "res_rows holds $found [join $letters { and }] segments, not the $expected of $what"
     }
 }
-set res_columns [expr {$res_count / 2}]
+
+# mirror sizes, checked before the resistors and the mirror are drawn
+set mos_model $bgr_core(mirror_model)
+set fingers $bgr_core(mirror_fingers)
+if {![string is integer -strict $fingers] || $fingers < 1} {
+    error "mirror_fingers is '$fingers', not a positive whole number"
+}
+set mirror_rows $bgr_core(mirror_rows)
+if {[llength $mirror_rows] != 2} {
+    error "mirror_rows holds [llength $mirror_rows] rows, not two"
+}
+set mirror_count [llength [lindex $mirror_rows 0]]
+if {[llength [lindex $mirror_rows 1]] != $mirror_count} {
+    error "mirror_rows holds rows of $mirror_count and [llength [lindex $mirror_rows 1]] slots,\
+        which do not align"
+}
+foreach row {0 1} {
+    set order [lindex $mirror_rows $row]
+    foreach net $order {
+        if {$net ni [concat DUMMY $branches]} {
+            error "mirror row $row holds an unknown slot '$net'"
+        }
+    }
+    if {$order ne [lreverse $order]} {
+        error "mirror row $row {$order} is not symmetric about its middle"
+    }
+    set first [lsearch -not -exact $order DUMMY]
+    if {$first < 0} {
+        error "mirror row $row holds no branch"
+    }
+    set last [expr {$mirror_count - 1 - [lsearch -not -exact [lreverse $order] DUMMY]}]
+    if {[lsearch -exact [lrange $order $first $last] DUMMY] >= 0} {
+        error "mirror row $row has a dummy between branches, where the gate line would short it"
+    }
+    set first_branch($row) $first
+    set last_branch($row) $last
+}
+set all_slots [concat {*}$mirror_rows]
+foreach net $branches {
+    set found [llength [lsearch -all -exact $all_slots $net]]
+    if {$found != $fingers} {
+        error "the mirror rows hold $found fingers of $net, not the $fingers of mirror_fingers"
+    }
+}
+
 set res_last [expr {$res_columns - 1}]
 set res_pitch [expr {$bgr_core(res_w) + $res_space}]
 
@@ -228,28 +357,55 @@ set res_ring_x1 [expr {$x - $route_width / 2.0}]
 set bars_x [expr {$res_ring_x1 + $ring_width + $tap_to_res}]
 set bars_y [expr {$ring_width + $tap_to_res}]
 
-# row 0 (the first half of the order) lies above row 1
+# row 0 lies above row 1; every bar must have the footprint of the first
 foreach row {1 0} {
     for {set slot 0} {$slot < $res_columns} {incr slot} {
-        set letter [lindex $res_order [expr {$row * $res_columns + $slot}]]
+        set letter [lindex $res_rows $row $slot]
+        set model [dict get $res_models $letter]
+        set parameters [dict merge [sky130::${model}_defaults] \
+            [list w $bgr_core(res_w) l $bgr_core(res_l) guard 0]]
         set x [expr {$bars_x + $slot * $res_pitch}]
         set y $bars_y
         if {$row == 0} {
             set y [expr {$bars_y + $res_height + $row_gap}]
         }
-        lassign [place XR${letter}_${row}_${slot} $res_model $res_parameters $x $y] \
-            res_cell dx dy res_width res_height
+        lassign [place XR${letter}_${row}_${slot} $model $parameters $x $y] \
+            res_cell dx dy width height
+        if {![info exists res_height]} {
+            set res_width $width
+            set res_height $height
+        } elseif {abs($width - $res_width) > 1e-6 || abs($height - $res_height) > 1e-6} {
+            error "the $model bar is $width by $height um, not $res_width by $res_height um like the others"
+        }
+        set res_cells($res_cell) 1
         set bar($row,$slot) $letter
         set bar_x($row,$slot) [expr {$x + $res_width / 2.0}]
         set bar_end($row,bottom) $y
         set bar_end($row,top) [expr {$y + $res_height}]
     }
 }
-lassign [layer_bbox $res_cell metal1 [list -10 0 10 10]] hx1 hy1 hx2 hy2
-set poly_end [lindex [layer_bbox $res_cell xpolycontact [list -10 0 10 10]] 3]
-set head_near [expr {$poly_end - $hy2}]
-set head_far [expr {$poly_end - $hy1}]
-set head_half [expr {($hx2 - $hx1) / 2.0}]
+
+# contact heads, which must be the same in every model
+set head {}
+foreach cell [array names res_cells] {
+    lassign [layer_bbox $cell metal1 [list -10 0 10 10]] hx1 hy1 hx2 hy2
+    set poly_end [lindex [layer_bbox $cell xpolycontact [list -10 0 10 10]] 3]
+    set this [list [expr {$poly_end - $hy2}] [expr {$poly_end - $hy1}] [expr {($hx2 - $hx1) / 2.0}]]
+    if {$head eq {}} {
+        set head $this
+    } elseif {$this ne $head} {
+        error "the contact head of $cell ($this) differs from that of the other bars ($head)"
+    }
+}
+lassign $head head_near head_far head_half
+set head_tracks 0
+while {$head_track0 + $head_tracks * $head_track_pitch + $via_pad / 2.0 <= $head_far} {
+    incr head_tracks
+}
+if {$head_tracks < 3} {
+    error "the contact heads hold $head_tracks routing tracks, not three or more"
+}
+
 set res_ring_x2 [expr {$bar_x(0,$res_last) + $res_width / 2.0 + $tap_to_res + $ring_width}]
 set res_ring_y2 [expr {$bar_end(0,top) + $tap_to_res + $ring_width}]
 tap_ring $res_ring_x1 0 $res_ring_x2 $res_ring_y2
@@ -269,13 +425,21 @@ proc opposite {side} {
 }
 
 # metal2 on the head tracks, checked against what is there already
-proc claim {key x1 x2 net} {
+proc conflict {key x1 x2} {
     set reach [expr {$::via_pad / 2.0 + $::route_space}]
     foreach taken [expr {[info exists ::claimed($key)] ? $::claimed($key) : {}}] {
         lassign $taken t1 t2 owner
         if {$x1 - $reach < $t2 && $t1 < $x2 + $reach} {
-            error "track $key: $net from $x1 to $x2 runs into $owner"
+            return $owner
         }
+    }
+    return {}
+}
+
+proc claim {key x1 x2 net} {
+    set owner [conflict $key $x1 $x2]
+    if {$owner ne {}} {
+        error "track $key: $net from $x1 to $x2 runs into $owner"
     }
     lappend ::claimed($key) [list $x1 $x2 $net]
 }
@@ -306,214 +470,334 @@ proc transition {slot1 slot2 net} {
     vwire metal2 $x2 $y $y2 $::via_pad
 }
 
-# a chain end: VSS goes to the tap ring, the others to the left
-proc terminal {net row slot side} {
+# a VSS end: a metal1 strap over the head to the nearer side of the tap
+# ring, running over dummy heads only (they are VSS too)
+proc vss_strap {row slot side} {
     set x $::bar_x($row,$slot)
-    if {$net eq "VSS"} {
-        if {$slot == 0} {
-            set strap [expr {$::res_ring_x1 + $::ring_width / 2.0}]
-        } elseif {$slot == $::res_last} {
-            set strap [expr {$::res_ring_x2 - $::ring_width / 2.0}]
-        } else {
-            error "a VSS end of the resistor rows lies inside row $row (slot $slot)"
-        }
-        if {$side eq "top"} {
-            set y1 [expr {$::bar_end($row,top) - $::head_far}]
-            set y2 [expr {$::bar_end($row,top) - $::head_near}]
-        } else {
-            set y1 [expr {$::bar_end($row,bottom) + $::head_near}]
-            set y2 [expr {$::bar_end($row,bottom) + $::head_far}]
-        }
-        rect metal1 $strap $y1 [expr {$x + ($x > $strap ? $::head_half : -$::head_half)}] $y2
-        return
+    set left_free 1
+    for {set other 0} {$other < $slot} {incr other} {
+        if {$::bar($row,$other) ne "D"} { set left_free 0 }
     }
-    set y [track_y $row $side 0]
-    set target $::column_x([expr {$net eq "E2" ? "VPTAT" : $net}])
-    claim $row,$side,0 $target $x $net
-    via1 $x $y
-    hwire metal2 $target $x $y $::via_pad
-    set ::escape_y($net) $y
+    set right_free 1
+    for {set other [expr {$slot + 1}]} {$other <= $::res_last} {incr other} {
+        if {$::bar($row,$other) ne "D"} { set right_free 0 }
+    }
+    if {$left_free && (!$right_free || $slot <= $::res_last - $slot)} {
+        set strap [expr {$::res_ring_x1 + $::ring_width / 2.0}]
+    } elseif {$right_free} {
+        set strap [expr {$::res_ring_x2 - $::ring_width / 2.0}]
+    } else {
+        error "the VSS end in row $row (slot $slot) has segments other than dummies on both sides"
+    }
+    if {$side eq "top"} {
+        set y1 [expr {$::bar_end($row,top) - $::head_far}]
+        set y2 [expr {$::bar_end($row,top) - $::head_near}]
+    } else {
+        set y1 [expr {$::bar_end($row,bottom) + $::head_near}]
+        set y2 [expr {$::bar_end($row,bottom) + $::head_far}]
+    }
+    rect metal1 $strap $y1 [expr {$x + ($x > $strap ? $::head_half : -$::head_half)}] $y2
 }
 
-# R1 and R_P strings: along row 0 from the left, back along row 1
-foreach {letter first last track} {A VR1 E2 2 P VPTAT VSS 1} {
+# a chain end that escapes on metal2 to the left, to its routing column, on
+# the first free head track that lies above min_y
+proc escape {net row slot side min_y} {
+    set x $::bar_x($row,$slot)
+    set target $::column_x([expr {$net eq "E2" ? "VPTAT" : $net}])
+    for {set track 0} {$track < $::head_tracks} {incr track} {
+        set y [track_y $row $side $track]
+        if {$y < $min_y - 1e-6} continue
+        if {[conflict $row,$side,$track $target $x] ne {}} continue
+        claim $row,$side,$track $target $x $net
+        via1 $x $y
+        hwire metal2 $target $x $y $::via_pad
+        set ::escape_y($net) $y
+        return $y
+    }
+    error "the $net end (row $row, slot $slot, $side) finds no free head track above $min_y um"
+}
+
+# R1 and R_P strings: along row 0 from the left, back along row 1 from the right
+set chain_ends {}
+foreach {letters first last track} {{A} VR1 E2 2 {P S} VPTAT VSS 1} {
     set chain {}
     for {set slot 0} {$slot < $res_columns} {incr slot} {
-        if {$bar(0,$slot) eq $letter} { lappend chain [list 0 $slot] }
+        if {$bar(0,$slot) in $letters} { lappend chain [list 0 $slot] }
     }
     set in_row0 [llength $chain]
     for {set slot $res_last} {$slot >= 0} {incr slot -1} {
-        if {$bar(1,$slot) eq $letter} { lappend chain [list 1 $slot] }
+        if {$bar(1,$slot) in $letters} { lappend chain [list 1 $slot] }
     }
+    set name [expr {$first eq "VR1" ? "R1" : "R_P"}]
     # entered so that the last bar of row 0 leaves at its bottom
     set side [expr {$in_row0 % 2 ? "top" : "bottom"}]
     set previous {}
     foreach link $chain {
         lassign $link row slot
         if {$previous eq {}} {
-            terminal $first $row $slot $side
+            lappend chain_ends $first [list $row $slot $side]
         } else {
             lassign $previous last_row last_slot last_side
             if {$last_row == $row} {
-                jumper $row $last_slot $slot $last_side $track $letter
+                jumper $row $last_slot $slot $last_side $track $name
                 set side $last_side
             } else {
-                transition $last_slot $slot $letter
+                transition $last_slot $slot $name
                 set side top
             }
         }
         set previous [list $row $slot [opposite $side]]
     }
-    terminal $last {*}$previous
+    lappend chain_ends $last [lrange $previous 0 2]
+}
+
+# ends: VSS strapped to the ring; E2, VR1 and VPTAT escape in that order,
+# each on a higher track than the one before, so that the VR1 escape crosses
+# the VPTAT column in the gap between its E2 part and its VPTAT part
+set min_y -1e9
+foreach net {VSS E2 VR1 VPTAT} {
+    lassign [dict get $chain_ends $net] row slot side
+    if {$net eq "VSS"} {
+        vss_strap $row $slot $side
+        continue
+    }
+    set min_y [expr {[escape $net $row $slot $side $min_y] + $head_track_pitch}]
 }
 
 foreach key [array names bar] {
     if {$bar($key) ne "D"} continue
     lassign [split $key ,] row slot
-    terminal VSS $row $slot top
-    terminal VSS $row $slot bottom
+    vss_strap $row $slot top
+    vss_strap $row $slot bottom
 }
 
-# MIRROR AND PULL-UP
-set mos_model $bgr_core(mirror_model)
-set mirror_parameters [dict merge [sky130::${mos_model}_defaults] \
-    [list w $bgr_core(mirror_w) l $bgr_core(mirror_l) nf 1 guard 0 topc 1 botc 0]]
-set pullup_parameters [dict merge [sky130::${mos_model}_defaults] \
-    [list w $bgr_core(pullup_w) l $bgr_core(pullup_l) nf 1 guard 0 topc 1 botc 0]]
-set mirror_order $bgr_core(mirror_order)
-set mirror_count [llength $mirror_order]
-set branches [lsearch -all -inline -not -exact $mirror_order DUMMY]
-if {[lsort $branches] ne [lsort {VCTAT VR1 ITA ITB VPTAT IBIAS}]} {
-    error "mirror_order holds the branches {$branches}"
-}
-set first_branch [lsearch -not -exact $mirror_order DUMMY]
-set last_branch [expr {$mirror_count - 1 - [lsearch -not -exact [lreverse $mirror_order] DUMMY]}]
-if {[lsearch -exact [lrange $mirror_order $first_branch $last_branch] DUMMY] >= 0} {
-    error "mirror_order has a dummy between branches, where the gate line would short it"
-}
-
-# channel of metal1 tracks between the resistors and the mirror
-set y [expr {$res_ring_y2 + $channel_gap + $route_width / 2.0}]
+# CHANNEL OF METAL1 TRACKS ABOVE THE RESISTORS AND THE PNP BLOCK
+set channel_base [expr {max($res_ring_y2, $ring_outer)}]
+set y [expr {$channel_base + $channel_gap + $route_width / 2.0}]
 foreach net {VCTAT VR1 VPTAT} {
     set channel_y($net) $y
     set y [expr {$y + $route_width + $route_space}]
 }
-set bus_y1 [expr {$y - $route_width / 2.0 - $route_space + $channel_gap + $well_margin}]
-set bus_y2 [expr {$bus_y1 + $ring_width}]
-set devices_y [expr {$bus_y2 + $well_margin}]
+set channel_top [expr {$y - $route_width - $route_space + $route_width / 2.0}]
 
-# one device per slot, sources on the left
-proc mos_geometry {cell dx dy} {
+# MIRROR AND PULL-UP
+# Two rows of single-finger pfets, row 0 above row 1, with the same slot
+# pitch. The bottom row has its VDDI tap below and its gate contacts on top,
+# the top row the reverse; between them lie the two gate lines and one
+# metal3 track per branch. Drains: right in the bottom row, left in the top
+# row, so that the metal2 stubs of the two rows never share a column.
+set mos_defaults [sky130::${mos_model}_defaults]
+set mos_parameters(1) [dict merge $mos_defaults [list w $bgr_core(mirror_w) \
+    l $bgr_core(mirror_l) nf 1 guard 0 topc 1 botc 0]]
+set mos_parameters(0) [dict merge $mos_defaults [list w $bgr_core(mirror_w) \
+    l $bgr_core(mirror_l) nf 1 guard 0 topc 0 botc 1]]
+set pullup_parameters [dict merge $mos_defaults [list w $bgr_core(pullup_w) \
+    l $bgr_core(pullup_l) nf 1 guard 0 topc 1 botc 0]]
+
+# diffusion, left and right contacts and gate contact, relative to the
+# lower left corner of the device
+proc mos_geometry {cell dx dy gate_side} {
     set diffusion [layer_bbox $cell pdiff]
     lassign $diffusion x1 y1 x2 y2
+    if {$x1 >= $x2} {
+        error "the kit's $cell holds no pdiff"
+    }
     set xc [mid $x1 $x2]
-    set left [shift [layer_bbox $cell pdiffc [list $x1 $y1 $xc $y2]] $dx $dy]
-    set right [shift [layer_bbox $cell pdiffc [list $xc $y1 $x2 $y2]] $dx $dy]
-    set gate [shift [layer_bbox $cell metal1 [list $x1 $y2 $x2 [expr {$y2 + 2.0}]]] $dx $dy]
-    return [list [shift $diffusion $dx $dy] $left $right $gate]
-}
-
-set x 0
-set slot 0
-foreach net [concat $mirror_order PULLUP] {
-    if {$net eq "PULLUP"} {
-        lassign [place XMPU $mos_model $pullup_parameters $x $devices_y] cell dx dy width height
+    set left [layer_bbox $cell pdiffc [list $x1 $y1 $xc $y2]]
+    set right [layer_bbox $cell pdiffc [list $xc $y1 $x2 $y2]]
+    if {$gate_side eq "top"} {
+        set gate [layer_bbox $cell metal1 [list $x1 $y2 $x2 [expr {$y2 + 2.0}]]]
     } else {
-        lassign [place XM${net}_$slot $mos_model $mirror_parameters $x $devices_y] cell dx dy width height
+        set gate [layer_bbox $cell metal1 [list $x1 [expr {$y1 - 2.0}] $x2 $y1]]
     }
-    set mos($slot) [concat $net [mos_geometry $cell $dx $dy]]
-    set mos_top($slot) [expr {$devices_y + $height}]
-    set x [expr {$x + $width}]
-    incr slot
+    return [lmap part [list $diffusion $left $right $gate] {shift $part $dx $dy}]
 }
-set pullup_slot $mirror_count
-set mirror_width $x
-set mirror_shift [expr {[mid $res_ring_x1 $res_ring_x2] - $mirror_width / 2.0}]
-select top cell
-for {set slot 0} {$slot <= $mirror_count} {incr slot} {
-    select cell [expr {$slot == $pullup_slot ? "XMPU" : "XM[lindex $mos($slot) 0]_$slot"}]
-    move e [units_of $mirror_shift]
-    set shifted [list [lindex $mos($slot) 0]]
-    foreach part [lrange $mos($slot) 1 end] {
-        lappend shifted [shift $part $mirror_shift 0]
-    }
-    set mos($slot) $shifted
+
+foreach row {0 1} {
+    lassign [measure $mos_model $mos_parameters($row)] cell dx dy mos_width($row) mos_height($row)
+    set mos_shape($row) [mos_geometry $cell $dx $dy [expr {$row ? "top" : "bottom"}]]
 }
-select clear
+lassign [measure $mos_model $pullup_parameters] cell dx dy pullup_width pullup_height
+set pullup_shape [mos_geometry $cell $dx $dy top]
+if {abs($mos_width(0) - $mos_width(1)) > 1e-6} {
+    error "the devices of the two mirror rows are $mos_width(0) and $mos_width(1) um wide,\
+        so their slots would not align"
+}
+set slot_pitch $mos_width(1)
 
-# n-well and its tap, which is the VDDI line
-set mirror_x1 $mirror_shift
-set mirror_x2 [expr {$mirror_shift + $mirror_width}]
-set well_top [tcl::mathfunc::max {*}[lmap slot [array names mos_top] {set mos_top($slot)}]]
-rect nwell [expr {$mirror_x1 - $well_margin}] [expr {$bus_y1 - $well_margin}] \
-    [expr {$mirror_x2 + $well_margin}] $well_top
-tap_strip $mirror_x1 $bus_y1 $mirror_x2 $bus_y2 nsubdiff nsc
-port_label VDDI metal1 $mirror_x1 $bus_y1 $mirror_x2 $bus_y2
+# x: n-well edge, VDDI tap strip on the left, slots, pull-up right of the
+# bottom row
+set rows_width [expr {$mirror_count * $slot_pitch}]
+set mirror_span [expr {3 * $well_margin + $ring_width + $rows_width + $pullup_width}]
+set well_x1 [on_grid [expr {max(0.0, ($res_ring_x2 - $mirror_span) / 2.0)}]]
+set left_tap_x1 [expr {$well_x1 + $well_margin}]
+set rows_x [expr {$left_tap_x1 + $ring_width + $well_margin}]
+set rows_x2 [expr {$rows_x + $rows_width}]
+set pullup_x $rows_x2
+set well_x2 [expr {$pullup_x + $pullup_width + $well_margin}]
 
-proc strip_to_bus {part} {
+# y: bottom tap, bottom row, gate line, metal3 tracks, gate line, top row, top tap
+set bus1_y1 [expr {$channel_top + $channel_gap + $well_margin}]
+set bus1_y2 [expr {$bus1_y1 + $ring_width}]
+set row_y(1) [on_grid [expr {$bus1_y2 + $well_margin}]]
+lassign [lindex $mos_shape(1) 3] - gate1_y1 - gate1_y2
+set gate_y1(1) [expr {$row_y(1) + $gate1_y1}]
+set gate_y2(1) [expr {$row_y(1) + $gate1_y2}]
+set gate_line(1) [list $gate_y1(1) [expr {$gate_y2(1) + $route_space + $route_width}]]
+set gate_ext_y(1) [expr {[lindex $gate_line(1) 1] - $route_width / 2.0}]
+set y [expr {[lindex $gate_line(1) 1] + $m3_width / 2.0}]
+set track_nets {VCTAT VR1 VPTAT ITA ITB IBIAS}
+foreach net $track_nets {
+    set m3_y($net) $y
+    set y [expr {$y + $m3_width + $m3_space}]
+}
+set tracks_top [expr {$y - $m3_space - $m3_width / 2.0}]
+lassign [lindex $mos_shape(0) 3] - gate0_y1 - gate0_y2
+set gate_y1(0) [expr {$tracks_top + $route_width + $route_space}]
+set row_y(0) [on_grid [expr {$gate_y1(0) - $gate0_y1}]]
+set gate_y1(0) [expr {$row_y(0) + $gate0_y1}]
+set gate_y2(0) [expr {$row_y(0) + $gate0_y2}]
+set gate_line(0) [list $tracks_top $gate_y2(0)]
+set gate_ext_y(0) [expr {$tracks_top + $route_width / 2.0}]
+set bus0_y1 [expr {$row_y(0) + $mos_height(0) + $well_margin}]
+set bus0_y2 [expr {$bus0_y1 + $ring_width}]
+set bus_y(1) [list $bus1_y1 $bus1_y2]
+set bus_y(0) [list $bus0_y1 $bus0_y2]
+
+# n-well over both rows and the pull-up, and its taps, which are VDDI
+rect nwell $well_x1 [expr {$bus1_y1 - $well_margin}] $well_x2 [expr {$bus0_y2 + $well_margin}]
+tap_strip $left_tap_x1 $bus1_y1 [expr {$pullup_x + $pullup_width}] $bus1_y2 nsubdiff nsc
+tap_strip $left_tap_x1 $bus0_y1 $rows_x2 $bus0_y2 nsubdiff nsc
+tap_strip $left_tap_x1 $bus1_y1 [expr {$left_tap_x1 + $ring_width}] $bus0_y2 nsubdiff nsc
+port_label VDDI metal1 $left_tap_x1 $bus1_y1 $rows_x2 $bus1_y2
+
+# a contact strip run on metal1 to its row's tap
+proc strip_to_bus {row part} {
     lassign $part x1 y1 x2 y2
-    rect metal1 $x1 $::bus_y1 $x2 $y2
-}
-
-for {set slot 0} {$slot <= $mirror_count} {incr slot} {
-    lassign $mos($slot) net diffusion left right gate
-    if {$net eq "DUMMY"} {
-        strip_to_bus $left
-        strip_to_bus $right
-        lassign $gate gx1 gy1 gx2 gy2
-        if {$slot == 0} {
-            lassign $left x1 y1 x2 y2
-            rect metal1 $x1 [expr {$y2 - $ring_width}] [expr {$gx1 + $ring_strip}] $gy2
-        } else {
-            lassign $right x1 y1 x2 y2
-            rect metal1 [expr {$gx2 - $ring_strip}] [expr {$y2 - $ring_width}] $x2 $gy2
-        }
-        continue
-    }
-    strip_to_bus $left
-    lassign $right rx1 ry1 rx2 ry2
-    set drain_x($net) [mid $rx1 $rx2]
-    set drain_y($net) [mid $ry1 $ry2]
-    via1 $drain_x($net) $drain_y($net)
-}
-
-# gate line
-lassign $mos($first_branch) net diffusion left right gate
-lassign $gate gx1 gy1
-lassign [lindex $mos($last_branch) 4] x1 y1 gx2 gy2
-rect metal1 $gx1 $gy1 $gx2 [expr {$gy2 + $route_space}]
-set gate_y [mid $gy1 $gy2]
-port_label VG metal1 $gx1 $gy1 $gx2 $gy2
-
-# pull-up: drain to the gate line on metal2, gate is PWRUP
-set x [mid [lindex $mos($last_branch) 4 0] [lindex $mos($last_branch) 4 2]]
-set y $drain_y(PULLUP)
-via1 $drain_x(PULLUP) $y
-vwire metal2 $drain_x(PULLUP) $y $gate_y $via_pad
-hwire metal2 $x $drain_x(PULLUP) $gate_y $via_pad
-via1 $x $gate_y
-lassign [lindex $mos($pullup_slot) 4] x1 y1 x2 y2
-rect metal1 $x1 $y1 $x2 $y2
-port_label PWRUP metal1 $x1 $y1 $x2 $y2
-
-# drains: three are routed through the channel, three end as ports
-foreach net $branches {
-    set x $drain_x($net)
-    if {[info exists channel_y($net)]} {
-        set y $channel_y($net)
-        vwire metal2 $x $y $drain_y($net) $route_width
-        via1 $x $y
-        hwire metal1 $column_x($net) $x $y $route_width
-        via1 $column_x($net) $y
+    lassign $::bus_y($row) bus_y1 bus_y2
+    if {$row} {
+        rect metal1 $x1 $bus_y1 $x2 $y2
     } else {
-        set y $bus_y1
-        vwire metal2 $x $y $drain_y($net) $route_width
+        rect metal1 $x1 $y1 $x2 $bus_y2
     }
-    port_label $net metal2 [expr {$x - $route_width / 2.0}] $y \
-        [expr {$x + $route_width / 2.0}] [expr {$y + $route_width}]
 }
 
-# columns down to the resistor escapes and the PNP emitters
+set drains {}
+foreach row {0 1} {
+    set order [lindex $mirror_rows $row]
+    for {set slot 0} {$slot < $mirror_count} {incr slot} {
+        set net [lindex $order $slot]
+        set x [on_grid [expr {$rows_x + $slot * $slot_pitch}]]
+        lassign [place XM${net}_${row}_$slot $mos_model $mos_parameters($row) $x $row_y($row)] \
+            cell dx dy width height
+        if {abs($width - $slot_pitch) > 1e-6} {
+            error "XM${net}_${row}_$slot is $width um wide, not $slot_pitch um"
+        }
+        lassign [lmap part $mos_shape($row) {shift $part $x $row_y($row)}] diffusion left right gate
+        set mos_gate($row,$slot) $gate
+        if {$net eq "DUMMY"} {
+            # gate, drain and source on VDDI: the gate to the outer contact
+            strip_to_bus $row $left
+            strip_to_bus $row $right
+            lassign $gate gx1 gy1 gx2 gy2
+            if {$slot < $first_branch($row)} {
+                lassign $left x1 y1 x2 y2
+                set x2 [expr {$gx1 + $ring_strip}]
+            } else {
+                lassign $right x1 y1 x2 y2
+                set x1 [expr {$gx2 - $ring_strip}]
+            }
+            if {$row} {
+                rect metal1 $x1 [expr {$y2 - $ring_width}] $x2 $gy2
+            } else {
+                rect metal1 $x1 $gy1 $x2 [expr {$y1 + $ring_width}]
+            }
+            continue
+        }
+        if {$row} {
+            set source $left
+            set drain $right
+        } else {
+            set source $right
+            set drain $left
+        }
+        strip_to_bus $row $source
+        lassign $drain x1 y1 x2 y2
+        set drain_x [mid $x1 $x2]
+        set drain_y [mid $y1 $y2]
+        via1 $drain_x $drain_y
+        vwire metal2 $drain_x $drain_y $m3_y($net) $via_pad
+        via2 $drain_x $m3_y($net)
+        lappend drains $drain_x
+        lappend track_x($net) $drain_x
+    }
+}
+
+# gate lines over the branches of each row, each with an extension past
+# the row's end to a metal1 join right of both rows
+lassign [lindex $pullup_shape 2] x1 y1 x2 y2
+set join_x [expr {$pullup_x + [mid $x1 $x2]}]
+foreach row {0 1} {
+    set gx1 [lindex $mos_gate($row,$first_branch($row)) 0]
+    set gx2 [lindex $mos_gate($row,$last_branch($row)) 2]
+    rect metal1 $gx1 [lindex $gate_line($row) 0] $gx2 [lindex $gate_line($row) 1]
+    hwire metal1 $gx2 [expr {$join_x + $route_width / 2.0}] $gate_ext_y($row) $route_width
+}
+vwire metal1 $join_x [expr {$gate_ext_y(1) - $route_width / 2.0}] \
+    [expr {$gate_ext_y(0) + $route_width / 2.0}] $route_width
+set gx1 [lindex $mos_gate(1,$first_branch(1)) 0]
+set gx2 [lindex $mos_gate(1,$last_branch(1)) 2]
+port_label VG metal1 $gx1 [lindex $gate_line(1) 0] $gx2 [lindex $gate_line(1) 1]
+
+# pull-up right of the bottom row: source to the tap, drain on metal2 up to
+# the join of the gate lines, gate PWRUP
+lassign [place XMPU $mos_model $pullup_parameters $pullup_x $row_y(1)] cell dx dy width height
+lassign [lmap part $pullup_shape {shift $part $pullup_x $row_y(1)}] diffusion left right gate
+strip_to_bus 1 $left
+lassign $right x1 y1 x2 y2
+via1 $join_x [mid $y1 $y2]
+vwire metal2 $join_x [mid $y1 $y2] $gate_ext_y(1) $via_pad
+via1 $join_x $gate_ext_y(1)
+rect metal1 {*}$gate
+port_label PWRUP metal1 {*}$gate
+
+# drops of VCTAT, VR1 and VPTAT from their metal3 tracks to the channel on
+# metal2, through the bottom row clear of every drain stub
+set clearance [expr {$via2_pad / 2.0 + $route_space + $via2_pad / 2.0}]
+set x [expr {$column_x(VPTAT) + $route_width + $route_space}]
+foreach net {VCTAT VR1 VPTAT} {
+    set x [on_grid $x]
+    while {1} {
+        if {$x > $rows_x2 - $slot_pitch} {
+            error "no room for the $net drop through the bottom mirror row"
+        }
+        set blocked 0
+        foreach stub $drains {
+            if {abs($x - $stub) < $clearance} { set blocked 1 }
+        }
+        if {!$blocked} break
+        set x [expr {$x + $grid}]
+    }
+    set drop_x($net) $x
+    lappend track_x($net) $x
+    via2 $x $m3_y($net)
+    vwire metal2 $x $channel_y($net) $m3_y($net) $route_width
+    via1 $x $channel_y($net)
+    hwire metal1 $column_x($net) $x $channel_y($net) $route_width
+    via1 $column_x($net) $channel_y($net)
+    set x [expr {$x + $route_width + $route_space}]
+}
+
+# one metal3 track per branch, labelled
+foreach net $track_nets {
+    set x1 [expr {[tcl::mathfunc::min {*}$track_x($net)] - $via2_pad / 2.0}]
+    set x2 [expr {[tcl::mathfunc::max {*}$track_x($net)] + $via2_pad / 2.0}]
+    hwire metal3 $x1 $x2 $m3_y($net) $m3_width
+    port_label $net metal3 $x1 [expr {$m3_y($net) - $m3_width / 2.0}] \
+        $x2 [expr {$m3_y($net) + $m3_width / 2.0}]
+}
+
+# COLUMNS DOWN TO THE RESISTOR ESCAPES AND THE PNP EMITTERS
 foreach net {VR1 VPTAT} {
     vwire metal2 $column_x($net) $escape_y($net) $channel_y($net) $route_width
 }
@@ -544,6 +828,12 @@ rect via1 [expr {$x - $pnp_bridge / 2.0}] [expr {$y - $pnp_bridge / 2.0}] \
     [expr {$x + $pnp_bridge / 2.0}] [expr {$y + $pnp_bridge / 2.0}]
 hwire metal2 [expr {$x - $pnp_bridge / 2.0 - 0.1}] $column_x(VPTAT) $y $pnp_bridge
 vwire metal2 $column_x(VPTAT) [expr {$y - $pnp_bridge / 2.0}] $escape_y(E2) $route_width
+
+foreach net $port_order {
+    if {![info exists labelled($net)]} {
+        error "the port $net is not labelled"
+    }
+}
 
 # OUTPUT
 # Only the cells drawn here are saved, because a plain writeall would also

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -52,26 +53,58 @@ def test_factor_of_two_in_current_fails_both_figures():
     assert predict.vctat_figure(0.700, 0.700 - shift).passed is False
 
 
+# 0.1 relative is not exact in floating point for these values, so the cases sit just off it.
+@pytest.mark.parametrize("simulated, passed", [
+    (0.5499, True), (0.5501, False), (0.4501, True), (0.4499, False), (0.25, False), (1.0, False),
+])
+def test_vptat_tolerance(simulated, passed):
+    assert predict.vptat_figure(0.5, simulated).passed is passed
+
+
+@pytest.mark.parametrize("predicted, simulated", [
+    (math.nan, 0.9), (0.9, math.nan), (math.inf, 0.9), (0.9, -math.inf), (0.0, 0.9),
+])
+def test_vptat_figure_that_is_not_finite_fails(predicted, simulated):
+    assert predict.vptat_figure(predicted, simulated).passed is False
+
+
 def test_report_marks_each_figure():
-    figures = [predict.iptat_figure(2.0, 2.02), predict.vctat_figure(0.700, 0.730)]
+    figures = [predict.iptat_figure(2.0, 2.02), predict.vctat_figure(0.700, 0.730),
+               predict.vptat_figure(0.900, 0.989)]
     lines = predict.report(figures).splitlines()
     assert lines[1].startswith("iptat_ua") and lines[1].endswith("pass")
     assert lines[2].startswith("vctat_v") and lines[2].endswith("FAIL")
+    assert lines[3].startswith("vptat_v") and lines[3].endswith("pass") and "10 %" in lines[3]
 
 
 # PREDICTED FIGURES
 
-def test_vctat_is_read_at_the_predicted_current(monkeypatch, tmp_path):
+def test_vctat_and_vptat_are_read_at_the_predicted_current(monkeypatch, tmp_path):
+    calls = []
+
+    def segment_sweep(view, corner, temps_c, length_um, current_a, run_dir):
+        segments = {("res_xhigh_po", 0): (6577.0, 12751.0), ("res_high_po", 0): (1550.0, 2597.0),
+                    ("res_generic_nd", 0): (1200.0, 2300.0)}
+        calls.append((view, corner.name, temps_c, length_um, current_a))
+        return devices.CornerSweep(view, corner.name, temps_c, segments, (), length_um)
+
     monkeypatch.setattr(bgr_core, "resistor_fit", lambda table, run_dir: LinearFit(3154.6, -2.8))
     monkeypatch.setattr(devices, "pnp_sweep", lambda temp_c, run_dir: ([1e-6, 4e-6], [0.60, 0.64]))
-    table = {"iptat_ua": 2.0, "temp_c": 27.0, "pnp_ratio": 8, "k_ratio": 11.5, "k_step_max": 0.25}
-    _, iptat_ua, vctat_v = predict.predicted_figures(table, tmp_path)
+    monkeypatch.setattr(devices, "corner_sweep", segment_sweep)
+    table = {"iptat_ua": 2.0, "temp_c": 27.0, "pnp_ratio": 8, "k_step_max": 0.25}
+    string = [("res_xhigh_po", 2.13)] * 8 + [("res_high_po", 2.13)] * 140
+    r1, iptat_ua, vctat_v, vptat_v = predict.predicted_figures(table, tmp_path, string)
 
     # R1 = 4 x (3154.6 x 2.13 - 2.8) = 26866.0 ohm, and V_T ln 8 = 53.785 mV at 27 C
+    assert (r1.r1_segments, r1.res_l_um) == (4, pytest.approx(2.13))
+    assert r1.r1_fit_ohm == pytest.approx(26866.0, abs=0.1)
     assert iptat_ua == pytest.approx(53.785e-3 / 26866.0 * 1e6, rel=1e-4)
     # log base 4 of 2.002 is 0.5007, so V_CTAT is half way between 0.60 and 0.64 V
     assert vctat_v == pytest.approx(0.60 + 0.04 * math.log(iptat_ua) / math.log(4), abs=1e-5)
     assert vctat_v == pytest.approx(0.6200, abs=2e-4)
+    # R_P = 8 x 6577 + 140 x 1550 = 269616 ohm at the predicted current
+    assert vptat_v == pytest.approx(iptat_ua * 1e-6 * 269616.0, rel=1e-9)
+    assert calls == [("flat", "tt", (27.0,), pytest.approx(2.13), 2e-6)]
 
 
 # BENCH AND OUTPUT
@@ -84,6 +117,16 @@ def test_bench_deck_adds_the_corner_and_one_thread():
     assert lines[lines.index(".control") + 1] == "set num_threads=1"
     deck = predict.bench_deck("* title\n.control\nset num_threads=1\nop\n.endc\n", "n.spice", 27.0)
     assert deck.count("num_threads") == 1
+
+
+def test_bench_deck_takes_models_supply_and_note():
+    models = [".param mc_mm_switch=0", ".include corners/ss.spice"]
+    deck = predict.bench_deck("* title\n.control\nop\n.endc\n", "n.spice", 27.0, models=models,
+                              vdd=1.7, note="walts card")
+    lines = deck.splitlines()
+    assert lines[:7] == ["* title", "* run copy written by walts card", *models,
+                         ".include n.spice", ".param vdd=1.7", ".temp 27"]
+    assert not any(line.startswith(".lib ") for line in lines)
 
 
 @pytest.mark.parametrize("text", ["", "* title\nop\n.end\n"])
@@ -125,8 +168,7 @@ def test_read_columns_refuses_bad_tables(tmp_path):
 # NETLIST SIZES
 
 def resistors(length=2.13, r1_segments=4):
-    return bgr_core.ResistorSizes(r1_ohm=26893.0, r1_segments=r1_segments, rp_segments=46,
-                                  res_l_um=length, fit=LinearFit(3154.6, -2.8), res_order=())
+    return predict.R1Sizes(r1_segments=r1_segments, res_l_um=length, r1_fit_ohm=26866.0)
 
 
 def reference():
@@ -200,6 +242,86 @@ def test_broken_r1_string_is_refused():
     text = REFERENCE.read_text().replace("R1_3 E2 VSS", "R1_3 E3 VSS")
     with pytest.raises(WaltsError, match="VR1 to E2"):
         predict.r1_string(parse_subcircuit(text, "bgr_core", "x"), "x")
+
+
+def test_one_rp_segment_of_another_length_is_refused():
+    lines = REFERENCE.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("XRP_7 "))
+    lines[index] = lines[index].replace("L=2.13", "L=2.14")
+    with pytest.raises(WaltsError, match="R_P holds segments"):
+        predict.check_sizes(parse_subcircuit("\n".join(lines), "bgr_core", "x"), resistors(), 8, "x")
+
+
+# R_P STRING
+
+STRING = """\
+.subckt bgr_core VPTAT VR1 VSS
+XRP_2 RP_1 RP_2 VSS sky130_fd_pr__res_high_po_0p69 L=2.13 mult=1 m=1
+XRP_1 VPTAT RP_1 VSS sky130_fd_pr__res_xhigh_po_0p69 L=2.13 mult=1 m=1
+XRD_1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=2.13 mult=1 m=1
+XRP_3 RP_2 VSS VSS sky130_fd_pr__res_generic_nd W=0.69 L=4.26 mult=1 m=1
+XR1_1 VR1 E2 VSS sky130_fd_pr__res_xhigh_po_0p69 L=2.13 mult=1 m=1
+.ends
+"""
+
+
+def test_rp_string_walks_from_vptat_to_vss():
+    string = predict.rp_string(parse_subcircuit(STRING, "bgr_core", "x"), "x")
+    assert string == [("res_xhigh_po", 2.13), ("res_high_po", 2.13), ("res_generic_nd", 4.26)]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("RP_2 VSS VSS", "RP_9 VSS VSS", "node RP_2 has 0 segments"),
+    ("RP_2 VSS VSS", "RP_2 RP_1 VSS", "no single resistor string"),
+    ("XRD_1 VSS VSS", "XRD_1 RP_1 VSS", "node RP_1 has 2 segments"),
+    ("VPTAT RP_1 VSS", "VPTAT1 RP_1 VSS", "node VPTAT has 0 segments"),
+    ("res_high_po_0p69 L=2.13", "res_high_po_0p69", "XRP_2 has no length"),
+    ("W=0.69 L=4.26", "W=0.69 L=long", "XRP_3 has no length"),
+])
+def test_broken_rp_string_is_refused(old, new, words):
+    assert old in STRING
+    subcircuit = parse_subcircuit(STRING.replace(old, new), "bgr_core", "x")
+    with pytest.raises(WaltsError, match=words):
+        predict.rp_string(subcircuit, "x")
+
+
+def chain(count, top="VPTAT", bottom="VSS"):
+    nodes = [top, *(f"RP_{index}" for index in range(1, count)), bottom]
+    lines = [f"XRP_{index + 1} {upper} {lower} VSS sky130_fd_pr__res_xhigh_po_0p69 L=2.13"
+             for index, (upper, lower) in enumerate(zip(nodes, nodes[1:]))]
+    return parse_subcircuit(f".subckt bgr_core {top} {bottom} VSS\n" + "\n".join(lines)
+                            + "\n.ends\n", "bgr_core", "x")
+
+
+def test_rp_string_of_the_most_segments():
+    assert len(predict.rp_string(chain(bgr_core.MAX_RP_SEGMENTS), "x")) == bgr_core.MAX_RP_SEGMENTS
+
+
+def test_rp_string_of_one_segment_too_many_is_refused():
+    with pytest.raises(WaltsError, match="more than"):
+        predict.rp_string(chain(bgr_core.MAX_RP_SEGMENTS + 1), "x")
+
+
+def test_r1_string_of_the_most_segments_and_one_more():
+    most = bgr_core.MAX_R1_SEGMENTS
+    assert len(predict.r1_string(chain(most, "VR1", "E2"), "x")) == most
+    with pytest.raises(WaltsError, match="more than"):
+        predict.r1_string(chain(most + 1, "VR1", "E2"), "x")
+
+
+def tcl_value(name):
+    text = (ROOT / "layout" / "bgr_core_sizes.tcl").read_text()
+    return re.search(rf"^set bgr_core\({name}\) (.*)$", text, re.MULTILINE).group(1)
+
+
+def test_reference_rp_string_follows_the_layout_rows():
+    rows = tuple(tuple(row.split()) for row in re.findall(r"\{([^{}]*)\}", tcl_value("res_rows")))
+    words = tcl_value("res_models").strip("{}").split()
+    models = dict(zip(words[::2], words[1::2]))
+    expected = [(predict.MATERIALS[models[letter]], float(tcl_value("res_l")))
+                for _, _, letter in bgr_core.string_order(rows, "PS")]
+    assert predict.rp_string(reference(), REFERENCE) == expected
+    assert len(expected) == int(tcl_value("rp_segments"))
 
 
 # PNP CASE

@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from walts import ngspice
 from walts.cli import main
+from walts.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "tests" / "cases" / "bgr_core_reference.spice"
@@ -57,6 +59,30 @@ def test_failed_ngspice_run_is_an_error(tmp_path, monkeypatch, capsys, command, 
     assert run_walts(root, command) == 2
     assert words in capsys.readouterr().err
     assert not (root / "xschem").exists() and not (root / "layout").exists()
+
+
+# NGSPICE OUTPUT
+
+# A singular matrix on one Newton step that gmin stepping gets past is let through, and only
+# in exactly that form.
+@pytest.mark.parametrize("line, passed", [
+    ("Warning: singular matrix: check node vr1", True),
+    ("Warning: singular matrix:  check node vr1", True),
+    ("Warning: singular matrix: check node vr1 and vg", False),
+    ("Error: singular matrix: check node vr1", False),
+    ("Note: Transient op started", False),
+])
+def test_singular_matrix_warning_alone_passes(tmp_path, monkeypatch, line, passed):
+    script = f"echo '{line}'\necho 'iptat_ua = 2.0e+00'\nexit 0\n"
+    monkeypatch.setenv("PATH", str(stand_in(tmp_path, script)))
+    run_dir = tmp_path / "run"
+    if passed:
+        output = ngspice.run("* deck\n.end\n", run_dir, "deck")
+        assert ngspice.printed_values(output, ["iptat_ua"], "deck") == {"iptat_ua": 2.0}
+        assert "set ngbehavior=hsa" in (run_dir / ".spiceinit").read_text().splitlines()
+        return
+    with pytest.raises(SimulationError, match=f"reported a failure on .*: {line}"):
+        ngspice.run("* deck\n.end\n", run_dir, "deck")
 
 
 # KIT

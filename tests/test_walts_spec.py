@@ -41,22 +41,23 @@ def test_missing_file_names_the_file(tmp_path, capsys):
 
 
 def test_garbled_toml_names_file_line_and_key(tmp_path, capsys):
-    text = good_text().replace("k_ratio = 11.5", "k_ratio = 11.5.2")
+    text = good_text().replace("vptat_max_v = 0.95", "vptat_max_v = 0.95.2")
     path = write_spec(tmp_path, text)
-    line = next(number for number, row in enumerate(text.splitlines(), 1) if "11.5.2" in row)
+    line = next(number for number, row in enumerate(text.splitlines(), 1) if "0.95.2" in row)
     code, error, before, after = run_size(tmp_path, path, capsys)
     assert code != 0
     assert f"tempsens.toml:{line}:" in error
-    assert "k_ratio" in error
+    assert "vptat_max_v" in error
     assert before == after
 
 
-def test_missing_key_names_file_and_key(tmp_path, capsys):
-    text = "\n".join(row for row in good_text().splitlines() if not row.startswith("mirror_vov_v"))
+@pytest.mark.parametrize("key", ["mirror_vov_v", "vptat_max_v", "mirror_fingers"])
+def test_missing_key_names_file_and_key(tmp_path, capsys, key):
+    text = "\n".join(row for row in good_text().splitlines() if not row.startswith(key))
     path = write_spec(tmp_path, text)
     code, error, before, after = run_size(tmp_path, path, capsys)
     assert code != 0
-    assert "tempsens.toml" in error and "mirror_vov_v" in error and "missing" in error
+    assert "tempsens.toml" in error and key in error and "missing" in error
     assert before == after
 
 
@@ -64,6 +65,9 @@ def test_missing_key_names_file_and_key(tmp_path, capsys):
     ("iptat_ua = 2.0", 'iptat_ua = "2.0"', "iptat_ua"),
     ("pnp_ratio = 8", "pnp_ratio = 8.0", "pnp_ratio"),
     ("k_step_max = 0.25", "k_step_max = true", "k_step_max"),
+    ("mirror_fingers = 4", "mirror_fingers = 4.0", "mirror_fingers"),
+    ("mirror_fingers = 4", 'mirror_fingers = "4"', "mirror_fingers"),
+    ("vptat_max_v = 0.95", 'vptat_max_v = "0.95"', "vptat_max_v"),
 ])
 def test_wrong_type_names_file_line_and_key(tmp_path, capsys, old, new, key):
     text = good_text().replace(old, new)
@@ -114,11 +118,12 @@ def test_integer_is_accepted_for_a_number(tmp_path):
 LIMITS = [
     ("iptat_ua", "0.5", "0.499"), ("iptat_ua", "10.0", "10.01"), ("iptat_ua", "0.5", "0"),
     ("temp_c", "-40", "-40.1"), ("temp_c", "125", "125.1"), ("temp_c", "27", "-300"),
-    ("k_ratio", "0.001", "0"), ("k_ratio", "100", "100.1"),
     ("k_step_max", "0.01", "0"), ("k_step_max", "1.0", "1.01"),
+    ("vptat_max_v", "0.3", "0.299"), ("vptat_max_v", "1.2", "1.201"),
     ("pnp_ratio", "8", "0"),
     ("mirror_l_um", "0.15", "0.149"), ("mirror_l_um", "20", "20.1"),
     ("mirror_vov_v", "0.1", "0.099"), ("mirror_vov_v", "0.5", "0.501"), ("mirror_vov_v", "0.19", "5"),
+    ("mirror_fingers", "4", "3"), ("mirror_fingers", "16", "17"),
     ("pullup_w_um", "0.42", "0.419"), ("pullup_w_um", "100", "100.1"),
     ("pullup_l_um", "0.15", "0.149"), ("pullup_l_um", "100", "100.1"),
 ]
@@ -133,6 +138,7 @@ def test_range_limits(tmp_path, key, inside, past):
 
 @pytest.mark.parametrize("key, value", [
     ("temp_c", "-300"), ("iptat_ua", "1e-9"), ("mirror_vov_v", "5"), ("iptat_ua", "0"),
+    ("vptat_max_v", "1.5"), ("mirror_fingers", "32"),
 ])
 def test_out_of_range_is_refused_before_any_sweep(tmp_path, capsys, key, value):
     path = write_spec(tmp_path, replace_value(good_text(), key, value))
@@ -144,9 +150,11 @@ def test_out_of_range_is_refused_before_any_sweep(tmp_path, capsys, key, value):
 
 
 @pytest.mark.parametrize("key, value, words", [
-    ("k_step_max", "0.34", "cannot be placed symmetrically"),
+    ("k_step_max", "0.34", "gives 3 R1 segments"),
+    ("k_step_max", "0.2499", "gives 5 R1 segments"),
     ("k_step_max", "0.001", "more than 100 R1 segments"),
-    ("k_ratio", "0.01", "gives no R_P segment"),
+    ("mirror_fingers", "6", "6 fingers do not fill two symmetric rows"),
+    ("mirror_fingers", "5", "5 fingers do not fill two symmetric rows"),
     ("pnp_ratio", "9", "odd square"),
 ])
 def test_sizing_errors_name_file_line_and_key(tmp_path, capsys, key, value, words):
@@ -162,7 +170,8 @@ def test_sizing_errors_name_file_line_and_key(tmp_path, capsys, key, value, word
 
 @pytest.mark.parametrize("old, new, named", [
     ("iptat_ua = 2.0", "iptat_ua = -2.0", "iptat_ua"),
-    ("k_ratio = 11.5", "k_ratio = 11.5\nk_raito = 11.5", "k_raito"),
+    ("vptat_max_v = 0.95", "vptat_max_v = 0.95\nvptat_mx_v = 0.95", "vptat_mx_v"),
+    ("k_step_max = 0.25", "k_step_max = 0.25\nk_ratio = 11.5", "k_ratio"),
     ("[bgr_core]", "[bgr]", "[bgr_core]"),
 ])
 def test_bad_table_is_refused(tmp_path, capsys, old, new, named):

@@ -3,7 +3,7 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from walts import WaltsError, bgr_core, ngspice, predict
+from walts import WaltsError, bgr_core, card, ngspice, predict
 from walts.bgr_core import SizingError
 from walts.files import write_all
 from walts.layout import bgr_core_sizes_tcl
@@ -40,19 +40,49 @@ def _named(spec_path):
 
 def summary(table, sizes, source):
     resistors = sizes.resistors
+    mix = resistors.mix
+    counts = ", ".join(f"{count} {material}" for material, count in mix.counts.items())
     rows = [
-        ("R1", f"{resistors.r1_ohm / 1e3:.3f} kOhm for {table['iptat_ua']:g} uA at "
+        ("R1 target", f"{resistors.r1_ohm / 1e3:.3f} kOhm for {table['iptat_ua']:g} uA at "
                f"{table['temp_c']:g} C"),
         ("Segment", f"R = {resistors.fit.slope:.1f} ohm/um * L {resistors.fit.offset:+.1f} ohm, "
-                    f"L = {resistors.res_l_um:.2f} um"),
-        ("R1, R_P", f"{resistors.r1_segments} and {resistors.rp_segments} segments, "
-                    f"K = {resistors.k_ratio:g}, R1 = {resistors.r1_fit_ohm / 1e3:.3f} kOhm"),
-        ("Mirror", f"W = {sizes.mirror_w_um:g} um, L = {sizes.mirror_l_um:g} um "
-                   f"({sizes.mirror_density_ua_per_um:.3f} uA/um at V_ov = {table['mirror_vov_v']:g} V)"),
+                    f"L = {resistors.res_l_um:.2f} um, W = 0.69 um"),
+        ("R1", f"{resistors.r1_segments} segments of res_xhigh_po, "
+               f"{resistors.r1_fit_ohm / 1e3:.3f} kOhm"),
+        ("R_P", f"{counts} ({resistors.rp_segments} segments), K = {mix.k_ratio:.3f}"),
+        ("Second material", mix.material),
+        ("Mirror", f"{sizes.mirror_fingers} fingers per branch, W = {sizes.mirror_w_um:g} um, "
+                   f"L = {sizes.mirror_l_um:g} um ({sizes.mirror_density_ua_per_um:.3f} uA/um "
+                   f"at V_ov = {table['mirror_vov_v']:g} V)"),
         ("Pull-up", f"W = {sizes.pullup_w_um:g} um, L = {sizes.pullup_l_um:g} um"),
     ]
     lines = [f"# bgr_core sizes from {source}", "", "| Part | Size |", "|---|---|"]
     lines += [f"| {part} | {size} |" for part, size in rows]
+
+    lines += ["", "## Ideal-law two-point error (25 and 85 C line)", "",
+              "| Corner | flat | card |", "|---|---|---|"]
+    corners = []
+    for _, corner in mix.errors:
+        if corner not in corners:
+            corners.append(corner)
+    for corner in corners:
+        cells = []
+        for view in ("flat", "card"):
+            error = mix.errors.get((view, corner))
+            cells.append(f"{error.error_c:.2f} C at {error.temp_c:g} C" if error else "")
+        lines.append(f"| {corner} | {cells[0]} | {cells[1]} |")
+    for case in sorted({case for _, case in mix.ratio_errors}):
+        cells = []
+        for view in ("flat", "card"):
+            error = mix.ratio_errors[(view, case)]
+            cells.append(f"{error.error_c:.2f} C at {error.temp_c:g} C")
+        lines.append(f"| tt, {mix.material} sheet {case} | {cells[0]} | {cells[1]} |")
+    (view, corner), worst = mix.worst
+    (ratio_view, case), ratio_worst = mix.ratio_worst
+    lines += ["",
+              f"Worst at the corners: {worst.error_c:.2f} C ({view}, {corner}, {worst.temp_c:g} C). "
+              f"Ratio case: {ratio_worst.error_c:.2f} C ({ratio_view}, sheet {case}). "
+              f"Highest V_PTAT: {mix.vptat_max_v:.3f} V (limit {table['vptat_max_v']:g} V)."]
     return "\n".join(lines) + "\n"
 
 
@@ -97,6 +127,19 @@ def command_predict(arguments):
     return 0
 
 
+def command_card(arguments):
+    root = Path(arguments.root)
+    results = card.run(root, Path(arguments.netlist), root / BUILD / "card")
+    text, failed = card.report(results)
+    print(text)
+    if failed:
+        print(f"card check failed: an ideal-law error above {card.ERROR_LIMIT_C:g} C at "
+              f"{', '.join(failed)}")
+        return 1
+    print(f"card check passed: every ideal-law error is at most {card.ERROR_LIMIT_C:g} C")
+    return 0
+
+
 def parser():
     main_parser = argparse.ArgumentParser(prog="walts", description="WALTS sizing tool")
     main_parser.add_argument("--root", default=".", help="project root (default: .)")
@@ -110,6 +153,9 @@ def parser():
     check.add_argument("spec", help="specification table, e.g. spec/tempsens.toml")
     check.add_argument("--netlist", required=True, help="netlisted bgr_core schematic")
     check.set_defaults(handler=command_predict)
+    views = commands.add_parser("card", help="ideal-law error of the bench in both model views")
+    views.add_argument("--netlist", required=True, help="netlisted bgr_core schematic")
+    views.set_defaults(handler=command_card)
     return main_parser
 
 

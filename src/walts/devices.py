@@ -1,11 +1,23 @@
 import math
 from dataclasses import dataclass
 
-from walts import ngspice
+from walts import ngspice, views
 from walts.ngspice import SimulationError
 
 RES_MODEL = "sky130_fd_pr__res_xhigh_po_0p69"
 RES_W_UM = 0.69
+
+# R_P materials: instance model and the parameters besides the length. R1 is res_xhigh_po.
+RESISTORS = {
+    "res_xhigh_po": (RES_MODEL, ""),
+    "res_high_po": ("sky130_fd_pr__res_high_po_0p69", ""),
+    "res_generic_nd": ("sky130_fd_pr__res_generic_nd", f"w={RES_W_UM:g}"),
+}
+RESISTOR_SYMBOLS = {
+    "res_xhigh_po": "sky130_fd_pr/res_xhigh_po_0p69.sym",
+    "res_high_po": "sky130_fd_pr/res_high_po_0p69.sym",
+    "res_generic_nd": "sky130_fd_pr/res_generic_nd.sym",
+}
 PNP_MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 PFET_MODEL = "sky130_fd_pr__pfet_01v8"
 
@@ -17,6 +29,8 @@ PFET_SWEEP_VSD_V = 1.1
 PFET_SWEEP_VDD_V = 1.8
 PNP_SWEEP_STEP_A = 50e-9
 PNP_SWEEP_STOP_A = 20e-6
+CORNER_PNP_STEP_A = 20e-9       # Q2 units run near 0.2 uA at -40 C
+CORNER_PNP_STOP_A = 10e-6
 
 
 @dataclass(frozen=True)
@@ -157,3 +171,69 @@ def vbe_at(currents, vbe, current_a):
             return v_low + weight * (v_high - v_low)
     raise SimulationError(
         f"{current_a:.3e} A lies outside the PNP sweep ({points[0][0]:.1e} to {points[-1][0]:.1e} A)")
+
+
+# VIEW AND CORNER SWEEP
+
+@dataclass(frozen=True)
+class CornerSweep:
+    view: str
+    corner: str
+    temps_c: tuple
+    segments: dict              # (material, temp index) -> (R at L, R at 2 L) in ohm
+    pnp: tuple                  # per temperature, (emitter currents, V_BE)
+    length_um: float
+
+    def resistance(self, material, point, sheet_factor=1.0):
+        """One segment of length L, with its body (the part that grows with L) scaled."""
+        single, double = self.segments[(material, point)]
+        body = double - single
+        return single + (sheet_factor - 1) * body
+
+
+def corner_sweep(view, corner, temps_c, length_um, current_a, run_dir):
+    """Resistor segments of every R_P material at L and 2 L, and V_BE of one PNP unit against
+    emitter current, at each temperature of one view and corner, in one ngspice run."""
+    deck = [f"* resistor segments and PNP unit, {view} models, corner {corner.name}",
+            *views.model_lines(view, corner)]
+    names = []
+    for material, (model, parameters) in RESISTORS.items():
+        for factor in (1, 2):
+            node = f"{material}_{factor}"
+            deck += [f"i_{node} 0 {node} {current_a:.6e}",
+                     f"x_{node} {node} 0 0 {model} {parameters} l={length_um * factor:g}".replace("  ", " ")]
+            names.append(node)
+    deck += [f"ie 0 e {CORNER_PNP_STEP_A:.3e}",
+             f"xq 0 0 e {PNP_MODEL}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "let index = 0",
+             f"foreach temp_c {' '.join(f'{temp:g}' for temp in temps_c)}",
+             "option temp=$temp_c",
+             "let index = index + 1",
+             "set point = $&index",
+             "op"]
+    for node in names:
+        deck += [f"let r_{node}_$point = v({node}) / {current_a:.6e}", f"print r_{node}_$point"]
+    deck += [f"dc ie {CORNER_PNP_STEP_A:.3e} {CORNER_PNP_STOP_A:.3e} {CORNER_PNP_STEP_A:.3e}",
+             "let vbe_v = v(e)",
+             "wrdata pnp_{$point}.txt vbe_v",
+             "end", ".endc", ".end"]
+
+    name = f"sweep_{view}_{corner.name}"
+    output = ngspice.run("\n".join(deck) + "\n", run_dir, name)
+    wanted = [f"r_{node}_{point}" for node in names for point in range(1, len(temps_c) + 1)]
+    values = ngspice.printed_values(output, wanted, run_dir / f"{name}.out")
+
+    segments = {}
+    pnp = []
+    for point in range(len(temps_c)):
+        for material in RESISTORS:
+            single = values[f"r_{material}_1_{point + 1}"]
+            double = values[f"r_{material}_2_{point + 1}"]
+            if not 0 < single < double:
+                raise SimulationError(f"{run_dir}: {material} at {temps_c[point]:g} C reads "
+                                      f"{single:.1f} ohm at L and {double:.1f} ohm at 2 L")
+            segments[(material, point)] = (single, double)
+        columns = ngspice.read_columns(run_dir / f"pnp_{point + 1}.txt", ["i-sweep", "vbe_v"])
+        pnp.append((tuple(columns["i-sweep"]), tuple(columns["vbe_v"])))
+    return CornerSweep(view, corner.name, tuple(temps_c), segments, tuple(pnp), length_um)

@@ -1,23 +1,29 @@
-from walts.bgr_core import MIRROR_ORDER
-from walts.devices import PFET_MODEL, PNP_MODEL, RES_MODEL, RES_W_UM
+from walts.devices import PFET_MODEL, PNP_MODEL, RES_W_UM, RESISTORS
 from walts.schematic import number
+
+
+def _rows(rows):
+    return "{" + " ".join("{" + " ".join(row) + "}" for row in rows) + "}"
 
 
 def bgr_core_sizes_tcl(sizes, source):
     resistors = sizes.resistors
+    models = resistors.letter_materials
+    res_models = " ".join(f"{letter} {RESISTORS[models[letter]][0]}" for letter in sorted(models))
     values = (
         ("pnp_model", PNP_MODEL),
         ("pnp_grid", "{" + " ".join(sizes.pnp_grid) + "}"),
-        ("res_model", RES_MODEL),
+        ("res_models", "{" + res_models + "}"),
         ("res_w", number(RES_W_UM)),
         ("res_l", number(resistors.res_l_um)),
         ("r1_segments", str(resistors.r1_segments)),
         ("rp_segments", str(resistors.rp_segments)),
-        ("res_order", "{" + " ".join(resistors.res_order) + "}"),
+        ("res_rows", _rows(resistors.rows)),
         ("mirror_model", PFET_MODEL),
         ("mirror_w", number(sizes.mirror_w_um)),
         ("mirror_l", number(sizes.mirror_l_um)),
-        ("mirror_order", "{" + " ".join(MIRROR_ORDER) + "}"),
+        ("mirror_fingers", str(sizes.mirror_fingers)),
+        ("mirror_rows", _rows(sizes.mirror_rows)),
         ("pullup_w", number(sizes.pullup_w_um)),
         ("pullup_l", number(sizes.pullup_l_um)),
     )

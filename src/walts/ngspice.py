@@ -14,7 +14,9 @@ class SimulationError(WaltsError):
 
 KIT = "sky130A"
 
+# The compatibility mode of the kit's xschem set-up and of signoff's runs.
 SPICEINIT = """\
+set ngbehavior=hsa
 set num_threads=1
 set rndseed=1
 """
@@ -22,8 +24,11 @@ set rndseed=1
 # Lines that make a run count as failed, even when ngspice exits with 0.
 FAILURE_PATTERNS = re.compile(
     r"error|fatal|checkvalid|aborted|interrupted|could not find|unknown subckt|"
-    r"unknown model|singular matrix|timestep too small|no such",
+    r"unknown model|singular matrix|timestep too small|no such|transient op",
     re.IGNORECASE)
+# ngspice warns of a singular matrix on a Newton step that its gmin stepping then gets past.
+# An operating point that it cannot reach ends in an "aborted" line, which still fails.
+PASSING_WARNINGS = re.compile(r"^\s*Warning: singular matrix:\s+check node \S+\s*$")
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -117,6 +122,6 @@ def _number(text, source):
 
 def _first_failure(output, default="no message"):
     for line in output.splitlines():
-        if FAILURE_PATTERNS.search(line):
+        if FAILURE_PATTERNS.search(line) and not PASSING_WARNINGS.match(line):
             return line.strip()
     return default

@@ -3,13 +3,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from walts import WaltsError, bgr_core, devices, ngspice
+from walts import WaltsError, bgr_core, devices, ngspice, views
 from walts.netlist import read_subcircuit, restore_top
 
 BENCH = Path("benches/bgr_core.sp")
 SUPPLY_V = 1.8
 
 IPTAT_REL_TOL = 0.10            # a factor of 2 in current is far outside
+VPTAT_REL_TOL = 0.10            # a factor of 2 in current or in R_P is far outside
 VCTAT_ABS_TOL_V = 0.010         # a factor of 2 in current moves V_CTAT by about 18 mV
 
 
@@ -65,34 +66,54 @@ def vctat_figure(predicted_v, simulated_v):
     return Figure("vctat_v", "V", predicted_v, simulated_v, absolute_limit=VCTAT_ABS_TOL_V)
 
 
+def vptat_figure(predicted_v, simulated_v):
+    return Figure("vptat_v", "V", predicted_v, simulated_v, relative_limit=VPTAT_REL_TOL)
+
+
 # PREDICTION
 
-def predicted_figures(table, build_dir):
+@dataclass(frozen=True)
+class R1Sizes:
+    r1_segments: int
+    res_l_um: float
+    r1_fit_ohm: float
+
+
+def predicted_figures(table, build_dir, rp_string):
+    """I_PTAT = V_T ln(N) / R1, V_CTAT from a PNP sweep at that current, and V_PTAT from the
+    netlist's R_P string at that current, each segment read at the flat view, tt."""
     fit = bgr_core.resistor_fit(table, build_dir / "res_segment")
-    resistors = bgr_core.size_resistors(table, fit)
-    iptat = bgr_core.iptat_a(resistors.r1_fit_ohm, table["temp_c"], table["pnp_ratio"])
+    _, r1_segments, length = bgr_core.size_r1(table, fit)
+    r1 = R1Sizes(r1_segments, length, r1_segments * fit.at(length))
+    iptat = bgr_core.iptat_a(r1.r1_fit_ohm, table["temp_c"], table["pnp_ratio"])
 
     currents, vbe = devices.pnp_sweep(table["temp_c"], build_dir / "pnp_unit")
     vctat = devices.vbe_at(currents, vbe, iptat)
-    return resistors, iptat * 1e6, vctat
+
+    sweep = devices.corner_sweep("flat", views.LOCKED[0], (table["temp_c"],), length,
+                                 table["iptat_ua"] * 1e-6, build_dir / "rp_segments")
+    rp_ohm = sum(sweep.resistance(material, 0) for material, _ in rp_string)
+    return r1, iptat * 1e6, vctat, iptat * rp_ohm
 
 
 # SIMULATION
 
-def bench_deck(bench_text, netlist_name, temp_c):
+def bench_deck(bench_text, netlist_name, temp_c, models=None, vdd=SUPPLY_V, note="walts predict"):
     lines = bench_text.splitlines()
     if not lines or not lines[0].strip():
         raise WaltsError(f"{BENCH}: the first line must be the title")
     if not any(re.match(r"\s*\.control\b", line, re.IGNORECASE) for line in lines):
         raise WaltsError(f"{BENCH}: no .control block")
+    if models is None:
+        models = [f".lib {ngspice.model_library()} {devices.CORNER}"]
     added = [
-        f".lib {ngspice.model_library()} {devices.CORNER}",
+        *models,
         f".include {netlist_name}",
-        f".param vdd={SUPPLY_V:g}",
+        f".param vdd={vdd:g}",
         f".temp {temp_c:g}",
     ]
     threads = any(re.match(r"\s*set\s+num_threads\s*=\s*1\s*$", line) for line in lines)
-    deck = [lines[0], "* run copy written by walts predict", *added]
+    deck = [lines[0], f"* run copy written by {note}", *added]
     for line in lines[1:]:
         deck.append(line)
         if not threads and re.match(r"\s*\.control\b", line, re.IGNORECASE):
@@ -107,18 +128,57 @@ def r1_string(subcircuit, source):
         if instance.model == devices.RES_MODEL and instance.nodes[0] != instance.nodes[1]:
             segments.setdefault(instance.nodes[0], []).append(instance)
     lengths = []
+    visited = set()
     node = "VR1"
     while node != "E2":
         following = segments.get(node, [])
-        if len(following) != 1 or len(lengths) > bgr_core.MAX_R1_SEGMENTS:
+        if len(following) != 1:
             raise WaltsError(f"{source}: no single resistor string from VR1 to E2 "
                              f"(node {node} has {len(following)} segments leaving it)")
+        if len(lengths) == bgr_core.MAX_R1_SEGMENTS:
+            raise WaltsError(f"{source}: R1 holds more than {bgr_core.MAX_R1_SEGMENTS} segments")
+        if node in visited:
+            raise WaltsError(f"{source}: no single resistor string from VR1 to E2 "
+                             f"(it comes back to node {node})")
+        visited.add(node)
         try:
             lengths.append(float(following[0].parameters["l"]))
         except (KeyError, ValueError):
             raise WaltsError(f"{source}: {following[0].name} has no length") from None
         node = following[0].nodes[1]
     return lengths
+
+
+MATERIALS = {model: material for material, (model, _) in devices.RESISTORS.items()}
+
+
+def rp_string(subcircuit, source):
+    """(material, length) of each segment of R_P from VPTAT to VSS, in order."""
+    segments = {}
+    for instance in subcircuit.instances:
+        if instance.model in MATERIALS and instance.nodes[0] != instance.nodes[1]:
+            segments.setdefault(instance.nodes[0], []).append(instance)
+    string = []
+    visited = set()
+    node = "VPTAT"
+    while node != "VSS":
+        following = segments.get(node, [])
+        if len(following) != 1:
+            raise WaltsError(f"{source}: no single resistor string from VPTAT to VSS "
+                             f"(node {node} has {len(following)} segments leaving it)")
+        if len(string) == bgr_core.MAX_RP_SEGMENTS:
+            raise WaltsError(f"{source}: R_P holds more than {bgr_core.MAX_RP_SEGMENTS} segments")
+        if node in visited:
+            raise WaltsError(f"{source}: no single resistor string from VPTAT to VSS "
+                             f"(it comes back to node {node})")
+        visited.add(node)
+        try:
+            length = float(following[0].parameters["l"])
+        except (KeyError, ValueError):
+            raise WaltsError(f"{source}: {following[0].name} has no length") from None
+        string.append((MATERIALS[following[0].model], length))
+        node = following[0].nodes[1]
+    return string
 
 
 def check_sizes(subcircuit, resistors, pnp_ratio, source):
@@ -131,6 +191,10 @@ def check_sizes(subcircuit, resistors, pnp_ratio, source):
             f"{source}: R1 is {len(lengths)} segments of L = {found} um, the table sizes "
             f"{resistors.r1_segments} of {resistors.res_l_um:g} um (run walts size, then "
             "make netlist)")
+    rp = rp_string(subcircuit, source)
+    if any(abs(length - resistors.res_l_um) > 0.001 for _, length in rp):
+        raise WaltsError(f"{source}: R_P holds segments whose length is not the R1 segment's "
+                         f"{resistors.res_l_um:g} um (run walts size, then make netlist)")
     units = sum(1 for instance in subcircuit.instances
                 if instance.model == devices.PNP_MODEL and instance.nodes[-1] == "E2")
     if units != pnp_ratio:
@@ -154,8 +218,9 @@ def read_inputs(root, netlist_path):
 def simulated_figures(netlist_text, bench_text, temp_c, run_dir):
     deck = bench_deck(bench_text, "bgr_core.spice", temp_c)
     output = ngspice.run(deck, run_dir, "bgr_core", extra_files={"bgr_core.spice": netlist_text})
-    values = ngspice.printed_values(output, ["iptat_ua", "vctat_v"], run_dir / "bgr_core.out")
-    return values["iptat_ua"], values["vctat_v"]
+    values = ngspice.printed_values(output, ["iptat_ua", "vctat_v", "vptat_v"],
+                                    run_dir / "bgr_core.out")
+    return values["iptat_ua"], values["vctat_v"], values["vptat_v"]
 
 
 # CHECK
@@ -174,11 +239,13 @@ def report(figures):
 
 def run(table, root, netlist_path, build_dir):
     subcircuit, netlist_text, bench_text = read_inputs(root, netlist_path)
-    resistors, iptat_ua, vctat_v = predicted_figures(table, build_dir)
+    string = rp_string(subcircuit, netlist_path)
+    resistors, iptat_ua, vctat_v, vptat_v = predicted_figures(table, build_dir, string)
     check_sizes(subcircuit, resistors, table["pnp_ratio"], netlist_path)
-    simulated_iptat, simulated_vctat = simulated_figures(
+    simulated_iptat, simulated_vctat, simulated_vptat = simulated_figures(
         netlist_text, bench_text, table["temp_c"], build_dir / "bench")
-    figures = [iptat_figure(iptat_ua, simulated_iptat), vctat_figure(vctat_v, simulated_vctat)]
+    figures = [iptat_figure(iptat_ua, simulated_iptat), vctat_figure(vctat_v, simulated_vctat),
+               vptat_figure(vptat_v, simulated_vptat)]
     header = (f"bgr_core at {devices.CORNER}, {SUPPLY_V:g} V, {table['temp_c']:g} C: "
               f"R1 = {resistors.r1_segments} x {resistors.res_l_um:.2f} um = "
               f"{resistors.r1_fit_ohm / 1e3:.3f} kOhm")

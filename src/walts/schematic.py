@@ -1,5 +1,5 @@
-from walts.bgr_core import MIRROR_ORDER
-from walts.devices import PNP_MODEL, RES_MODEL, PFET_MODEL
+from walts.bgr_core import string_order
+from walts.devices import PFET_MODEL, PNP_MODEL, RES_W_UM, RESISTOR_SYMBOLS, RESISTORS
 
 XSCHEM_HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\n"
 KIT_PREFIX = "sky130_fd_pr__"
@@ -23,8 +23,8 @@ PNP_PINS = (("collector", 20, 30), ("base", -20, 0), ("emitter", 20, -30))
 RES_PINS = (("M", 0, 30), ("P", 0, -30), ("B", -20, 0))
 PFET_PINS = (("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0))
 
-MIRROR_DRAINS = {"VCTAT": "MA", "VR1": "MB", "ITA": "MTA", "ITB": "MTB",
-                 "VPTAT": "MP", "IBIAS": "MBIAS"}
+MIRROR_NAMES = {"VCTAT": "MA", "VR1": "MB", "ITA": "MTA", "ITB": "MTB",
+                "VPTAT": "MP", "IBIAS": "MBIAS", "DUMMY": "MD"}
 
 
 def number(value):
@@ -72,12 +72,13 @@ def _short(model):
     return model.removeprefix(KIT_PREFIX)
 
 
-def _resistor(sheet, name, x, y, length, top, bottom):
+def _resistor(sheet, name, material, x, y, length, top, bottom):
     # rotated by 180 degrees so that M, the first pin in the netlist, is the upper end
-    attributes = (("name", name), ("L", number(length)), ("model", _short(RES_MODEL)),
-                  ("spiceprefix", "X"), ("mult", "1"))
-    sheet.device("sky130_fd_pr/res_xhigh_po_0p69.sym", x, y, 2, attributes, RES_PINS,
-                 (top, bottom, "VSS"))
+    attributes = [("name", name), ("L", number(length))]
+    if "w=" in RESISTORS[material][1]:
+        attributes.append(("W", number(RES_W_UM)))
+    attributes += [("model", _short(RESISTORS[material][0])), ("spiceprefix", "X"), ("mult", "1")]
+    sheet.device(RESISTOR_SYMBOLS[material], x, y, 2, attributes, RES_PINS, (top, bottom, "VSS"))
 
 
 def _pfet(sheet, name, x, y, width, length, drain, gate, source):
@@ -112,29 +113,39 @@ def bgr_core_schematic(sizes, source):
         _pnp(sheet, f"Q2_{index + 1}", 160 * (index + 1), -200, "E2")
 
     # RESISTOR STRINGS
+    # Both strings are chained in the order of the layout, so that the materials of R_P
+    # follow each other in the same order in both.
     resistors = sizes.resistors
+    materials = resistors.letter_materials
     segments = []
-    for index, (top, bottom) in enumerate(_chain("VR1", "E2", "R1", resistors.r1_segments)):
-        segments.append((f"R1_{index + 1}", top, bottom))
-    for index, (top, bottom) in enumerate(_chain("VPTAT", "VSS", "RP", resistors.rp_segments)):
-        segments.append((f"RP_{index + 1}", top, bottom))
-    for index in range(resistors.res_order.count("D")):
-        segments.append((f"RD_{index + 1}", "VSS", "VSS"))
-    for index, (name, top, bottom) in enumerate(segments):
-        row, column = divmod(index, 12)
-        _resistor(sheet, name, 140 * column, 100 + 160 * row, resistors.res_l_um, top, bottom)
+    for prefix, letters, top, bottom in (("R1", "A", "VR1", "E2"), ("RP", "PS", "VPTAT", "VSS")):
+        chain = string_order(resistors.rows, letters)
+        for index, ((net_top, net_bottom), (_, _, letter)) in enumerate(
+                zip(_chain(top, bottom, prefix, len(chain)), chain, strict=True)):
+            segments.append((f"{prefix}_{index + 1}", materials[letter], net_top, net_bottom))
+    dummies = sum(row.count("D") for row in resistors.rows)
+    for index in range(dummies):
+        segments.append((f"RD_{index + 1}", materials["D"], "VSS", "VSS"))
+    for index, (name, material, top, bottom) in enumerate(segments):
+        row, column = divmod(index, 20)
+        _resistor(sheet, name, material, 140 * column, 100 + 160 * row, resistors.res_l_um,
+                  top, bottom)
 
     # MIRROR AND PULL-UP
-    mirror_y = 100 + 160 * ((len(segments) + 11) // 12) + 60
-    drains = [drain for drain in MIRROR_ORDER if drain != "DUMMY"]
-    for index, drain in enumerate(drains):
-        _pfet(sheet, MIRROR_DRAINS[drain], 200 * index, mirror_y, sizes.mirror_w_um,
-              sizes.mirror_l_um, drain, "VG", "VDDI")
-    _pfet(sheet, "MPU", 200 * len(drains), mirror_y, sizes.pullup_w_um, sizes.pullup_l_um,
-          "VG", "PWRUP", "VDDI")
-    for index in range(MIRROR_ORDER.count("DUMMY")):
-        _pfet(sheet, f"MD_{index + 1}", 200 * (len(drains) + 1 + index), mirror_y,
-              sizes.mirror_w_um, sizes.mirror_l_um, "VDDI", "VDDI", "VDDI")
+    # One instance per finger, numbered along the rows of the layout.
+    mirror_y = 100 + 160 * ((len(segments) + 19) // 20) + 60
+    counts = {}
+    slot = 0
+    for row in sizes.mirror_rows:
+        for net in row:
+            counts[net] = counts.get(net, 0) + 1
+            name = f"{MIRROR_NAMES[net]}_{counts[net]}"
+            drain, gate = (("VDDI", "VDDI") if net == "DUMMY" else (net, "VG"))
+            _pfet(sheet, name, 200 * (slot % 16), mirror_y + 200 * (slot // 16), sizes.mirror_w_um,
+                  sizes.mirror_l_um, drain, gate, "VDDI")
+            slot += 1
+    _pfet(sheet, "MPU", 200 * (slot % 16), mirror_y + 200 * (slot // 16), sizes.pullup_w_um,
+          sizes.pullup_l_um, "VG", "PWRUP", "VDDI")
 
     return sheet.render()
 

@@ -37,11 +37,12 @@ class Key:
 BGR_CORE_KEYS = {
     "iptat_ua": Key(float, low=0.5, high=10.0),
     "temp_c": Key(float, low=-40.0, high=125.0, reason=" (the sensor's range)"),
-    "k_ratio": Key(float, above=0.0, high=100.0),
     "k_step_max": Key(float, above=0.0, high=1.0),
+    "vptat_max_v": Key(float, low=0.3, high=1.2, reason=" (comparator input range)"),
     "pnp_ratio": Key(int, low=1),
     "mirror_l_um": Key(float, low=0.15, high=20.0, reason=" (pfet_01v8 length)"),
     "mirror_vov_v": Key(float, low=0.1, high=0.5, reason=" (range of the pfet sweep)"),
+    "mirror_fingers": Key(int, low=4, high=16, reason=" (fingers per mirror branch)"),
     "pullup_w_um": Key(float, low=0.42, high=100.0, reason=" (pfet_01v8 width)"),
     "pullup_l_um": Key(float, low=0.15, high=100.0, reason=" (pfet_01v8 length)"),
 }

@@ -1,0 +1,175 @@
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from walts import WaltsError, law, ngspice, views
+from walts.bgr_core import RATIO_SPREAD, workers
+from walts.devices import RESISTORS, RES_MODEL
+from walts.netlist import read_subcircuit, restore_top
+from walts.predict import BENCH, bench_deck
+
+LIMITS = Path("signoff/tempsens.limits.toml")
+ERROR_LIMIT_C = 5.0             # the err2pt row
+AGREEMENT_C = 0.01              # bench arithmetic against walts.law on the printed points
+SWEEP_TEMP_C = 27.0             # the bench's own operating points; the sweep sets its own
+CARD_RESISTOR_VDD = 1.8
+
+POINT_LINE = re.compile(r"^law_point\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str                   # corner, or the ratio case
+    corner: views.Corner
+    vdd: float
+    sheet_factor: float = 1.0   # length factor of the second material's segments
+
+
+@dataclass(frozen=True)
+class Result:
+    case: Case
+    view: str
+    error_c: float
+    temp_c: float               # where the error is largest
+    vptat_max_v: float
+
+
+def locked_corners(root):
+    """Corners of the locked table as (name, Corner, vdd)."""
+    path = root / LIMITS
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise WaltsError(f"{path}: cannot read the corners: {error}") from None
+    corners = []
+    for entry in table.get("corner", []):
+        try:
+            passives = entry.get("res", "typical")
+            if entry.get("cap", passives) != passives:
+                raise WaltsError(f"{path}: corner {entry['name']}: res and cap differ")
+            corner = views.Corner(entry["name"], entry["process"], passives)
+            vdd = entry["vdd"]
+            if isinstance(vdd, bool) or not isinstance(vdd, (int, float)):
+                raise WaltsError(f"{path}: corner {entry['name']}: vdd = {vdd!r} is not a number")
+            corners.append((corner, float(vdd)))
+        except KeyError as error:
+            raise WaltsError(f"{path}: a corner has no {error.args[0]}") from None
+    if not corners:
+        raise WaltsError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def cases(root):
+    found = [Case(corner.name, corner, vdd) for corner, vdd in locked_corners(root)]
+    found += [Case(corner.name, corner, CARD_RESISTOR_VDD) for corner in views.CARD_RESISTOR]
+    typical = views.Corner("tt", "tt")
+    for sign in (1, -1):
+        found.append(Case(f"tt, sheet {sign * RATIO_SPREAD * 100:+g} %", typical,
+                          CARD_RESISTOR_VDD, 1 + sign * RATIO_SPREAD))
+    return found
+
+
+def scaled_netlist(text, factor):
+    """The netlist with every segment of the second R_P material lengthened by factor, which
+    moves its body resistance, and so its sheet, by that factor."""
+    if factor == 1.0:
+        return text
+    second = {model for model, _ in RESISTORS.values()} - {RES_MODEL}
+    count = 0
+
+    def scale(match):
+        nonlocal count
+        count += 1
+        return f"{match.group(1)}L={float(match.group(2)) * factor:.6g}"
+
+    lines = []
+    for line in text.splitlines():
+        if any(f" {model} " in line for model in second):
+            line = re.sub(r"(\s)L=([0-9.eE+-]+)", scale, line)
+        lines.append(line)
+    if count == 0:
+        raise WaltsError("the netlist holds no segment of a second R_P material")
+    return "\n".join(lines) + "\n"
+
+
+def read_points(output, source):
+    temps, readings, vptat = [], [], []
+    for line in output.splitlines():
+        match = POINT_LINE.match(line)
+        if match:
+            try:
+                values = [float(part) for part in match.groups()]
+            except ValueError:
+                raise WaltsError(f"{source}: garbled line: {line.strip()}") from None
+            temps.append(values[0])
+            readings.append(values[1])
+            vptat.append(values[2])
+        elif line.startswith("law_point"):
+            raise WaltsError(f"{source}: garbled line: {line.strip()}")
+    return temps, readings, vptat
+
+
+def judge(output, source):
+    """Law error of one bench run, checked against walts.law on the printed points."""
+    values = ngspice.printed_values(output, ["law_err2pt_c", "vptat_max_v"], source)
+    temps, readings, vptat = read_points(output, source)
+    refit = law.two_point_error(temps, readings)
+    if abs(refit.error_c - values["law_err2pt_c"]) > AGREEMENT_C:
+        raise WaltsError(f"{source}: the bench prints law_err2pt_c = {values['law_err2pt_c']:.4f} C "
+                         f"and its points give {refit.error_c:.4f} C")
+    if abs(max(vptat) - values["vptat_max_v"]) > 1e-5:
+        raise WaltsError(f"{source}: vptat_max_v = {values['vptat_max_v']:.6f} V disagrees with "
+                         f"its points ({max(vptat):.6f} V)")
+    return refit, values["vptat_max_v"]
+
+
+def run_case(case, view, netlist_text, bench_text, build_dir):
+    folder = build_dir / f"{view}_{re.sub(r'[^A-Za-z0-9]+', '_', case.name).strip('_')}"
+    deck = bench_deck(bench_text, "bgr_core.spice", SWEEP_TEMP_C,
+                      models=views.model_lines(view, case.corner), vdd=case.vdd, note="walts card")
+    netlist = scaled_netlist(netlist_text, case.sheet_factor)
+    output = ngspice.run(deck, folder, "bgr_core", extra_files={"bgr_core.spice": netlist})
+    error, highest = judge(output, folder / "bgr_core.out")
+    return Result(case, view, error.error_c, error.temp_c, highest)
+
+
+def run(root, netlist_path, build_dir):
+    netlist_path = Path(netlist_path)
+    if not netlist_path.is_file():
+        raise WaltsError(f"{netlist_path}: netlist not found (run make netlist first)")
+    read_subcircuit(netlist_path, "bgr_core")
+    netlist_text = restore_top(netlist_path.read_text())
+    bench_path = root / BENCH
+    try:
+        bench_text = bench_path.read_text()
+    except OSError as error:
+        raise WaltsError(f"{bench_path}: cannot read the bench: {error.strerror}") from None
+
+    jobs = [(case, view) for case in cases(root) for view in views.VIEWS]
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        results = list(pool.map(
+            lambda job: run_case(*job, netlist_text, bench_text, build_dir), jobs))
+    return results
+
+
+def report(results):
+    table = {}
+    for result in results:
+        table.setdefault(result.case.name, {})[result.view] = result
+    lines = [f"{'case':<20} {'vdd':>4} {'flat':>17} {'card':>17} {'V_PTAT max':>11}  result"]
+    failed = []
+    for name, row in table.items():
+        cells = []
+        for view in views.VIEWS:
+            result = row[view]
+            cells.append(f"{result.error_c:6.2f} C at {result.temp_c:4g} C")
+        highest = max(result.vptat_max_v for result in row.values())
+        worst = max(result.error_c for result in row.values())
+        verdict = "pass" if worst <= ERROR_LIMIT_C else "FAIL"
+        if verdict == "FAIL":
+            failed.append(name)
+        vdd = next(iter(row.values())).case.vdd
+        lines.append(f"{name:<20} {vdd:>4g} {cells[0]:>17} {cells[1]:>17} {highest:>9.3f} V  {verdict}")
+    return "\n".join(lines), failed

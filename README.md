@@ -20,7 +20,7 @@ The specification is `signoff/tempsens.limits.toml`, a copy of the locked table.
 | `bgr_core` | schematic written by WALTS, layout from a Magic generator, DRC, LVS and extraction in `signoff run` |
 | `bgr_ota`, `bgr`, `cmp`, `relax`, `tempsens`, `sar_cdac`, `sar_cmp` | not built yet |
 
-`bgr_core` holds Q1 and eight separate Q2 units of `pnp_05v5_W3p40L3p40` in a 3x3 common-centroid array inside a p+ guard ring on VSS, R1 and R_P as interdigitated strings of equal `res_xhigh_po_0p69` segments with a dummy at each end, and the long-channel PMOS mirror with its power-down pull-up. Its sizes, its prediction check and its extracted figures are in `doc/bgr_core.md`.
+`bgr_core` holds Q1 and eight separate Q2 units of `pnp_05v5_W3p40L3p40` in a 3x3 common-centroid array inside a p+ guard ring on VSS, R1 as a string of `res_xhigh_po_0p69` segments and R_P as a string that mixes `res_xhigh_po_0p69` and `res_high_po_0p69` segments, interleaved in two rows with a dummy at each end of each row, and the long-channel PMOS mirror of four fingers per branch in common centroid, with its power-down pull-up. Its sizes, the law of the oscillator in both model views, its prediction check and its extracted figures are in `doc/bgr_core.md`.
 
 | Port | Description |
 |---|---|
@@ -49,14 +49,15 @@ The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off | about 1.5 min |
-| `make test` | netlists every schematic, builds every layout, runs pytest and the prediction check, then `signoff run signoff/tempsens.toml` | about 2 min |
-| `make predict` | sizes, netlists and compares WALTS's predicted I_PTAT and V_CTAT with ngspice at tt, 1.8 V and 27 C | about 20 s |
+| `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off | TIME_MAKE |
+| `make test` | netlists every schematic, builds every layout, runs pytest, the prediction check and the card check, then `signoff run signoff/tempsens.toml` | TIME_TEST |
+| `make predict` | sizes, netlists and compares WALTS's predicted I_PTAT, V_CTAT and V_PTAT with ngspice at tt, 1.8 V and 27 C | TIME_PREDICT |
+| `make card` | runs the `bgr_core` bench on the netlisted schematic in both model views at every locked corner, at the card set's resistor corners and in the ratio case, and fails when an ideal-law error passes 5 C | TIME_CARD |
 | `make guard-ring` | checks with KLayout that the PNP array of `bgr_core` lies inside a closed p+ tap ring on VSS | a few seconds |
 
 The times are those of the runs named in `doc/bgr_core.md`.
 
-`signoff` is the project's sign-off. Only `SIGNOFF PASS` on the last line of `signoff run signoff/tempsens.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is today's verdict: the five binding rows of the specification wait for the oscillator and power benches. A run leaves its results in `build/signoff/tempsens/`:
+`signoff` is the project's sign-off. Only `SIGNOFF PASS` on the last line of `signoff run signoff/tempsens.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is today's verdict: the five binding rows of the specification wait for the oscillator and power benches. The sign-off loads the kit's combined models, in which `res_xhigh_po` has no temperature coefficient, so it cannot judge the design in the view of the kit's model card. `make card` stands in for that, and `signoff/pending` holds a row for it whose reason starts with 'tool:'. A run leaves its results in `build/signoff/tempsens/`:
 
 | File | Contents |
 |---|---|
@@ -77,7 +78,7 @@ Generated files land in `build/`, which is never committed, with one exception. 
 
 ## WALTS
 
-`walts size spec/tempsens.toml` sizes `bgr_core` and prints its sizes, which it also writes to `build/walts/size/summary.md`. `walts predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice` is the prediction check, which fails when I_PTAT is more than 10 % or V_CTAT more than 10 mV away from the simulation. Both print a line as each ngspice run starts.
+`walts size spec/tempsens.toml` sizes `bgr_core` and prints its sizes, which it also writes to `build/walts/size/summary.md`. Sizing chooses the R_P mix from ngspice sweeps in both model views (`libs.tech/combined` and `libs.tech/ngspice`) at every corner, and the summary gives the ideal-law error of each. `walts predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice` is the prediction check, which fails when I_PTAT or V_PTAT is more than 10 % or V_CTAT more than 10 mV away from the simulation. `walts card --netlist build/xschem/bgr_core.spice` is the card check behind `make card`. Each prints a line as each ngspice run starts, and runs its sweeps on a pool of workers, one ngspice thread each.
 
 A missing or garbled table, or a value outside the range that the sizing can serve, stops either command with an error that names the file, the line and the key, before any simulation runs, and then nothing is written. A missing ngspice, a failed ngspice run or a wrong kit under `PDK_ROOT` stops them too.
 
@@ -87,5 +88,5 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| `ln8_as_8` | ln(8) replaced by 8 in WALTS | `make predict` fails on I_PTAT and V_CTAT |
+| `ln8_as_8` | ln(8) replaced by 8 in WALTS | `make predict` fails on I_PTAT |
 | `no_pnp_guard_ring` | guard ring around the PNP array deleted from the generator | `make guard-ring` fails |
