@@ -149,7 +149,7 @@ The extracted ``bgr_core`` was run at every locked corner, its bench, layout and
      - medium
      - The ratio of the two resistor materials moves with no corner.
      - WALTS and the card target print the ratio case at plus and minus 16 %.
-     - Present: ``walts size`` and ``make card`` print the ratio case (2.51 C and 2.52 C at worst), WALTS prefers among close mixes the one with the smaller ratio error, and pytest holds the sheet factor of the law against a hand calculation.
+     - Present: ``walts size`` and ``make card`` print the ratio case (2.50 C in ``walts size`` and 2.52 C in ``make card`` at worst), WALTS prefers among close mixes the one with the smaller ratio error, and pytest holds the sheet factor of the law against a hand calculation.
    * - R19
      - high
      - The plan's well diode was the p+ to n-well junction, not the n-well to substrate one.

@@ -49,13 +49,13 @@ The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off | TIME_MAKE |
-| `make test` | netlists every schematic, builds every layout, runs pytest, the prediction check and the card check, then `signoff run signoff/tempsens.toml` | TIME_TEST |
-| `make predict` | sizes, netlists and compares WALTS's predicted I_PTAT, V_CTAT and V_PTAT with ngspice at tt, 1.8 V and 27 C | TIME_PREDICT |
-| `make card` | runs the `bgr_core` bench on the netlisted schematic in both model views at every locked corner, at the card set's resistor corners and in the ratio case, and fails when an ideal-law error passes 5 C | TIME_CARD |
+| `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off | about 2.5 min |
+| `make test` | netlists every schematic, builds every layout, runs pytest, the prediction check and the card check, then `signoff run signoff/tempsens.toml` | about 5.5 min |
+| `make predict` | sizes, netlists and compares WALTS's predicted I_PTAT, V_CTAT and V_PTAT with ngspice at tt, 1.8 V and 27 C | about 50 s |
+| `make card` | runs the `bgr_core` bench on the netlisted schematic in both model views at every locked corner, at the card set's resistor corners and in the ratio case, and fails when an ideal-law error passes 5 C | about 40 s |
 | `make guard-ring` | checks with KLayout that the PNP array of `bgr_core` lies inside a closed p+ tap ring on VSS | a few seconds |
 
-The times are those of the runs named in `doc/bgr_core.md`.
+The times are wall-clock times on this machine with the layouts and netlists already built, except that of `make test`, which is the whole `.ci/run` of this change on a clean clone, apt and the Python environment included.
 
 `signoff` is the project's sign-off. Only `SIGNOFF PASS` on the last line of `signoff run signoff/tempsens.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is today's verdict: the five binding rows of the specification wait for the oscillator and power benches. The sign-off loads the kit's combined models, in which `res_xhigh_po` has no temperature coefficient, so it cannot judge the design in the view of the kit's model card. `make card` stands in for that, and `signoff/pending` holds a row for it whose reason starts with 'tool:'. A run leaves its results in `build/signoff/tempsens/`:
 
@@ -88,5 +88,5 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| `ln8_as_8` | ln(8) replaced by 8 in WALTS | `make predict` fails on I_PTAT |
+| `ln8_as_8` | ln(8) replaced by 8 in WALTS | `make predict` fails on I_PTAT, V_CTAT and V_PTAT |
 | `no_pnp_guard_ring` | guard ring around the PNP array deleted from the generator | `make guard-ring` fails |

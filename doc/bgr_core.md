@@ -33,10 +33,10 @@ At each temperature WALTS solves the core with an ideal amplifier (V_BE of Q1 at
 | R_P string | K | Worst at the corners | Ratio case | Highest V_PTAT |
 |---|---|---|---|---|
 | 12 `res_xhigh_po`, 132 `res_high_po` (least worst at the corners) | 10.512 | 1.86 C, card ll | 2.79 C, flat +16 % | 0.945 V |
-| 8 `res_xhigh_po`, 140 `res_high_po` (chosen) | 9.967 | 1.94 C, card ll | 2.51 C, card +16 % | 0.916 V |
+| 8 `res_xhigh_po`, 140 `res_high_po` (chosen) | 9.967 | 1.94 C, card ll | 2.50 C, card +16 % | 0.916 V |
 | 24 `res_xhigh_po`, 276 `res_generic_nd` (best of that material) | 9.714 | 2.63 C, card lh | 3.19 C, flat +16 % | 0.844 V |
 
-These come from the WALTS sweeps of this change (the same sweeps as `walts size`, read out with every candidate). The chosen string is 0.08 C worse than the least worst at the corners and 0.28 C better in the ratio case. The review of the plan found 1.96 C at best with 40 % `res_high_po` at K = 11.45. WALTS's best reaches 1.86 C with about 70 % of R_P in `res_high_po`.
+These come from the sweeps of `walts size` on this change, with every candidate listed by a scratch script that is not in the repository. The chosen string is 0.08 C worse than the least worst at the corners and 0.29 C better in the ratio case. The review of the plan found 1.96 C at best with 40 % `res_high_po` at K = 11.45. WALTS's best reaches 1.86 C with about 70 % of R_P in `res_high_po`.
 
 | Corner or case | WALTS flat | WALTS card | Bench flat | Bench card |
 |---|---|---|---|---|
