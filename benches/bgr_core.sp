@@ -52,7 +52,8 @@ rhold_r1 vr1 hold 1e18
 
 .control
 set num_threads=1
-* reset re-reads the deck and undoes every alter; kept lives in the constants plot
+* reset re-reads the deck and undoes every alter. kept lives in the constants plot, and has
+* two elements because ngspice treats a one-element vector as a scalar that cannot be indexed.
 let kept = vector(2)
 
 * POWER-DOWN

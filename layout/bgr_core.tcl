@@ -35,6 +35,18 @@ set branches {VCTAT VR1 ITA ITB VPTAT IBIAS}
 set port_order {VDDI VSS PWRUP VG VCTAT VR1 VPTAT ITA ITB IBIAS}
 
 # HELPERS
+# length of each of the two rows of a sizes entry, which must be equal
+proc row_length {name rows what} {
+    if {[llength $rows] != 2} {
+        error "$name holds [llength $rows] rows, not two"
+    }
+    set length [llength [lindex $rows 0]]
+    if {[llength [lindex $rows 1]] != $length} {
+        error "$name holds rows of $length and [llength [lindex $rows 1]] $what, not of equal length"
+    }
+    return $length
+}
+
 proc units_of {um} {
     return [expr {int(round($um / $::grid))}]
 }
@@ -271,13 +283,7 @@ foreach letter {A P D} {
     }
 }
 set res_rows $bgr_core(res_rows)
-if {[llength $res_rows] != 2} {
-    error "res_rows holds [llength $res_rows] rows, not two"
-}
-set res_columns [llength [lindex $res_rows 0]]
-if {[llength [lindex $res_rows 1]] != $res_columns} {
-    error "res_rows holds rows of $res_columns and [llength [lindex $res_rows 1]] segments, not of equal length"
-}
+set res_columns [row_length res_rows $res_rows segments]
 if {$res_columns == 0} {
     error "res_rows holds no segment"
 }
@@ -307,14 +313,7 @@ if {![string is integer -strict $fingers] || $fingers < 1} {
     error "mirror_fingers is '$fingers', not a positive whole number"
 }
 set mirror_rows $bgr_core(mirror_rows)
-if {[llength $mirror_rows] != 2} {
-    error "mirror_rows holds [llength $mirror_rows] rows, not two"
-}
-set mirror_count [llength [lindex $mirror_rows 0]]
-if {[llength [lindex $mirror_rows 1]] != $mirror_count} {
-    error "mirror_rows holds rows of $mirror_count and [llength [lindex $mirror_rows 1]] slots,\
-        which do not align"
-}
+set mirror_count [row_length mirror_rows $mirror_rows slots]
 foreach row {0 1} {
     set order [lindex $mirror_rows $row]
     foreach net $order {

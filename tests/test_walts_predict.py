@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from walts import WaltsError, bgr_core, devices, ngspice, predict
+from walts import WaltsError, bgr_core, devices, ngspice, predict, views
 from walts.devices import LinearFit
 from walts.netlist import parse_subcircuit, signatures
 
@@ -86,10 +86,10 @@ def test_vctat_and_vptat_are_read_at_the_predicted_current(monkeypatch, tmp_path
         segments = {("res_xhigh_po", 0): (6577.0, 12751.0), ("res_high_po", 0): (1550.0, 2597.0),
                     ("res_generic_nd", 0): (1200.0, 2300.0)}
         calls.append((view, corner.name, temps_c, length_um, current_a))
-        return devices.CornerSweep(view, corner.name, temps_c, segments, (), length_um)
+        pnp = (((1e-6, 4e-6), (0.60, 0.64)),)
+        return devices.CornerSweep(view, corner.name, temps_c, segments, pnp, length_um)
 
     monkeypatch.setattr(bgr_core, "resistor_fit", lambda table, run_dir: LinearFit(3154.6, -2.8))
-    monkeypatch.setattr(devices, "pnp_sweep", lambda temp_c, run_dir: ([1e-6, 4e-6], [0.60, 0.64]))
     monkeypatch.setattr(devices, "corner_sweep", segment_sweep)
     table = {"iptat_ua": 2.0, "temp_c": 27.0, "pnp_ratio": 8, "k_step_max": 0.25}
     string = [("res_xhigh_po", 2.13)] * 8 + [("res_high_po", 2.13)] * 140
@@ -329,7 +329,7 @@ def test_reference_rp_string_follows_the_layout_rows():
 def test_pnp_delta_vbe_case(tmp_path):
     # the deck behind the note on the +1 % of I_PTAT in doc/bgr_core.md
     lines = (ROOT / "tests" / "cases" / "pnp_delta_vbe.sp").read_text().splitlines()
-    deck = "\n".join([lines[0], f".lib {ngspice.model_library()} tt", ".temp 27", *lines[1:]]) + "\n"
+    deck = "\n".join([lines[0], views.model_lines("flat", views.LOCKED[0])[0], ".temp 27", *lines[1:]]) + "\n"
     output = ngspice.run(deck, tmp_path / "run", "pnp_delta_vbe")
     values = ngspice.printed_values(output, ["dvbe_mv", "beta1", "beta2"], "pnp_delta_vbe")
 

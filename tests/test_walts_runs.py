@@ -96,7 +96,7 @@ def test_wrong_kit_fails_at_once(tmp_path, monkeypatch, capsys):
     for command in ("size", "predict"):
         assert run_walts(root, command) == 2
         error = capsys.readouterr().err
-        assert f"PDK_ROOT = {kit} holds no sky130A model library" in error
+        assert f"PDK_ROOT = {kit} holds no sky130A folder" in error
     assert not (root / "build").exists()
 
 

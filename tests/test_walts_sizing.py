@@ -361,11 +361,11 @@ def test_choose_mix_needs_a_flat_tt_sweep():
 def test_vbe_interpolates_in_log_current():
     currents = [1e-6, 4e-6]
     vbe = [0.60, 0.64]
-    assert devices.vbe_at(currents, vbe, 2e-6) == pytest.approx(0.62)
-    with pytest.raises(SimulationError):
-        devices.vbe_at(currents, vbe, 5e-6)
-    with pytest.raises(SimulationError):
-        devices.vbe_at(currents, vbe, 0.9e-6)
+    assert law.vbe_at(currents, vbe, 2e-6) == pytest.approx(0.62)
+    with pytest.raises(law.LawError):
+        law.vbe_at(currents, vbe, 5e-6)
+    with pytest.raises(law.LawError):
+        law.vbe_at(currents, vbe, 0.9e-6)
 
 
 def square_law(vth=0.9, k=1e-5):

@@ -308,7 +308,9 @@ def choose_mix(sweeps, r1_segments, table):
 
     candidates = []
     for material in SECOND_MATERIALS:
-        for second in range(0, MAX_RP_SEGMENTS + 1, r1_segments):
+        # strings of res_xhigh_po alone are tried with the first material only
+        start = 0 if material == SECOND_MATERIALS[0] else r1_segments
+        for second in range(start, MAX_RP_SEGMENTS + 1, r1_segments):
             for first in range(0, MAX_RP_SEGMENTS + 1 - second, r1_segments):
                 if first + second == 0:
                     continue

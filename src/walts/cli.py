@@ -3,7 +3,7 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from walts import WaltsError, bgr_core, card, ngspice, predict
+from walts import WaltsError, bgr_core, card, predict, views
 from walts.bgr_core import SizingError
 from walts.files import write_all
 from walts.layout import bgr_core_sizes_tcl
@@ -25,7 +25,8 @@ def _read_table(spec_path):
     table = load_table(spec_path, SECTION)
     with _named(spec_path):
         bgr_core.check_table(table)
-    ngspice.model_library()
+    for view in views.VIEWS:
+        views.library(view)
     return table
 
 

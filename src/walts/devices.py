@@ -27,8 +27,6 @@ LINEARITY_LIMIT = 0.005
 PFET_SWEEP_W_UM = 5.0
 PFET_SWEEP_VSD_V = 1.1
 PFET_SWEEP_VDD_V = 1.8
-PNP_SWEEP_STEP_A = 50e-9
-PNP_SWEEP_STOP_A = 20e-6
 CORNER_PNP_STEP_A = 20e-9       # Q2 units run near 0.2 uA at -40 C
 CORNER_PNP_STOP_A = 10e-6
 
@@ -44,7 +42,7 @@ class LinearFit:
 
 def _header(title, temp_c):
     return (f"* {title}\n"
-            f".lib {ngspice.model_library()} {CORNER}\n"
+            f"{views.model_lines('flat', views.LOCKED[0])[0]}\n"
             f".temp {temp_c:g}\n")
 
 
@@ -146,31 +144,6 @@ def density_at_vov(vsg, density, vov_v):
                 f"overdrive {vov_v} V is above {vov:.3f} V, the largest of the pfet sweep")
         previous = (vov, j_mid)
     raise SimulationError(f"overdrive {vov_v} V is not reached in the pfet sweep")
-
-
-# PNP UNIT
-
-def pnp_sweep(temp_c, run_dir):
-    """V_BE of one diode-connected PNP unit against emitter current."""
-    deck = _header("pnp_05v5_W3p40L3p40 unit, diode-connected, V_BE against I_E", temp_c)
-    deck += (f"ie 0 e {PNP_SWEEP_STEP_A:.3e}\n"
-             f"xq 0 0 e {PNP_MODEL}\n"
-             ".control\nset num_threads=1\n"
-             f"dc ie {PNP_SWEEP_STEP_A:.3e} {PNP_SWEEP_STOP_A:.3e} {PNP_SWEEP_STEP_A:.3e}\n"
-             "let vbe_v = v(e)\n")
-    columns = _sweep(deck, run_dir, "pnp_sweep", ["i-sweep", "vbe_v"], written=["vbe_v"])
-    return columns["i-sweep"], columns["vbe_v"]
-
-
-def vbe_at(currents, vbe, current_a):
-    """V_BE at current_a, interpolated linearly in log current."""
-    points = sorted(zip(currents, vbe))
-    for (i_low, v_low), (i_high, v_high) in zip(points, points[1:]):
-        if i_low <= current_a <= i_high and i_low > 0:
-            weight = math.log(current_a / i_low) / math.log(i_high / i_low)
-            return v_low + weight * (v_high - v_low)
-    raise SimulationError(
-        f"{current_a:.3e} A lies outside the PNP sweep ({points[0][0]:.1e} to {points[-1][0]:.1e} A)")
 
 
 # VIEW AND CORNER SWEEP

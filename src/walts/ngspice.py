@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -31,16 +30,6 @@ FAILURE_PATTERNS = re.compile(
 PASSING_WARNINGS = re.compile(r"^\s*Warning: singular matrix:\s+check node \S+\s*$")
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-
-
-def model_library():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SimulationError(f"PDK_ROOT is not set (it names the folder that holds {KIT})")
-    library = Path(pdk_root) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise SimulationError(f"PDK_ROOT = {pdk_root} holds no {KIT} model library ({library})")
-    return library
 
 
 def run(deck, run_dir, name, extra_files=None):

@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from walts import WaltsError, bgr_core, devices, ngspice, views
+from walts import WaltsError, bgr_core, devices, law, ngspice, views
 from walts.netlist import read_subcircuit, restore_top
 
 BENCH = Path("benches/bgr_core.sp")
@@ -80,18 +80,16 @@ class R1Sizes:
 
 
 def predicted_figures(table, build_dir, rp_string):
-    """I_PTAT = V_T ln(N) / R1, V_CTAT from a PNP sweep at that current, and V_PTAT from the
-    netlist's R_P string at that current, each segment read at the flat view, tt."""
+    """I_PTAT = V_T ln(N) / R1, and from one device sweep at the flat view, tt: V_CTAT of a PNP
+    unit at that current, and V_PTAT of the netlist's R_P string at that current."""
     fit = bgr_core.resistor_fit(table, build_dir / "res_segment")
     _, r1_segments, length = bgr_core.size_r1(table, fit)
     r1 = R1Sizes(r1_segments, length, r1_segments * fit.at(length))
     iptat = bgr_core.iptat_a(r1.r1_fit_ohm, table["temp_c"], table["pnp_ratio"])
 
-    currents, vbe = devices.pnp_sweep(table["temp_c"], build_dir / "pnp_unit")
-    vctat = devices.vbe_at(currents, vbe, iptat)
-
     sweep = devices.corner_sweep("flat", views.LOCKED[0], (table["temp_c"],), length,
-                                 table["iptat_ua"] * 1e-6, build_dir / "rp_segments")
+                                 table["iptat_ua"] * 1e-6, build_dir / "devices")
+    vctat = law.vbe_at(*sweep.pnp[0], iptat)
     rp_ohm = sum(sweep.resistance(material, 0) for material, _ in rp_string)
     return r1, iptat * 1e6, vctat, iptat * rp_ohm
 
@@ -105,7 +103,7 @@ def bench_deck(bench_text, netlist_name, temp_c, models=None, vdd=SUPPLY_V, note
     if not any(re.match(r"\s*\.control\b", line, re.IGNORECASE) for line in lines):
         raise WaltsError(f"{BENCH}: no .control block")
     if models is None:
-        models = [f".lib {ngspice.model_library()} {devices.CORNER}"]
+        models = views.model_lines("flat", views.LOCKED[0])
     added = [
         *models,
         f".include {netlist_name}",
@@ -121,32 +119,40 @@ def bench_deck(bench_text, netlist_name, temp_c, models=None, vdd=SUPPLY_V, note
     return "\n".join(deck) + "\n"
 
 
-def r1_string(subcircuit, source):
-    """Segment lengths of the resistor string from VR1 to E2, in order."""
+def _string(subcircuit, models, top, bottom, label, limit, source):
+    """(instance, length) of each segment of a series string of the given models, in order."""
     segments = {}
     for instance in subcircuit.instances:
-        if instance.model == devices.RES_MODEL and instance.nodes[0] != instance.nodes[1]:
+        if instance.model in models and instance.nodes[0] != instance.nodes[1]:
             segments.setdefault(instance.nodes[0], []).append(instance)
-    lengths = []
+    string = []
     visited = set()
-    node = "VR1"
-    while node != "E2":
+    node = top
+    while node != bottom:
         following = segments.get(node, [])
         if len(following) != 1:
-            raise WaltsError(f"{source}: no single resistor string from VR1 to E2 "
+            raise WaltsError(f"{source}: no single resistor string from {top} to {bottom} "
                              f"(node {node} has {len(following)} segments leaving it)")
-        if len(lengths) == bgr_core.MAX_R1_SEGMENTS:
-            raise WaltsError(f"{source}: R1 holds more than {bgr_core.MAX_R1_SEGMENTS} segments")
+        if len(string) == limit:
+            raise WaltsError(f"{source}: {label} holds more than {limit} segments")
         if node in visited:
-            raise WaltsError(f"{source}: no single resistor string from VR1 to E2 "
+            raise WaltsError(f"{source}: no single resistor string from {top} to {bottom} "
                              f"(it comes back to node {node})")
         visited.add(node)
         try:
-            lengths.append(float(following[0].parameters["l"]))
+            length = float(following[0].parameters["l"])
         except (KeyError, ValueError):
             raise WaltsError(f"{source}: {following[0].name} has no length") from None
+        string.append((following[0], length))
         node = following[0].nodes[1]
-    return lengths
+    return string
+
+
+def r1_string(subcircuit, source):
+    """Segment lengths of the resistor string from VR1 to E2, in order."""
+    string = _string(subcircuit, {devices.RES_MODEL}, "VR1", "E2", "R1",
+                     bgr_core.MAX_R1_SEGMENTS, source)
+    return [length for _, length in string]
 
 
 MATERIALS = {model: material for material, (model, _) in devices.RESISTORS.items()}
@@ -154,31 +160,9 @@ MATERIALS = {model: material for material, (model, _) in devices.RESISTORS.items
 
 def rp_string(subcircuit, source):
     """(material, length) of each segment of R_P from VPTAT to VSS, in order."""
-    segments = {}
-    for instance in subcircuit.instances:
-        if instance.model in MATERIALS and instance.nodes[0] != instance.nodes[1]:
-            segments.setdefault(instance.nodes[0], []).append(instance)
-    string = []
-    visited = set()
-    node = "VPTAT"
-    while node != "VSS":
-        following = segments.get(node, [])
-        if len(following) != 1:
-            raise WaltsError(f"{source}: no single resistor string from VPTAT to VSS "
-                             f"(node {node} has {len(following)} segments leaving it)")
-        if len(string) == bgr_core.MAX_RP_SEGMENTS:
-            raise WaltsError(f"{source}: R_P holds more than {bgr_core.MAX_RP_SEGMENTS} segments")
-        if node in visited:
-            raise WaltsError(f"{source}: no single resistor string from VPTAT to VSS "
-                             f"(it comes back to node {node})")
-        visited.add(node)
-        try:
-            length = float(following[0].parameters["l"])
-        except (KeyError, ValueError):
-            raise WaltsError(f"{source}: {following[0].name} has no length") from None
-        string.append((MATERIALS[following[0].model], length))
-        node = following[0].nodes[1]
-    return string
+    string = _string(subcircuit, MATERIALS, "VPTAT", "VSS", "R_P", bgr_core.MAX_RP_SEGMENTS,
+                     source)
+    return [(MATERIALS[instance.model], length) for instance, length in string]
 
 
 def check_sizes(subcircuit, resistors, pnp_ratio, source):
