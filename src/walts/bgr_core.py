@@ -1,9 +1,9 @@
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from walts import WaltsError, devices, law, views
+from walts.ngspice import workers
 
 BOLTZMANN = 1.380649e-23        # J/K
 CHARGE = 1.602176634e-19        # C
@@ -252,10 +252,6 @@ def resistor_fit(table, run_dir):
 
 
 # R_P MIX OVER BOTH VIEWS
-
-def workers():
-    return max(1, len(os.sched_getaffinity(0)))
-
 
 def corner_sweeps(table, length_um, build_dir, pairs=None):
     """Device sweeps of every view and corner, one ngspice run each, on a pool of workers."""

@@ -5,9 +5,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from walts import WaltsError, law, ngspice, views
-from walts.bgr_core import RATIO_SPREAD, workers
+from walts.bgr_core import RATIO_SPREAD
 from walts.devices import RESISTORS, RES_MODEL
 from walts.netlist import read_subcircuit, restore_top
+from walts.ngspice import workers
 from walts.predict import BENCH, bench_deck
 
 LIMITS = Path("signoff/tempsens.limits.toml")

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -30,6 +31,11 @@ FAILURE_PATTERNS = re.compile(
 PASSING_WARNINGS = re.compile(r"^\s*Warning: singular matrix:\s+check node \S+\s*$")
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def workers():
+    """Size of a pool of ngspice runs, one thread each, over the CPUs this process may use."""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def run(deck, run_dir, name, extra_files=None):

@@ -1,0 +1,307 @@
+import dataclasses
+import hashlib
+import json
+import math
+import os
+import tempfile
+import zipfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
+
+from walts import WaltsError, ngspice, views
+from walts.ngspice import SimulationError
+
+DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
+KIT_PREFIX = "sky130_fd_pr__"
+FINGER_W_UM = 4.0
+VIEW = "flat"                   # the sign-off's model set
+
+VARIABLES = ("gm_id", "id_w", "gm_w", "gds_w", "cgg_w")
+LOG_VARIABLES = ("id_w", "gm_w", "gds_w", "cgg_w")
+QUANTITIES = ("id", "gm", "gds", "cgg")     # per instance, as swept
+
+# ngspice 45 has no cggb for BSIM4v5, and its cgg holds the intrinsic part only. The overlap
+# capacitances cgso and cgdo are added, which matches the gate's AC admittance within 1 %.
+INSTANCE_VECTORS = {
+    "id": ("id",),
+    "gm": ("gm",),
+    "gds": ("gds",),
+    "cgg": ("cgg", "cgso", "cgdo"),
+}
+
+
+class TableError(WaltsError):
+    pass
+
+
+@dataclass(frozen=True)
+class Settings:
+    devices: tuple = DEVICES
+    corners: tuple = ("tt", "ss", "ff")
+    temps_c: tuple = (-40, 27, 125)
+    # Half-octave steps, because the kit's L bins meet at each octave and bend within.
+    lengths_um: tuple = (0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0, 16.0)
+    vsb_v: tuple = (0.0, 0.1, 0.2, 0.3, 0.4)
+    vgs_stop_v: float = 1.8
+    vgs_steps: int = 180        # 10 mV
+    vds_v: float = 0.9
+    width_um: float = FINGER_W_UM
+    gmin: float = 1e-15
+
+    @property
+    def vgs_v(self):
+        return np.linspace(0.0, self.vgs_stop_v, self.vgs_steps + 1)
+
+    @property
+    def shape(self):
+        return (len(self.devices), len(self.corners), len(self.temps_c), len(self.lengths_um),
+                len(self.vsb_v), self.vgs_steps + 1)
+
+    def text(self):
+        return json.dumps(dataclasses.asdict(self), sort_keys=True)
+
+
+SETTINGS = Settings()
+
+
+def cache_path(build_dir, settings, library):
+    digest = hashlib.sha256(f"{settings.text()}\n{library}".encode()).hexdigest()
+    return Path(build_dir) / "gmid" / f"{library.name}.{digest[:16]}.npz"
+
+
+def build(build_dir, settings=SETTINGS):
+    """Tables of every device, corner and temperature, read from the cache or swept anew."""
+    library = views.library(VIEW)
+    path = cache_path(build_dir, settings, library)
+    if path.exists():
+        return load(path, settings)
+
+    run_root = Path(build_dir) / "gmid" / "runs"
+    jobs = [(device, corner) for device in settings.devices for corner in settings.corners]
+
+    def one(job):
+        device, corner = job
+        return sweep(device, corner, settings, run_root / f"{device}_{corner}")
+
+    with ThreadPoolExecutor(max_workers=ngspice.workers()) as pool:
+        results = list(pool.map(one, jobs))
+
+    arrays = {name: np.empty(settings.shape) for name in QUANTITIES}
+    for (device, corner), result in zip(jobs, results):
+        index = (settings.devices.index(device), settings.corners.index(corner))
+        for name in QUANTITIES:
+            arrays[name][index] = result[name]
+
+    tables = Tables(settings, per_width(arrays, settings.width_um), path)
+    save(tables, path)
+    return tables
+
+
+def per_width(arrays, width_um):
+    return {
+        "gm_id": arrays["gm"] / arrays["id"],
+        "id_w": arrays["id"] / width_um,
+        "gm_w": arrays["gm"] / width_um,
+        "gds_w": arrays["gds"] / width_um,
+        "cgg_w": arrays["cgg"] / width_um,
+    }
+
+
+# SWEEP
+
+def locked_corner(name):
+    for corner in views.LOCKED:
+        if corner.name == name:
+            return corner
+    raise TableError(f"corner {name} is not a locked corner")
+
+
+def column(quantity, length_index, vsb_index):
+    return f"{quantity}_{length_index}_{vsb_index}"
+
+
+def sweep_deck(device, corner, settings):
+    """One instance per length and V_SB, with V_GS swept at every temperature.
+
+    Voltages are magnitudes, so a PMOS is biased with every node below its body."""
+    model = KIT_PREFIX + device
+    sign = -1 if device.startswith("pfet") else 1
+    lines = [f"* gm/ID sweep of {model}, {VIEW} models, corner {corner}",
+             *views.model_lines(VIEW, locked_corner(corner)),
+             f".option gmin={settings.gmin:g}",
+             "vgs g 0 0",
+             "vb b 0 0"]
+    saved = []
+    lets = []
+    for vsb_index, vsb in enumerate(settings.vsb_v):
+        lines += [f"vs{vsb_index} s{vsb_index} 0 {sign * vsb:g}",
+                  f"vg{vsb_index} g{vsb_index} g {sign * vsb:g}",
+                  f"vd{vsb_index} d{vsb_index} 0 {sign * (vsb + settings.vds_v):g}"]
+        for length_index, length in enumerate(settings.lengths_um):
+            instance = f"x{length_index}_{vsb_index}"
+            lines.append(f"{instance} d{vsb_index} g{vsb_index} s{vsb_index} b {model} "
+                         f"w={settings.width_um:g} l={length:g} nf=1")
+            for quantity, parameters in INSTANCE_VECTORS.items():
+                vectors = [f"@m.{instance}.m{model}[{parameter}]" for parameter in parameters]
+                saved += vectors
+                lets.append(f"let {column(quantity, length_index, vsb_index)} = "
+                            + " + ".join(vectors))
+    step = settings.vgs_stop_v / settings.vgs_steps
+    columns = [column(quantity, length_index, vsb_index)
+               for quantity in QUANTITIES
+               for length_index in range(len(settings.lengths_um))
+               for vsb_index in range(len(settings.vsb_v))]
+    lines += [".save " + " ".join(saved),
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "let index = 0",
+              f"foreach temp_c {' '.join(f'{temp:g}' for temp in settings.temps_c)}",
+              "option temp=$temp_c",
+              "let index = index + 1",
+              "set point = $&index",
+              f"dc vgs 0 {sign * settings.vgs_stop_v:g} {sign * step:g}",
+              *lets,
+              f"wrdata gmid_{{$point}}.txt {' '.join(columns)}",
+              "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n", columns
+
+
+def sweep(device, corner, settings, run_dir):
+    """Per-instance quantities of one device and corner, each shaped (temp, L, V_SB, V_GS)."""
+    deck, columns = sweep_deck(device, corner, settings)
+    name = f"gmid_{device}_{corner}"
+    ngspice.run(deck, run_dir, name)
+
+    shape = settings.shape[2:]
+    result = {quantity: np.empty(shape) for quantity in QUANTITIES}
+    vgs = settings.vgs_v
+    for temp_index, temp in enumerate(settings.temps_c):
+        path = run_dir / f"gmid_{temp_index + 1}.txt"
+        values = ngspice.read_columns(path, ["v-sweep", *columns])
+        if len(values["v-sweep"]) != len(vgs):
+            raise SimulationError(f"{path}: {len(values['v-sweep'])} V_GS points at {temp:g} C, "
+                                  f"expected {len(vgs)}")
+        if not np.allclose(np.abs(values["v-sweep"]), vgs, rtol=0, atol=1e-9):
+            raise SimulationError(f"{path}: V_GS points differ from the sweep settings")
+        for quantity in QUANTITIES:
+            for length_index in range(len(settings.lengths_um)):
+                for vsb_index in range(len(settings.vsb_v)):
+                    result[quantity][temp_index, length_index, vsb_index] = \
+                        values[column(quantity, length_index, vsb_index)]
+    return result
+
+
+# CACHE
+
+def save(tables, path):
+    """Written next to its place and renamed, so a reader never sees half a file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "wb") as stream:
+            np.savez(stream, settings=np.array(tables.settings.text()), **tables.arrays)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    finally:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+
+
+def load(path, settings):
+    try:
+        with np.load(path, allow_pickle=False) as stored:
+            text = str(stored["settings"])
+            arrays = {name: stored[name] for name in VARIABLES}
+    except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile) as error:
+        raise TableError(f"{path}: cache file cannot be read ({error}); delete it to sweep "
+                         "again") from None
+    if text != settings.text():
+        raise TableError(f"{path}: cache file holds other sweep settings; delete it to sweep again")
+    return Tables(settings, arrays, path)
+
+
+# TABLES
+
+class Tables:
+    def __init__(self, settings, arrays, source):
+        self.settings = settings
+        self.arrays = arrays
+        self.source = source
+        self.interpolators = {}
+        check(arrays, settings, source)
+
+    def lookup(self, device, corner, temp_c, variable, l_um, vgs, vsb=0.0):
+        interpolator = self.interpolator(device, corner, temp_c, variable)
+        settings = self.settings
+        for name, value, axis, unit in (("L", l_um, settings.lengths_um, "um"),
+                                        ("V_SB", vsb, settings.vsb_v, "V"),
+                                        ("V_GS", vgs, (0.0, settings.vgs_stop_v), "V")):
+            if not min(axis) <= value <= max(axis):
+                raise TableError(f"{device} {variable}: {name} = {value:g} {unit} is outside the "
+                                 f"table ({min(axis):g} to {max(axis):g} {unit})")
+        value = float(interpolator([math.log(l_um), vsb, vgs])[0])
+        return math.exp(value) if variable in LOG_VARIABLES else value
+
+    def vgs_at(self, device, corner, temp_c, l_um, density, vsb=0.0):
+        """V_GS where id_w equals density. id_w rises with V_GS in every table, so the root is
+        unique."""
+        def id_w(vgs):
+            return self.lookup(device, corner, temp_c, "id_w", l_um, vgs, vsb)
+
+        low, high = 0.0, self.settings.vgs_stop_v
+        bottom, top = id_w(low), id_w(high)
+        if not bottom <= density <= top:
+            raise TableError(f"{device} id_w: {density:.3g} A/um is outside the table "
+                             f"({bottom:.3g} to {top:.3g} A/um at L = {l_um:g} um, "
+                             f"V_SB = {vsb:g} V, {corner}, {temp_c:g} C)")
+        return brentq(lambda vgs: math.log(id_w(vgs) / density), low, high, xtol=1e-9)
+
+    def interpolator(self, device, corner, temp_c, variable):
+        settings = self.settings
+        if device not in settings.devices:
+            raise TableError(f"{device} {variable}: unknown device "
+                             f"(tables hold {', '.join(settings.devices)})")
+        if variable not in VARIABLES:
+            raise TableError(f"{device} {variable}: unknown variable "
+                             f"(tables hold {', '.join(VARIABLES)})")
+        if corner not in settings.corners:
+            raise TableError(f"{device} {variable}: corner {corner} is not in the tables "
+                             f"({', '.join(settings.corners)})")
+        if temp_c not in settings.temps_c:
+            raise TableError(f"{device} {variable}: {temp_c:g} C is not a table temperature "
+                             f"({', '.join(f'{temp:g}' for temp in settings.temps_c)} C)")
+
+        key = (device, corner, temp_c, variable)
+        if key not in self.interpolators:
+            index = (settings.devices.index(device), settings.corners.index(corner),
+                     settings.temps_c.index(temp_c))
+            values = self.arrays[variable][index]
+            if variable in LOG_VARIABLES:
+                values = np.log(values)
+            axes = (np.log(settings.lengths_um), np.array(settings.vsb_v), settings.vgs_v)
+            self.interpolators[key] = RegularGridInterpolator(axes, values)
+        return self.interpolators[key]
+
+
+def check(arrays, settings, source):
+    """A table with a missing, non-finite or non-physical point is refused."""
+    for variable in VARIABLES:
+        if variable not in arrays:
+            raise TableError(f"{source}: no {variable} table")
+        values = arrays[variable]
+        if values.shape != settings.shape:
+            raise TableError(f"{source}: {variable} table has shape {values.shape}, "
+                             f"expected {settings.shape}")
+        for device_index, device in enumerate(settings.devices):
+            device_values = values[device_index]
+            if not np.all(np.isfinite(device_values)):
+                raise TableError(f"{source}: {device} {variable} has a missing point")
+            if variable in LOG_VARIABLES and not np.all(device_values > 0):
+                raise TableError(f"{source}: {device} {variable} is not positive everywhere")
+            if variable == "id_w" and not np.all(np.diff(device_values, axis=-1) > 0):
+                raise TableError(f"{source}: {device} {variable} does not rise with V_GS "
+                                 "everywhere")

@@ -43,7 +43,7 @@ The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem
 | `PDK_ROOT` | the folder that holds `sky130A` |
 | `PYTHON_EXE` | a Python that has the `klayout` module, for the layout checks |
 
-`make` and `make test` stop with a message that names either variable when it is unset. Both commands prepare their own Python environment on first use: a virtual environment in `build/venv` that sees the system packages and adds pytest and WALTS (`pip install -e .`), which needs PyPI once. Nothing else has to be installed by hand. `.ci/run` installs the Debian packages that the flow uses (`make`, `patch`, `rsync`, `time`) and calls `make test`.
+`make` and `make test` stop with a message that names either variable when it is unset. Both commands prepare their own Python environment on first use: a virtual environment in `build/venv` that sees the system packages and adds pytest, NumPy, SciPy and WALTS (`pip install -e .`), which needs PyPI once. Nothing else has to be installed by hand. `.ci/run` installs the Debian packages that the flow uses (`make`, `patch`, `rsync`, `time`) and calls `make test`.
 
 ## Use
 
