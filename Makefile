@@ -11,9 +11,9 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 WALTS := PYTHONPATH=src $(PYTHON) -m walts
-CELLS := bgr_core
+CELLS := bgr_core bgr_ota
 
-.PHONY: all venv size netlist layout guard-ring predict card signoff test pytest clean
+.PHONY: all venv size size-core size-ota netlist layout guard-ring predict card signoff test pytest clean
 
 all: size netlist layout signoff
 
@@ -27,8 +27,18 @@ $(VENV)/installed: pyproject.toml
 	@touch $@
 
 # SIZING
-size: $(VENV)/installed
-	$(WALTS) size spec/tempsens.toml
+# The OTA is sized for the extracted bgr_core, whose mirror gate is its load.
+size: size-core size-ota
+
+size-core: $(VENV)/installed
+	$(WALTS) size spec/tempsens.toml --cell bgr_core
+
+size-ota: $(VENV)/installed build/extracted/bgr_core.spice
+	$(WALTS) size spec/tempsens.toml --cell bgr_ota --load build/extracted/bgr_core.spice
+
+build/extracted/bgr_core.spice: build/layout/bgr_core.gds build/xschem/bgr_core.spice
+	signoff extract signoff/tempsens.toml bgr_core
+	@test -s $@
 
 # SCHEMATICS
 netlist: $(CELLS:%=build/xschem/%.spice)
@@ -51,7 +61,8 @@ guard-ring: build/layout/bgr_core.gds
 
 # PREDICTION CHECK
 predict: size netlist
-	$(WALTS) predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice
+	$(WALTS) predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice \
+		--ota-netlist build/xschem/bgr_ota.spice
 
 # CARD VIEW
 # The sign-off models drop the temperature coefficient of res_xhigh_po, so the law is

@@ -1,14 +1,16 @@
 import argparse
+import json
 import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from walts import WaltsError, bgr_core, card, predict, views
+from walts import WaltsError, bgr_core, bgr_ota, card, predict, views
 from walts.bgr_core import SizingError
 from walts.files import write_all
-from walts.layout import bgr_core_sizes_tcl
-from walts.schematic import bgr_core_schematic, bgr_core_symbol
-from walts.spec import SpecError, load_table, where
+from walts.layout import bgr_core_sizes_tcl, bgr_ota_sizes_tcl
+from walts.schematic import (bgr_core_schematic, bgr_core_symbol, bgr_ota_schematic,
+                             bgr_ota_symbol)
+from walts.spec import BGR_OTA_KEYS, SpecError, load_table, where
 
 BUILD = Path("build/walts")
 SECTION = "bgr_core"
@@ -31,12 +33,12 @@ def _read_table(spec_path):
 
 
 @contextmanager
-def _named(spec_path):
+def _named(spec_path, section=SECTION):
     """Turns a SizingError into an error that names the file, the line and the key."""
     try:
         yield
     except SizingError as error:
-        raise SpecError(f"{where(spec_path, SECTION, error.key)} {error}") from None
+        raise SpecError(f"{where(spec_path, section, error.key)} {error}") from None
 
 
 def summary(table, sizes, source):
@@ -88,6 +90,8 @@ def summary(table, sizes, source):
 
 
 def command_size(arguments):
+    if arguments.cell == "bgr_ota":
+        return size_ota(arguments)
     root = Path(arguments.root)
     spec_path = Path(arguments.spec)
     table = _read_table(spec_path)
@@ -113,12 +117,52 @@ def command_size(arguments):
     return 0
 
 
+def size_ota(arguments):
+    root = Path(arguments.root)
+    spec_path = Path(arguments.spec)
+    if not arguments.load:
+        raise WaltsError("walts size --cell bgr_ota needs --load, the extracted bgr_core netlist")
+    core_table = _read_table(spec_path)
+    table = load_table(spec_path, "bgr_ota", BGR_OTA_KEYS)
+    load_path = Path(arguments.load)
+    try:
+        load_text = load_path.read_text()
+    except OSError as error:
+        raise WaltsError(f"{load_path}: cannot read the bgr_core netlist: {error.strerror}") from None
+    load = bgr_ota.read_core(load_text, load_path)
+    corners = card.locked_corners(root)
+    with _named(spec_path, "bgr_ota"):
+        design = bgr_ota.size(table, core_table, load, corners, root / BUILD)
+
+    source = _source_name(spec_path, root)
+    outputs = {
+        root / "xschem" / "bgr_ota.sch": bgr_ota_schematic(design.sizes, source, bgr_ota.MODELS),
+        root / "xschem" / "bgr_ota.sym": bgr_ota_symbol(source),
+        root / "layout" / "bgr_ota_sizes.tcl": bgr_ota_sizes_tcl(design.sizes, source,
+                                                                 bgr_ota.MODELS),
+    }
+    changed = write_all(outputs)
+
+    text = bgr_ota.summary(design, table, source, _source_name(load_path, root))
+    folder = root / BUILD / "size"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bgr_ota.md").write_text(text)
+    (folder / "bgr_ota.json").write_text(json.dumps(bgr_ota.figures(design), indent=1) + "\n")
+    print(text, end="")
+    for path in outputs:
+        state = "written" if path in changed else "unchanged"
+        print(f"{state:<9} {path}")
+    print(f"summary   {folder / 'bgr_ota.md'}")
+    return 0
+
+
 def command_predict(arguments):
     root = Path(arguments.root)
     spec_path = Path(arguments.spec)
     table = _read_table(spec_path)
     with _named(spec_path):
-        figures, text = predict.run(table, root, Path(arguments.netlist), root / BUILD / "predict")
+        figures, text = predict.run(table, root, Path(arguments.netlist), root / BUILD / "predict",
+                                    arguments.ota_netlist)
     print(text)
     failed = [figure.name for figure in figures if not figure.passed]
     if failed:
@@ -146,13 +190,16 @@ def parser():
     main_parser.add_argument("--root", default=".", help="project root (default: .)")
     commands = main_parser.add_subparsers(dest="command", required=True)
 
-    size = commands.add_parser("size", help="size bgr_core and write its schematic and sizes")
+    size = commands.add_parser("size", help="size a cell and write its schematic and sizes")
     size.add_argument("spec", help="specification table, e.g. spec/tempsens.toml")
+    size.add_argument("--cell", choices=("bgr_core", "bgr_ota"), default="bgr_core")
+    size.add_argument("--load", help="extracted bgr_core netlist, the load of bgr_ota")
     size.set_defaults(handler=command_size)
 
     check = commands.add_parser("predict", help="predicted against simulated figures")
     check.add_argument("spec", help="specification table, e.g. spec/tempsens.toml")
     check.add_argument("--netlist", required=True, help="netlisted bgr_core schematic")
+    check.add_argument("--ota-netlist", help="netlisted bgr_ota schematic, for the OTA DC gain")
     check.set_defaults(handler=command_predict)
     views = commands.add_parser("card", help="ideal-law error of the bench in both model views")
     views.add_argument("--netlist", required=True, help="netlisted bgr_core schematic")

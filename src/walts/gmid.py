@@ -46,7 +46,7 @@ class Settings:
     temps_c: tuple = (-40, 27, 125)
     # Half-octave steps, because the kit's L bins meet at each octave and bend within.
     lengths_um: tuple = (0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0, 16.0)
-    vsb_v: tuple = (0.0, 0.1, 0.2, 0.3, 0.4)
+    vsb_v: tuple = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7)
     vgs_stop_v: float = 1.8
     vgs_steps: int = 180        # 10 mV
     vds_v: float = 0.9

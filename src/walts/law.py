@@ -33,16 +33,35 @@ def two_point_error(temps_c, readings, required=LAW_TEMPS_C, line=LINE_TEMPS_C):
     if missing:
         raise LawError(f"no reading at {', '.join(f'{temp:g} C' for temp in sorted(set(missing)))}")
 
+    worst = LineError(0.0, line[0])
+    for temp, estimate in zip(points, _line(points, line)):
+        error = abs(estimate - temp)
+        if error > worst.error_c:
+            worst = LineError(error, temp)
+    return worst
+
+
+def line_temperatures(temps_c, readings, line=LINE_TEMPS_C):
+    """The temperature that the line through two points reads at each reading."""
+    points = {}
+    for temp, reading in zip(temps_c, readings, strict=True):
+        if not math.isfinite(reading):
+            raise LawError(f"reading at {temp:g} C is {reading}")
+        if temp in points:
+            raise LawError(f"{temp:g} C appears twice")
+        points[temp] = reading
+    missing = [temp for temp in line if temp not in points]
+    if missing:
+        raise LawError(f"no reading at {', '.join(f'{temp:g} C' for temp in missing)}")
+    return _line(points, line)
+
+
+def _line(points, line):
     low, high = line
     slope = (points[high] - points[low]) / (high - low)
     if slope == 0:
         raise LawError(f"the readings at {low:g} and {high:g} C are equal")
-    worst = LineError(0.0, low)
-    for temp, reading in points.items():
-        error = abs(low + (reading - points[low]) / slope - temp)
-        if error > worst.error_c:
-            worst = LineError(error, temp)
-    return worst
+    return [low + (reading - points[low]) / slope for reading in points.values()]
 
 
 def worst_of(errors):

@@ -38,10 +38,18 @@ class Instance:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    name: str
+    nodes: tuple
+    value: float                # F
+
+
+@dataclass(frozen=True)
 class Subcircuit:
     name: str
     ports: tuple
     instances: tuple
+    capacitors: tuple = ()
 
 
 def restore_top(text):
@@ -66,11 +74,13 @@ def _logical_lines(text):
 
 
 def parse_subcircuit(text, name, source):
-    """The named subcircuit of a SPICE netlist; only subcircuit instances (X) are accepted."""
+    """The named subcircuit of a SPICE netlist. Subcircuit instances (X) and, as an extracted
+    netlist holds them, capacitors (C) with a plain value in farads are accepted."""
     text = restore_top(text)
     inside = None
     ports = None
     instances = []
+    capacitors = []
     for line in _logical_lines(text):
         tokens = _tokens(line)
         keyword = tokens[0].lower()
@@ -82,8 +92,10 @@ def parse_subcircuit(text, name, source):
                 inside = False
         elif keyword == ".ends":
             if inside:
-                return Subcircuit(name, ports, tuple(instances))
+                return Subcircuit(name, ports, tuple(instances), tuple(capacitors))
             inside = None
+        elif inside and keyword.startswith("c"):
+            capacitors.append(_capacitor(tokens, source))
         elif inside:
             if not keyword.startswith("x"):
                 raise NetlistError(f"{source}: {tokens[0]}: only kit subcircuit instances are expected")
@@ -99,6 +111,18 @@ def parse_subcircuit(text, name, source):
     if ports is None:
         raise NetlistError(f"{source}: no .subckt {name}")
     raise NetlistError(f"{source}: .subckt {name} has no .ends")
+
+
+def _capacitor(tokens, source):
+    if len(tokens) != 4:
+        raise NetlistError(f"{source}: {tokens[0]}: a capacitor needs two nodes and a value")
+    try:
+        value = float(tokens[3])
+    except ValueError:
+        raise NetlistError(f"{source}: {tokens[0]}: value {tokens[3]} is not a number") from None
+    if not value >= 0:
+        raise NetlistError(f"{source}: {tokens[0]}: value {tokens[3]} is negative")
+    return Capacitor(tokens[0], (tokens[1], tokens[2]), value)
 
 
 def read_subcircuit(path, name):

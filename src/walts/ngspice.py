@@ -77,7 +77,7 @@ def printed_values(output, names, source):
         if match and match.group(1) in names:
             if match.group(1) in found:
                 raise SimulationError(f"{source}: {match.group(1)} printed more than once")
-            found[match.group(1)] = _number(match.group(2), f"{source}: {match.group(1)}")
+            found[match.group(1)] = parse_number(match.group(2), f"{source}: {match.group(1)}")
     missing = [name for name in names if name not in found]
     if missing:
         raise SimulationError(f"{source}: no value printed for {', '.join(missing)}")
@@ -101,11 +101,11 @@ def read_columns(path, names):
         if len(row) != len(header):
             raise SimulationError(f"{path}:{number}: expected {len(header)} columns")
         for name in names:
-            columns[name].append(_number(row[header.index(name)], f"{path}:{number}: {name}"))
+            columns[name].append(parse_number(row[header.index(name)], f"{path}:{number}: {name}"))
     return columns
 
 
-def _number(text, source):
+def parse_number(text, source):
     try:
         value = float(text)
     except ValueError:

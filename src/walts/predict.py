@@ -1,17 +1,23 @@
+import json
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from walts import WaltsError, bgr_core, devices, law, ngspice, views
+from walts.bgr_ota import INPUT_LEVELS_V
 from walts.netlist import read_subcircuit, restore_top
 
 BENCH = Path("benches/bgr_core.sp")
 SUPPLY_V = 1.8
+TYPICAL_TEMP_C = 27.0
 
 IPTAT_REL_TOL = 0.10            # a factor of 2 in current is far outside
 VPTAT_REL_TOL = 0.10            # a factor of 2 in current or in R_P is far outside
 VCTAT_ABS_TOL_V = 0.010         # a factor of 2 in current moves V_CTAT by about 18 mV
+OTA_GAIN_TOL_DB = 4.0           # a factor of 2 in gain is 6 dB
+OTA_BENCH = Path("benches/bgr_ota.sp")
+OTA_FIGURES = Path("build/walts/size/bgr_ota.json")
 
 
 @dataclass(frozen=True)
@@ -53,9 +59,16 @@ class Figure:
         return f"{self.absolute_limit:g} {self.unit}"
 
     def difference_text(self):
+        if self.unit == "dB":
+            return f"{self.difference:+.2f} dB"
         if self.unit == "V":
             return f"{self.difference * 1e3:+.2f} mV"
         return f"{self.difference:+.4f} {self.unit}"
+
+
+def gain_figure(level_v, predicted_db, simulated_db):
+    return Figure(f"ota_gain_{level_v:g}v_db", "dB", predicted_db, simulated_db,
+                  absolute_limit=OTA_GAIN_TOL_DB)
 
 
 def iptat_figure(predicted_ua, simulated_ua):
@@ -104,9 +117,10 @@ def bench_deck(bench_text, netlist_name, temp_c, models=None, vdd=SUPPLY_V, note
         raise WaltsError(f"{BENCH}: no .control block")
     if models is None:
         models = views.model_lines("flat", views.LOCKED[0])
+    names = [netlist_name] if isinstance(netlist_name, str) else list(netlist_name)
     added = [
         *models,
-        f".include {netlist_name}",
+        *(f".include {name}" for name in names),
         f".param vdd={vdd:g}",
         f".temp {temp_c:g}",
     ]
@@ -120,31 +134,44 @@ def bench_deck(bench_text, netlist_name, temp_c, models=None, vdd=SUPPLY_V, note
 
 
 def _string(subcircuit, models, top, bottom, label, limit, source):
-    """(instance, length) of each segment of a series string of the given models, in order."""
-    segments = {}
+    """(instance, length) of each segment of a series string of the given models, in order.
+
+    A segment may face either way and node names are compared without case, as in an
+    extracted netlist."""
+    ends = {}
+    names = {}
     for instance in subcircuit.instances:
-        if instance.model in models and instance.nodes[0] != instance.nodes[1]:
-            segments.setdefault(instance.nodes[0], []).append(instance)
+        if instance.model not in models:
+            continue
+        first, second = instance.nodes[:2]
+        names.setdefault(first.lower(), first)
+        names.setdefault(second.lower(), second)
+        if first.lower() != second.lower():
+            ends.setdefault(first.lower(), []).append((instance, second.lower()))
+            ends.setdefault(second.lower(), []).append((instance, first.lower()))
     string = []
     visited = set()
-    node = top
-    while node != bottom:
-        following = segments.get(node, [])
+    node = top.lower()
+    previous = None
+    while node != bottom.lower():
+        following = [(instance, other) for instance, other in ends.get(node, [])
+                     if instance is not previous]
+        name = names.get(node, top if node == top.lower() else node)
         if len(following) != 1:
             raise WaltsError(f"{source}: no single resistor string from {top} to {bottom} "
-                             f"(node {node} has {len(following)} segments leaving it)")
+                             f"(node {name} has {len(following)} segments leaving it)")
         if len(string) == limit:
             raise WaltsError(f"{source}: {label} holds more than {limit} segments")
         if node in visited:
             raise WaltsError(f"{source}: no single resistor string from {top} to {bottom} "
-                             f"(it comes back to node {node})")
+                             f"(it comes back to node {name})")
         visited.add(node)
+        previous, node = following[0]
         try:
-            length = float(following[0].parameters["l"])
+            length = float(previous.parameters["l"])
         except (KeyError, ValueError):
-            raise WaltsError(f"{source}: {following[0].name} has no length") from None
-        string.append((following[0], length))
-        node = following[0].nodes[1]
+            raise WaltsError(f"{source}: {previous.name} has no length") from None
+        string.append((previous, length))
     return string
 
 
@@ -221,7 +248,7 @@ def report(figures):
     return "\n".join(lines)
 
 
-def run(table, root, netlist_path, build_dir):
+def run(table, root, netlist_path, build_dir, ota_path=None):
     subcircuit, netlist_text, bench_text = read_inputs(root, netlist_path)
     string = rp_string(subcircuit, netlist_path)
     resistors, iptat_ua, vctat_v, vptat_v = predicted_figures(table, build_dir, string)
@@ -230,7 +257,61 @@ def run(table, root, netlist_path, build_dir):
         netlist_text, bench_text, table["temp_c"], build_dir / "bench")
     figures = [iptat_figure(iptat_ua, simulated_iptat), vctat_figure(vctat_v, simulated_vctat),
                vptat_figure(vptat_v, simulated_vptat)]
+    if ota_path is not None:
+        figures += ota_figures(root, netlist_text, ota_path, build_dir)
     header = (f"bgr_core at {devices.CORNER}, {SUPPLY_V:g} V, {table['temp_c']:g} C: "
               f"R1 = {resistors.r1_segments} x {resistors.res_l_um:.2f} um = "
               f"{resistors.r1_fit_ohm / 1e3:.3f} kOhm")
     return figures, header + "\n" + report(figures)
+
+
+# BGR_OTA DC GAIN
+
+def printed_series(output, name, source):
+    """Every value printed as 'name = value', in order."""
+    values = []
+    for line in output.splitlines():
+        match = ngspice.VALUE_LINE.match(line)
+        if match and match.group(1) == name:
+            values.append(ngspice.parse_number(match.group(2), f"{source}: {name}"))
+    return values
+
+
+def predicted_gains(root):
+    """The typical-corner DC gains that walts size wrote for each input level."""
+    path = root / OTA_FIGURES
+    try:
+        figures = json.loads(path.read_text())
+        return {entry["input_v"]: entry["gain_db"] for entry in figures["typical"]}
+    except OSError:
+        raise WaltsError(f"{path}: no bgr_ota figures (run walts size --cell bgr_ota first)") from None
+    except (ValueError, KeyError, TypeError):
+        raise WaltsError(f"{path}: garbled bgr_ota figures (run walts size --cell bgr_ota)") from None
+
+
+def ota_figures(root, core_text, ota_path, build_dir):
+    ota_path = Path(ota_path)
+    if not ota_path.is_file():
+        raise WaltsError(f"{ota_path}: netlist not found (run make netlist first)")
+    read_subcircuit(ota_path, "bgr_ota")
+    predicted = predicted_gains(root)
+    bench_path = root / OTA_BENCH
+    try:
+        bench_text = bench_path.read_text()
+    except OSError as error:
+        raise WaltsError(f"{bench_path}: cannot read the bench: {error.strerror}") from None
+
+    run_dir = build_dir / "ota_bench"
+    deck = bench_deck(bench_text, ["bgr_core.spice", "bgr_ota.spice"], TYPICAL_TEMP_C)
+    output = ngspice.run(deck, run_dir, "bgr_ota", extra_files={
+        "bgr_core.spice": core_text, "bgr_ota.spice": restore_top(ota_path.read_text())})
+    simulated = printed_series(output, "dc_gain_db", run_dir / "bgr_ota.out")
+    if len(simulated) != len(INPUT_LEVELS_V):
+        raise WaltsError(f"{run_dir / 'bgr_ota.out'}: {len(simulated)} dc_gain_db values for "
+                         f"{len(INPUT_LEVELS_V)} input levels")
+    figures = []
+    for level, gain in zip(INPUT_LEVELS_V, simulated):
+        if level not in predicted:
+            raise WaltsError(f"{root / OTA_FIGURES}: no predicted gain at {level:g} V")
+        figures.append(gain_figure(level, predicted[level], gain))
+    return figures

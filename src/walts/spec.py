@@ -47,6 +47,25 @@ BGR_CORE_KEYS = {
     "pullup_l_um": Key(float, low=0.15, high=100.0, reason=" (pfet_01v8 length)"),
 }
 
+BGR_OTA_KEYS = {
+    "tail_ua": Key(float, low=0.1, high=10.0),
+    "stage2_ua": Key(float, low=0.1, high=20.0),
+    "pair_l_um": Key(float, low=0.5, high=16.0, reason=" (range of the gm/ID tables)"),
+    "pair_gmid": Key(float, low=5.0, high=30.0),
+    "bias_l_um": Key(float, low=0.5, high=16.0, reason=" (range of the gm/ID tables)"),
+    "bias_gmid": Key(float, low=5.0, high=30.0),
+    "load_l_um": Key(float, low=0.5, high=16.0, reason=" (range of the gm/ID tables)"),
+    "load_gmid": Key(float, low=5.0, high=30.0),
+    "load_fingers": Key(int, low=2, high=16, reason=" (fingers a side of the mirror load)"),
+    "switch_w_um": Key(float, low=0.42, high=10.0),
+    "switch_l_um": Key(float, low=0.5, high=10.0, reason=" (no minimum length in power-down)"),
+    "headroom_v": Key(float, low=0.0, high=0.3),
+    "phase_margin_deg": Key(float, low=45.0, high=90.0),
+    "phase_margin_aim_deg": Key(float, low=45.0, high=90.0),
+    "gain_budget_c": Key(float, above=0.0, high=0.5,
+                         reason=" (the budget of OTA offset and mirror mismatch)"),
+}
+
 TYPE_NAMES = {float: "a number", int: "a whole number"}
 
 
