@@ -29,14 +29,16 @@ rhold_r1 vr1 hold 1e18
 
 * LOAD
 * A second bgr_core whose mirror gate is the amplifier's output. Its branches run at the
-* reference current when VG sits at the reference VG.
+* reference current when VG sits at the reference VG. Every branch output is held, VCTAT
+* and VR1 too, so that its PNPs and resistors take no part in the operating point. Left
+* free, they let a Newton step overflow the resistor models at 125 C.
 xload vddi vss pwrup vg lctat lr1 lptat lta ltb lbias bgr_core
+vlctat lctat 0 0.6
+vlr1 lr1 0 0.6
 vlta lta 0 0.6
 vltb ltb 0 0.6
 vlptat lptat 0 0.6
 vlbias lbias 0 0.6
-rhold_lctat lctat hold 1e18
-rhold_lr1 lr1 hold 1e18
 
 * AMPLIFIER UNDER TEST
 * For the operating point, efb closes a DC loop that drives INP until the output equals the
@@ -58,25 +60,24 @@ set num_threads=1
 
 * POWER-DOWN
 * Both cores and the amplifier are powered down, with the reference amplifier's output
-* opened and the PNP emitters of both cores held, as in the bgr_core bench. VDDO stays at
+* opened and the PNP emitters of the reference held, as in the bgr_core bench. VDDO stays at
 * the supply and the inputs at the lower level.
 alter vpwrup dc = 0
 alter vpwrupo dc = 0
 alter rramp = 1e18
 alter rhold_ctat = 1
 alter rhold_r1 = 1
-alter rhold_lctat = 1
-alter rhold_lr1 = 1
 alter efb gain = 0
 op
 let ipd_na = -i(vddo) * 1e9
 let out_pd_v = v(vg)
 let mirror_vsg_pd_v = v(vddi) - v(vg)
 print ipd_na out_pd_v mirror_vsg_pd_v
-reset
 
 * OPEN LOOP AT BOTH INPUT LEVELS
+* Each level starts from scratch, after a reset that undoes the alters of the one before.
 foreach level 0.49 0.84
+  reset
   alter vinn dc = $level
   alter vcm dc = $level
   alter efb gain = 1
@@ -84,10 +85,10 @@ foreach level 0.49 0.84
   op
   let input_offset = v(inp) - v(inn)
   let vg_v = v(vg)
-  let vg_error_v = v(vg) - v(vgref)
+  let vg_diff_v = v(vg) - v(vgref)
   let tail_v = v(xdut.tail)
   echo input_level $level
-  print vg_v vg_error_v tail_v input_offset
+  print vg_v vg_diff_v tail_v input_offset
   alter efb gain = 0
   alter vinp dc = $&input_offset
   ac dec 20 0.1 1e9

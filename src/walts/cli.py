@@ -1,6 +1,8 @@
 import argparse
 import json
 import sys
+import time
+import tomllib
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -14,6 +16,8 @@ from walts.spec import BGR_OTA_KEYS, SpecError, load_table, where
 
 BUILD = Path("build/walts")
 SECTION = "bgr_core"
+SIGNOFF = Path("signoff/tempsens.toml")
+GAIN_ROW = "bgr_ota_gain"
 
 
 def _source_name(spec_path, root):
@@ -117,6 +121,20 @@ def command_size(arguments):
     return 0
 
 
+def check_gain_row(path, least_db):
+    """The sign-off row of the OTA gain must hold at least the gain that the sizing derives."""
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise WaltsError(f"{path}: cannot read the sign-off rows: {error}") from None
+    found = [row for row in rows if row.get("name") == GAIN_ROW]
+    if len(found) != 1 or not isinstance(found[0].get("min"), (int, float)):
+        raise WaltsError(f"{path}: no single row {GAIN_ROW} with a min")
+    if found[0]["min"] < least_db - 0.05:
+        raise WaltsError(f"{path}: row {GAIN_ROW} holds the gain to {found[0]['min']:g} dB, below "
+                         f"the {least_db:.1f} dB that the sizing derives")
+
+
 def size_ota(arguments):
     root = Path(arguments.root)
     spec_path = Path(arguments.spec)
@@ -131,8 +149,12 @@ def size_ota(arguments):
         raise WaltsError(f"{load_path}: cannot read the bgr_core netlist: {error.strerror}") from None
     load = bgr_ota.read_core(load_text, load_path)
     corners = card.locked_corners(root)
+    start = time.perf_counter()
     with _named(spec_path, "bgr_ota"):
         design = bgr_ota.size(table, core_table, load, corners, root / BUILD)
+    elapsed = time.perf_counter() - start
+
+    check_gain_row(root / SIGNOFF, design.least_gain_db)
 
     source = _source_name(spec_path, root)
     outputs = {
@@ -153,6 +175,7 @@ def size_ota(arguments):
         state = "written" if path in changed else "unchanged"
         print(f"{state:<9} {path}")
     print(f"summary   {folder / 'bgr_ota.md'}")
+    print(f"sized     bgr_ota in {elapsed:.1f} s")
     return 0
 
 

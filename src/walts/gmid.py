@@ -79,6 +79,7 @@ def build(build_dir, settings=SETTINGS):
     library = views.library(VIEW)
     path = cache_path(build_dir, settings, library)
     if path.exists():
+        print(f"gm/ID     tables read from {path}", flush=True)
         return load(path, settings)
 
     run_root = Path(build_dir) / "gmid" / "runs"
@@ -99,6 +100,7 @@ def build(build_dir, settings=SETTINGS):
 
     tables = Tables(settings, per_width(arrays, settings.width_um), path)
     save(tables, path)
+    print(f"gm/ID     tables swept into {path}", flush=True)
     return tables
 
 

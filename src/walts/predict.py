@@ -237,11 +237,11 @@ def simulated_figures(netlist_text, bench_text, temp_c, run_dir):
 # CHECK
 
 def report(figures):
-    lines = [f"{'figure':<10} {'predicted':>10} {'simulated':>10} {'difference':>12} "
+    lines = [f"{'figure':<18} {'predicted':>10} {'simulated':>10} {'difference':>12} "
              f"{'relative':>9} {'limit':>7}  result"]
     for figure in figures:
         lines.append(
-            f"{figure.name:<10} {figure.predicted:>10.5g} {figure.simulated:>10.5g} "
+            f"{figure.name:<18} {figure.predicted:>10.5g} {figure.simulated:>10.5g} "
             f"{figure.difference_text():>12} "
             f"{figure.relative_error * 100:>+7.2f} % {figure.limit_text():>7}  "
             f"{'pass' if figure.passed else 'FAIL'}")

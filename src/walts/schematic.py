@@ -234,6 +234,8 @@ OTA_NETS = {
 # power-down switches and the PWRUP inverter: name, drain, gate, source
 OTA_SWITCHES = (
     ("MPX", "X", "PWRUP", "VDDI"),
+    ("MPY", "Y", "PWRUP", "VDDI"),
+    ("MPT", "TAIL", "PWRUP", "VDDI"),
     ("MPO", "OUT", "PWRUP", "VDDI"),
     ("MNB", "IBIAS", "PWRUPB", "VSS"),
     ("MIP", "PWRUPB", "PWRUP", "VDDI"),
