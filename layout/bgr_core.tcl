@@ -1,16 +1,10 @@
 if {[catch {
 
+source layout/common.tcl
 source layout/bgr_core_sizes.tcl
 
 # RULES (um)
-set grid 0.005
-set via_size 0.26
-set via_pad 0.32
-set via2_size 0.28
-set via2_pad 0.4
-set ring_width 0.6
 set ring_gap 0.4
-set ring_strip 0.17
 set pnp_bridge 0.7
 set route_width 0.4
 set route_space 0.3
@@ -47,166 +41,8 @@ proc row_length {name rows what} {
     return $length
 }
 
-proc units_of {um} {
-    return [expr {int(round($um / $::grid))}]
-}
-
-proc on_grid {um} {
-    return [expr {[units_of $um] * $::grid}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [units_of [expr {min($x1, $x2)}]] [units_of [expr {min($y1, $y2)}]] \
-        [units_of [expr {max($x1, $x2)}]] [units_of [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y $::via_pad
-    square metal2 $x $y $::via_pad
-    square via1 $x $y $::via_size
-}
-
-proc via2 {x y} {
-    square metal2 $x $y $::via2_pad
-    square metal3 $x $y $::via2_pad
-    square via2 $x $y $::via2_size
-}
-
-# a closed ring of one layer, given by its outer box
-proc ring {layer x1 y1 x2 y2 width} {
-    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
-    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
-    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
-    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
-}
-
-# tap strip contacted up to metal1, given by its outer box
-proc tap_strip {x1 y1 x2 y2 {diffusion psubdiff} {contact psc}} {
-    set inset [expr {($::ring_width - $::ring_strip) / 2.0}]
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect locali $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    rect mcon [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-}
-
-proc tap_ring {x1 y1 x2 y2} {
-    set w $::ring_width
-    tap_strip $x1 $y1 $x2 [expr {$y1 + $w}]
-    tap_strip $x1 [expr {$y2 - $w}] $x2 $y2
-    tap_strip $x1 $y1 [expr {$x1 + $w}] $y2
-    tap_strip [expr {$x2 - $w}] $y1 $x2 $y2
-}
-
-proc to_um {values} {
-    return [lmap value $values {expr {$value * $::grid}}]
-}
-
-# bounding box (um, in the cell's own coordinates) of one layer of a cell,
-# optionally limited to an area given in the same coordinates
-proc layer_bbox {cell layer {area {}}} {
-    load $cell -silent
-    select top cell
-    if {$area ne {}} {
-        box values {*}[lmap value $area {units_of $value}]
-    }
-    select clear
-    select area $layer
-    set found [to_um [select bbox]]
-    select clear
-    load $::top_cell -silent
-    return $found
-}
-
-# places a kit device with its bounding box's lower left corner at x y;
-# returns the cell's name, the offset from cell to top coordinates and the size
-proc place {name device parameters x y} {
-    box values [units_of $x] [units_of $y] [units_of $x] [units_of $y]
-    magic::gencell sky130::$device $name {*}$parameters
-    if {[instance list exists $name] eq {}} {
-        error "the kit's generator drew no $device for $name"
-    }
-    set cell [instance list celldef $name]
-    if {[cellname list property $cell GDS_FILE] eq {}} {
-        lappend ::drawn_cells $cell
-    }
-    load $cell -silent
-    select top cell
-    set bbox [to_um [box values]]
-    load $::top_cell -silent
-    lassign $bbox x1 y1 x2 y2
-    return [list $cell [expr {$x - $x1}] [expr {$y - $y1}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
-
-# draws a kit device into a scratch cell, which is never saved, to learn its
-# size before it is placed; returns the cell and the offset from its own
-# coordinates to those of its lower left corner, and its size
-proc measure {device parameters} {
-    load $::scratch_cell -silent
-    set name probe[incr ::probe_index]
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$parameters
-    if {[instance list exists $name] eq {}} {
-        load $::top_cell -silent
-        error "the kit's generator drew no $device"
-    }
-    set cell [instance list celldef $name]
-    load $cell -silent
-    select top cell
-    lassign [to_um [box values]] x1 y1 x2 y2
-    load $::top_cell -silent
-    return [list $cell [expr {-$x1}] [expr {-$y1}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
-
-proc shift {values dx dy} {
-    lassign $values x1 y1 x2 y2
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
-proc mid {a b} {
-    return [expr {($a + $b) / 2.0}]
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    set index [lsearch -exact $::port_order $name]
-    if {$index < 0} {
-        error "$name is no port of bgr_core"
-    }
-    if {[info exists ::labelled($name)]} {
-        error "the port $name is labelled twice"
-    }
-    set ::labelled($name) 1
-    box values [units_of $x1] [units_of $y1] [units_of $x2] [units_of $y2]
-    label $name FreeSans 0.3um 0 0 0 c $layer
-    port make [expr {$index + 1}]
-}
-
 # START
-units internal
-snap internal
-if {abs([cif scale out] - $grid) > 1e-6} {
-    error "the internal grid is [cif scale out] um, not $grid um"
-}
-file mkdir build/layout
-set top_cell bgr_core
-set scratch_cell bgr_core_scratch
-set probe_index 0
-set drawn_cells {}
-load $top_cell -silent
+open_layout bgr_core
 
 # PNP ARRAY AND GUARD RING
 set pnp_model $bgr_core(pnp_model)
@@ -828,24 +664,10 @@ rect via1 [expr {$x - $pnp_bridge / 2.0}] [expr {$y - $pnp_bridge / 2.0}] \
 hwire metal2 [expr {$x - $pnp_bridge / 2.0 - 0.1}] $column_x(VPTAT) $y $pnp_bridge
 vwire metal2 $column_x(VPTAT) [expr {$y - $pnp_bridge / 2.0}] $escape_y(E2) $route_width
 
-foreach net $port_order {
-    if {![info exists labelled($net)]} {
-        error "the port $net is not labelled"
-    }
-}
+check_ports
 
 # OUTPUT
-# Only the cells drawn here are saved, because a plain writeall would also
-# rewrite the kit's own PNP layout in place.
-set project [pwd]
-cd build/layout
-foreach cell [concat [lsort -unique $drawn_cells] $top_cell] {
-    load $cell -silent
-    save $cell
-}
-select top cell
-gds write $top_cell.gds
-cd $project
+write_layout
 
 } problem]} {
     puts stderr "bgr_core.tcl: $problem"
