@@ -39,14 +39,17 @@ set port_order {VDDI VSS PWRUP IBIAS INP INN OUT}
 set pair_kinds {M1 {Y INN TAIL} M2 {X INP TAIL}}
 set bias_kinds {MB {IBIAS IBIAS VSS} MT {TAIL IBIAS VSS} M7 {OUT IBIAS VSS}}
 set load_kinds {M3 {Y Y VDDI} M4 {X Y VDDI} M6 {OUT X VDDI}}
-set pswitch_kinds {SX {X PWRUP VDDI} SOUT {OUT PWRUP VDDI} INVP {PWRUPB PWRUP VDDI}}
-set nswitch_kinds {SIBIAS {IBIAS PWRUPB VSS} STAIL {TAIL PWRUPB VSS} INVN {PWRUPB PWRUP VSS}}
-# Tracks from the bottom up. Channel A lies between the load row above and
-# the pair row below, channel B between the pair row and the bias row. In
-# channel B the pair's nets lie above the bias row's, sharing only TAIL, so
-# that the stubs of the two rows never overlap.
-set channel_nets(A) {X Y PWRUPB PWRUP OUT}
-set channel_nets(B) {OUT PWRUP PWRUPB IBIAS TAIL INP INN}
+set pswitch_kinds {SX {X PWRUP VDDI} SY {Y PWRUP VDDI} STAIL {TAIL PWRUP VDDI}
+    SOUT {OUT PWRUP VDDI} INVP {PWRUPB PWRUP VDDI}}
+set nswitch_kinds {SIBIAS {IBIAS PWRUPB VSS} INVN {PWRUPB PWRUP VSS}}
+# Track order from the bottom up. Channel A lies between the load row above
+# and the pair row below, channel B between the pair row and the bias row.
+# The pair's drains take the lowest tracks of channel A, and in channel B the
+# pair's nets lie above the bias row's, sharing only TAIL, so that stubs from
+# the two sides of a channel never overlap. A channel holds only the nets
+# that reach it; a net in both is joined by a column right of the VSS ring.
+set track_order(A) {X Y TAIL IBIAS PWRUPB PWRUP OUT}
+set track_order(B) {OUT PWRUP PWRUPB IBIAS TAIL INP INN}
 
 # SIZES
 foreach key {pair_model pair_w pair_l pair_row nmos_model bias_w bias_l bias_row
@@ -335,9 +338,9 @@ set row_slots(bias) [concat $bgr_ota(bias_row) [dict keys $nswitch_kinds]]
 set row_switches(load) [dict keys $pswitch_kinds]
 set row_switches(pair) {}
 set row_switches(bias) [dict keys $nswitch_kinds]
-set row_channels(load) {A}
-set row_channels(pair) {A B}
-set row_channels(bias) {B}
+set row_route(load) {drain A gate A source A}
+set row_route(pair) {drain A gate B source B}
+set row_route(bias) {drain B gate B source B}
 set row_supply(load) VDDI
 set row_supply(pair) VSS
 set row_supply(bias) VSS
@@ -396,6 +399,37 @@ foreach row {load pair bias} {
         set row_height($row) [expr {max($row_height($row), [lindex [slot_device $row $kind] 3])}]
     }
 }
+
+# CHANNELS
+# X also reaches channel A from the resistor
+set used(A) {X}
+set used(B) {}
+foreach row {load pair bias} {
+    foreach kind [lsort -unique $row_slots($row)] {
+        if {$kind eq "DUMMY"} continue
+        foreach terminal {drain gate source} net [dict get $row_kinds($row) $kind] {
+            if {$net ne $row_supply($row)} {
+                lappend used([dict get $row_route($row) $terminal]) $net
+            }
+        }
+    }
+}
+foreach channel {A B} {
+    foreach net [lsort -unique $used($channel)] {
+        if {$net ni $track_order($channel)} {
+            error "$net reaches channel $channel, which has no track for it"
+        }
+    }
+    set channel_nets($channel) [lmap net $track_order($channel) {
+        expr {$net in $used($channel) ? $net : [continue]}
+    }]
+}
+if {"OUT" ni $channel_nets(A)} {
+    error "no device of the load row drives OUT"
+}
+set column_nets [lmap net $channel_nets(B) {
+    expr {$net ne "OUT" && $net in $channel_nets(A) ? $net : [continue]}
+}]
 
 # resistor bars and MIM units
 lassign [measure $bgr_ota(rz_model) $rz_parameters] res_cell res_dx res_dy res_width res_height
@@ -524,16 +558,6 @@ proc tie_dummy {row left right gate} {
     rect metal1 [lindex $left 0] $gy1 [lindex $right 2] $gy2
 }
 
-# the channel next to a row that holds a track of the net
-proc channel_of {row net} {
-    foreach channel $::row_channels($row) {
-        if {$net in $::channel_nets($channel)} {
-            return $channel
-        }
-    }
-    error "$net of the $row row has no track next to the row"
-}
-
 # The stubs of a row placed from x0: net, channel, via1 position and a
 # metal1 extension of the gate contact, if any. Where a short gate puts its
 # contact within a stub's reach of the contact column that runs to the same
@@ -551,12 +575,12 @@ proc row_stubs {row x0} {
         set y [on_grid [row_y $row $height]]
         lassign [lmap part $geometry {shift $part $x $y}] diffusion left right gate
         lassign [dict get $::row_kinds($row) $kind] drain gate_net source
-        set gate_channel [channel_of $row $gate_net]
+        set gate_channel [dict get $::row_route($row) gate]
         lassign [center $gate] gate_x gate_y
         set extension {}
-        foreach {net part other} [list $drain $right $left $source $left $right] {
+        foreach {terminal net part other} [list drain $drain $right $left source $source $left $right] {
             if {$net eq $::row_supply($row)} continue
-            set channel [channel_of $row $net]
+            set channel [dict get $::row_route($row) $terminal]
             lassign [center $part] px py
             lappend stubs [list $net $channel $px $py {}]
             if {$channel eq $gate_channel && abs($px - $gate_x) < $reach} {
@@ -702,7 +726,7 @@ port_label VSS metal1 0 $ring_y1 $ring_x2 [expr {$ring_y1 + $ring_width}]
 
 # COLUMNS RIGHT OF THE RING
 set x [expr {$ring_x2 + $column_gap + $via2_pad / 2.0}]
-foreach net {PWRUPB PWRUP} {
+foreach net $column_nets {
     set x [free_column $net $x $track_y(B,$net) $track_y(A,$net)]
     m2_book $net [column_shapes $x $track_y(B,$net) $track_y(A,$net)]
     track_via B $net $x
@@ -766,7 +790,9 @@ m2_book OUT [list [list [expr {$tab_x - $via2_pad / 2.0}] [expr {$band_y - $via2
 m2_book OUT [column_shapes $tab_x $tab_y $band_y]
 via2 $tab_x $tab_y
 foreach channel {A B} {
-    track_via $channel OUT $out_x
+    if {"OUT" in $channel_nets($channel)} {
+        track_via $channel OUT $out_x
+    }
 }
 
 # TRACKS
@@ -779,8 +805,16 @@ foreach key [lsort [array names track_x]] {
     set x2 [on_grid [expr {$x2 + $short}]]
     set y $track_y($key)
     hwire metal3 $x1 $x2 $y $m3_width
-    if {($net in {INP INN IBIAS PWRUP} && $channel eq "B") || ($net eq "OUT" && $channel eq "A")} {
-        port_label $net metal3 $x1 [expr {$y - $m3_width / 2.0}] $x2 [expr {$y + $m3_width / 2.0}]
+    set track($channel,$net) [list $x1 [expr {$y - $m3_width / 2.0}] $x2 [expr {$y + $m3_width / 2.0}]]
+}
+
+# each port on one of its tracks, OUT on channel A's
+foreach net $port_order {
+    if {$net in {VDDI VSS}} continue
+    foreach channel [expr {$net eq "OUT" ? {A B} : {B A}}] {
+        if {[info exists track($channel,$net)] && ![info exists labelled($net)]} {
+            port_label $net metal3 {*}$track($channel,$net)
+        }
     }
 }
 
