@@ -1,0 +1,1043 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from walts import WaltsError, bgr_ota, gmid, law, ngspice, predict, views
+from walts.bgr_core import SizingError, thermal_voltage
+from walts.bgr_ota import Bias, Headroom, LawPoint, OtaSizes, Point, Stage
+from walts.cli import check_gain_row, main
+from walts.layout import bgr_ota_sizes_tcl
+from walts.law import LawError
+from walts.netlist import NetlistError, parse_subcircuit, restore_top
+from walts.ngspice import SimulationError
+from walts.schematic import OTA_PORTS, bgr_ota_schematic, bgr_ota_symbol
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "bgr_core_extracted_case.spice"
+CORE_NETLIST = ROOT / "build" / "xschem" / "bgr_core.spice"
+
+STEP = 1 / 1024                 # exact in binary, so the limit cases sit exactly on the limit
+
+
+# HEADROOM
+
+# check, arguments at the limit, and the sense in which each argument moves the spare
+HEADROOM = {
+    # 0.5 - 0.25 = 0.25 available, 0.1875 + 0.0625 = 0.25 needed
+    "tail": (bgr_ota.tail_headroom,
+             {"input_v": 0.5, "pair_vgs": 0.25, "tail_vdsat": 0.1875, "margin": 0.0625},
+             {"input_v": 1, "pair_vgs": -1, "tail_vdsat": -1, "margin": -1}),
+    # (1.75 - 0.75) - (0.75 - 0.25) = 0.5 available, 0.4375 + 0.0625 = 0.5 needed
+    "pair": (bgr_ota.pair_headroom,
+             {"vdd": 1.75, "load_vsg": 0.75, "input_v": 0.75, "pair_vgs": 0.25,
+              "pair_vdsat": 0.4375, "margin": 0.0625},
+             {"vdd": 1, "load_vsg": -1, "input_v": -1, "pair_vgs": 1, "pair_vdsat": -1,
+              "margin": -1}),
+    # 0.25 available, 0.1875 + 0.0625 = 0.25 needed
+    "output low": (bgr_ota.output_low_headroom,
+                   {"vg_low": 0.25, "sink_vdsat": 0.1875, "margin": 0.0625},
+                   {"vg_low": 1, "sink_vdsat": -1, "margin": -1}),
+    # 1.75 - 1.5 = 0.25 available, 0.1875 + 0.0625 = 0.25 needed
+    "output high": (bgr_ota.output_high_headroom,
+                    {"vdd": 1.75, "vg_high": 1.5, "stage_vdsat": 0.1875, "margin": 0.0625},
+                    {"vdd": 1, "vg_high": -1, "stage_vdsat": -1, "margin": -1}),
+}
+AT_LIMIT = {"tail": (0.25, 0.25), "pair": (0.5, 0.5), "output low": (0.25, 0.25),
+            "output high": (0.25, 0.25)}
+
+
+@pytest.mark.parametrize("name", HEADROOM)
+def test_headroom_exactly_at_the_limit_passes(name):
+    function, arguments, _ = HEADROOM[name]
+    check = function("tt, 27 C", **arguments)
+    assert (check.name, check.where) == (name, "tt, 27 C")
+    assert (check.available_v, check.needed_v) == AT_LIMIT[name]
+    assert check.spare_v == 0.0 and check.passed
+
+
+@pytest.mark.parametrize("name, argument", [(name, argument) for name in HEADROOM
+                                            for argument in HEADROOM[name][2]])
+@pytest.mark.parametrize("direction", [1, -1], ids=["up", "down"])
+def test_headroom_just_past_the_limit(name, argument, direction):
+    function, arguments, senses = HEADROOM[name]
+    moved = {**arguments, argument: arguments[argument] + direction * STEP}
+    check = function("tt, 27 C", **moved)
+    spare = senses[argument] * direction * STEP
+    assert check.spare_v == spare
+    assert check.passed is (spare > 0)
+
+
+@pytest.mark.parametrize("temp_c, thermal_v", [(-40.0, 0.0200913125), (27.0, 0.0258649258),
+                                               (125.0, 0.0343099124)])
+def test_saturation_voltage_switches_at_four_thermal_voltages(temp_c, thermal_v):
+    # V_T = k T / q; 2 / (gm/ID) = 4 V_T at gm/ID = 24.886 /V (-40 C), 19.331 (27 C), 14.573 (125 C)
+    assert thermal_voltage(temp_c) == pytest.approx(thermal_v, rel=1e-8)
+    switch = 2 / (4 * thermal_v)
+    strong = switch * (1 - 1e-3)
+    weak = switch * (1 + 1e-3)
+    assert bgr_ota.saturation_voltage(strong, temp_c) == pytest.approx(2 / strong, rel=1e-9)
+    assert bgr_ota.saturation_voltage(weak, temp_c) == pytest.approx(4 * thermal_v, rel=1e-8)
+    assert bgr_ota.saturation_voltage(10.0, temp_c) == pytest.approx(0.2)
+
+
+def test_saturation_voltage_points_by_hand():
+    assert bgr_ota.saturation_voltage(24.0, -40.0) == pytest.approx(0.083333, abs=1e-6)
+    assert bgr_ota.saturation_voltage(26.0, -40.0) == pytest.approx(0.080365, abs=1e-6)
+    assert bgr_ota.saturation_voltage(14.0, 125.0) == pytest.approx(0.142857, abs=1e-6)
+    assert bgr_ota.saturation_voltage(15.0, 125.0) == pytest.approx(0.137240, abs=1e-6)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_check_takes_the_least_spare_of_its_name(reverse):
+    checks = [Headroom("tail", "ss, 125 C", 0.30, 0.20), Headroom("tail", "ff, -40 C", 0.25, 0.20),
+              Headroom("pair", "tt, 27 C", 0.10, 0.20), Headroom("tail", "tt, 27 C", 0.40, 0.20)]
+    if reverse:
+        checks.reverse()
+    assert bgr_ota.worst_check(checks, "tail").where == "ff, -40 C"
+    assert bgr_ota.worst_check(checks, "pair").where == "tt, 27 C"
+
+
+# Every device has its own V_GS and gm/ID, so a check that reads the wrong device shows.
+class FlatTables:
+    VGS = {bgr_ota.PAIR: 0.25, bgr_ota.NMOS: 0.5, bgr_ota.PMOS: 0.75}
+    GM_ID = {bgr_ota.PAIR: 25.0, bgr_ota.NMOS: 12.5, bgr_ota.PMOS: 10.0}
+
+    def __init__(self):
+        self.densities = []
+
+    def vgs_at(self, device, corner, temp_c, l_um, density, vsb=0.0):
+        self.densities.append((device, corner, temp_c, l_um, density))
+        return self.VGS[device]
+
+    def lookup(self, device, corner, temp_c, variable, l_um, vgs, vsb=0.0):
+        return {"gm_id": self.GM_ID[device], "gds_w": 1e-9, "cgg_w": 1e-15 * l_um}[variable]
+
+
+SIZES = OtaSizes(
+    pair_w_um=4.0, pair_l_um=1.0, pair_fingers=4, bias_w_um=4.75, bias_l_um=4.0,
+    bias_units={"MB": 2, "MT": 1, "M7": 2}, load_w_um=5.77, load_l_um=4.0, load_fingers=2,
+    stage_fingers=8, switch_w_um=1.0, switch_l_um=1.0, rz_segments=3, rz_l_um=2.13,
+    rz_ohm=20e3, cc_side_um=18.0, cc_units=2, cc_f=1.3e-12)
+
+
+def point(corner, temp_c, vctat_v, vg_v, vdd=1.8):
+    return Point(corner, corner, vdd, temp_c, 2e-6, vctat_v, 0.5, vg_v, 3e-12)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_headroom_checks_take_the_lowest_and_highest_input_of_each_temperature(reverse):
+    points = [point("tt", 27.0, 0.70, 0.50), point("ss", 27.0, 0.75, 0.40),
+              point("ff", 27.0, 0.65, 0.60), point("tt", 125.0, 0.50, 0.45),
+              point("tt", -40.0, 0.80, 0.55)]
+    if reverse:
+        points.reverse()
+    checks = bgr_ota.headroom_checks(FlatTables(), points, SIZES, 0.05)
+    assert len(checks) == 4 * len(points)
+    found = {(check.name, check.where): check for check in checks}
+    vt = thermal_voltage(27.0)
+    for corner, vg in (("tt", 0.50), ("ss", 0.40), ("ff", 0.60)):
+        where = f"{corner}, 27 C"
+        # lowest V_CTAT at 27 C is 0.65 V, highest 0.75 V, whatever the own corner's
+        assert found[("tail", where)].available_v == pytest.approx(0.65 - 0.25)
+        assert found[("tail", where)].needed_v == pytest.approx(2 / 12.5 + 0.05)
+        assert found[("pair", where)].available_v == pytest.approx((1.8 - 0.75) - (0.75 - 0.25))
+        assert found[("pair", where)].needed_v == pytest.approx(4 * vt + 0.05)
+        assert found[("output low", where)].available_v == pytest.approx(vg)
+        assert found[("output high", where)].available_v == pytest.approx(1.8 - vg)
+        assert found[("output high", where)].needed_v == pytest.approx(2 / 10.0 + 0.05)
+    assert found[("tail", "tt, 125 C")].available_v == pytest.approx(0.50 - 0.25)
+    assert found[("pair", "tt, -40 C")].available_v == pytest.approx((1.8 - 0.75) - (0.80 - 0.25))
+
+
+# OPERATING POINTS AND VG LOAD
+
+def test_vg_capacitance_sums_the_fingers_and_the_wiring():
+    load = bgr_ota.CoreLoad(4, 2.13, (), ((2.0, 12.0), (2.0, 12.0), (3.0, 12.0)), 2.0, 5e-15)
+    # (2 + 2 + 3) um x 12e-15 F/um + 5 fF
+    assert bgr_ota.vg_capacitance(FlatTables(), "tt", 27.0, load, 1.3) == \
+        pytest.approx(7 * 12e-15 + 5e-15, rel=1e-12)
+
+
+def test_operating_points_read_vg_at_the_branch_density():
+    load = bgr_ota.CoreLoad(4, 2.0, (("res_high_po", 4.0),), ((2.0, 12.0),) * 8, 4.0, 0.0)
+    segments = {"res_high_po": (1000.0, 400.0)}
+    core = {("tt", "typical"): [law.CorePoint(temp, 2e-6 * (1 + index), 0.7, segments)
+                                for index, temp in enumerate(bgr_ota.TEMPS_C)]}
+    tables = FlatTables()
+    found = bgr_ota.operating_points(tables, core, [(views.LOCKED[0], 1.8)], load)
+    assert [item.temp_c for item in found] == list(bgr_ota.TEMPS_C)
+    assert all(item.vg_v == pytest.approx(1.8 - 0.75) for item in found)
+    # 2, 4 and 6 uA through a branch of 4 um
+    assert [density for *_, density in tables.densities] == \
+        pytest.approx([0.5e-6, 1.0e-6, 1.5e-6])
+    # a 4 um segment of a 2 um fit: 1000 + (4 / 2 - 1) x 400 ohm at 2 uA
+    assert found[0].vptat_v == pytest.approx(2e-6 * 1400.0)
+    assert found[0].load_f == pytest.approx(8 * 2.0 * 12e-15)
+
+    core[("tt", "typical")].pop(1)
+    with pytest.raises(WaltsError, match="no point at 27 C"):
+        bgr_ota.operating_points(tables, core, [(views.LOCKED[0], 1.8)], load)
+
+
+# OPEN-LOOP RESPONSE
+
+FREQUENCIES = bgr_ota.FREQUENCIES_HZ
+S = 2j * math.pi * FREQUENCIES
+
+
+def test_one_pole_response():
+    # A0 = 1e4 and a pole at p = 2 pi 100 rad/s: UGF = A0 p / (2 pi) = 1 MHz, phase margin 90 deg
+    pole = 2 * math.pi * 100.0
+    response = bgr_ota.measure_response(FREQUENCIES, 1e4 / (1 + S / pole))
+    assert response.gain_db == pytest.approx(80.0, abs=1e-3)
+    assert response.ugf_hz == pytest.approx(1e4 * pole / (2 * math.pi), rel=1e-3)
+    assert response.phase_margin_deg == pytest.approx(90.0, abs=0.1)
+
+
+def test_two_pole_response():
+    # A0 = 1e4, poles at 100 Hz and 1 MHz. Well above 100 Hz, |A| = 1 where
+    # 1e4 x sqrt(1 + x^2) = 1e4 / (f / 100 Hz) with x = f / 1 MHz, so x^2 (1 + x^2) = 1,
+    # x^2 = (sqrt 5 - 1) / 2 = 0.618034 and x = 0.786151: UGF = 786.15 kHz.
+    # Phase margin = 180 - atan(7861.51) - atan(0.786151) = 180 - 89.9927 - 38.1727 = 51.835 deg.
+    x = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert x == pytest.approx(0.786151, abs=1e-6)
+    margin = 180 - math.degrees(math.atan(x * 1e4)) - math.degrees(math.atan(x))
+    assert margin == pytest.approx(51.835, abs=1e-3)
+    gains = 1e4 / ((1 + S / (2 * math.pi * 100.0)) * (1 + S / (2 * math.pi * 1e6)))
+    response = bgr_ota.measure_response(FREQUENCIES, gains)
+    assert response.ugf_hz == pytest.approx(x * 1e6, rel=0.01)
+    assert response.phase_margin_deg == pytest.approx(margin, abs=0.2)
+
+
+@pytest.mark.parametrize("gains, words", [
+    (-1e4 / (1 + S / (2 * math.pi * 100.0)), "not positive"),
+    (1e4 / (1 + S / (2 * math.pi * 1e6)), "stays above 1"),
+    (0.5 / (1 + S / (2 * math.pi * 100.0)), "open-loop gain is 0.5"),
+], ids=["inverting", "never_below_1", "dc_gain_below_1"])
+def test_response_that_cannot_be_measured_fails(gains, words):
+    with pytest.raises(WaltsError, match=words):
+        bgr_ota.measure_response(FREQUENCIES, gains)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_response_that_is_not_finite_fails(value):
+    gains = 1e4 / (1 + S / (2 * math.pi * 100.0))
+    gains[100] = value
+    with pytest.raises(WaltsError, match="not finite"):
+        bgr_ota.measure_response(FREQUENCIES, gains)
+
+
+def hand_stage(gm1=10e-6, gm6=400e-6):
+    """Two stages whose second pole (near 250 MHz) and mirror pole (80 MHz) are far out."""
+    return Stage(Point("tt", "tt", 1.8, 27.0, 2e-6, 0.70, 0.5, 0.5, 0.2e-12), 0.49, 1e-6, 2e-6,
+                 pair=Bias(0.4, gm1, 3e-8, 1e-14, 20.0),
+                 tail_node_v=0.1,
+                 tail=Bias(0.5, 10e-6, 1e-8, 1e-14, 10.0),
+                 load=Bias(1.0, 10e-6, 7e-8, 10e-15, 10.0),
+                 output=Bias(1.0, gm6, 0.5e-6, 50e-15, 10.0),
+                 sink=Bias(0.5, 10e-6, 1.5e-6, 1e-14, 10.0))
+
+
+CC_F = 2e-12
+RZ_OHM = 1 / 400e-6             # 1 / gm6 puts the zero at infinity
+
+
+def test_stage_response_against_hand_formula():
+    # DC gain = gm1 gm6 / ((gds2 + gds4)(gds6 + gds7))
+    #         = 10u x 400u / ((30n + 70n)(0.5u + 1.5u)) = 4e-9 / 2e-13 = 2e4, 86.02 dB
+    # UGF = gm1 / (2 pi Cc) = 10u / (2 pi 2p) = 795.8 kHz
+    response = bgr_ota.stage_response(hand_stage(), RZ_OHM, CC_F)
+    assert response.gain_db == pytest.approx(20 * math.log10(2e4), abs=0.05)
+    assert response.ugf_hz == pytest.approx(10e-6 / (2 * math.pi * CC_F), rel=0.02)
+    assert response.phase_margin_deg > 85.0
+
+
+def test_stage_response_catches_a_halved_gm1_and_a_swapped_gm6():
+    response = bgr_ota.stage_response(hand_stage(gm1=5e-6), RZ_OHM, CC_F)
+    assert abs(response.gain_db - 20 * math.log10(2e4)) > 0.05
+    assert abs(response.ugf_hz / (10e-6 / (2 * math.pi * CC_F)) - 1) > 0.02
+    with pytest.raises(WaltsError, match="not positive"):
+        bgr_ota.stage_response(hand_stage(gm6=-400e-6), RZ_OHM, CC_F)
+
+
+# phase margin of a fake response: 50 deg + 10 deg a pF, less 1 deg a segment away from 5,
+# less the stage's own offset
+def fake_margin(stage, rz_ohm, cc_f):
+    segments = round(rz_ohm / 1e3)
+    return bgr_ota.Response(80.0, 1e6, 50 + 10 * cc_f * 1e12 - abs(segments - 5) - stage)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_compensation_takes_the_least_capacitor_that_reaches_the_aim(monkeypatch, reverse):
+    monkeypatch.setattr(bgr_ota, "stage_response", fake_margin)
+    stages = [0.0, 3.0, 1.0]
+    if reverse:
+        stages.reverse()
+    units = {10: 1e-12, 12: 1.6e-12}
+    # 1, 1.6, 2 and 3 pF give at best 57, 63, 67 and 77 deg at the stage 3 deg down
+    found = bgr_ota.choose_compensation(stages, units, 1e3, 70.0)
+    assert (found.cc_side_um, found.cc_units, found.rz_segments) == (10, 3, 5)
+    assert found.cc_f == pytest.approx(3e-12) and found.rz_ohm == pytest.approx(5e3)
+    assert found.worst[0] == 3.0
+    assert found.worst[1].phase_margin_deg == pytest.approx(77.0)
+    assert bgr_ota.choose_compensation(stages, units, 1e3, 66.99).cc_f == pytest.approx(2e-12)
+    assert bgr_ota.choose_compensation(stages, units, 1e3, 67.01).cc_f == pytest.approx(3e-12)
+
+
+def test_compensation_that_cannot_reach_the_aim_names_it(monkeypatch):
+    monkeypatch.setattr(bgr_ota, "stage_response", fake_margin)
+    # 4 units of 1.6 pF give at best 50 + 64 - 3 = 111 deg
+    bgr_ota.choose_compensation([3.0], {10: 1e-12, 12: 1.6e-12}, 1e3, 110.99)
+    with pytest.raises(SizingError, match="reaches 111.01 degrees") as error:
+        bgr_ota.choose_compensation([3.0], {10: 1e-12, 12: 1.6e-12}, 1e3, 111.01)
+    assert error.value.key == "phase_margin_aim_deg"
+
+
+def test_mim_unit_against_the_kit_formula(tmp_path):
+    # flat view, tt: C = 2 fF/um^2 x (side + 0.15 um)^2, so 18 um gives 2e-15 x 18.15^2 = 0.65885 pF
+    found = bgr_ota.mim_capacitance((10, 18), tmp_path / "mim")
+    assert found[18] == pytest.approx(0.658845e-12, rel=0.005)
+    assert found[10] == pytest.approx(2e-15 * 10.15 ** 2, rel=0.005)
+
+
+# SIZING STEPS
+
+class LinearTables:
+    """gm/ID = 30 - 10 V_GS and id_w = 1e-6 exp(V_GS)."""
+
+    def lookup(self, device, corner, temp_c, variable, l_um, vgs, vsb=0.0):
+        return {"gm_id": 30 - 10 * vgs, "id_w": 1e-6 * math.exp(vgs)}[variable]
+
+
+@pytest.mark.parametrize("gm_id, vgs", [(20.0, 1.0), (12.05, 1.795), (29.0, 0.1)])
+def test_density_at_gmid(gm_id, vgs):
+    density = bgr_ota.density_at_gmid(LinearTables(), bgr_ota.NMOS, 4.0, gm_id, "bias_gmid")
+    assert density == pytest.approx(1e-6 * math.exp(vgs), rel=1e-6)
+
+
+@pytest.mark.parametrize("gm_id, words", [(11.9, "below the gm/ID"), (29.99, "above the gm/ID")])
+def test_density_at_gmid_out_of_reach(gm_id, words):
+    with pytest.raises(SizingError, match=words) as error:
+        bgr_ota.density_at_gmid(LinearTables(), bgr_ota.NMOS, 4.0, gm_id, "bias_gmid")
+    assert error.value.key == "bias_gmid"
+
+
+# finger width in um against current / density, rounded to 10 nm, and the 0.42 um floor
+@pytest.mark.parametrize("width, drawn", [(0.42, 0.42), (0.4151, 0.42), (0.4149, None),
+                                          (5.7749, 5.77)])
+def test_finger_width_floor(width, drawn):
+    if drawn:
+        assert bgr_ota.finger_width(width * 2e-6, 2, 1e-6, "load_gmid") == drawn
+        return
+    with pytest.raises(SizingError, match="below 0.42 um") as error:
+        bgr_ota.finger_width(width * 2e-6, 2, 1e-6, "load_gmid")
+    assert error.value.key == "load_gmid"
+
+
+@pytest.mark.parametrize("value, count", [(8.0, 8), (8.0000009, 8), (7.9999991, 8),
+                                          (8.000002, None), (1.0, 1), (0.0, None), (-2.0, None)])
+def test_whole_count(value, count):
+    if count:
+        assert bgr_ota.whole(value, "fingers", "stage2_ua") == count
+        return
+    with pytest.raises(SizingError, match="not a whole number") as error:
+        bgr_ota.whole(value, "fingers", "stage2_ua")
+    assert error.value.key == "stage2_ua"
+
+
+# FINITE-GAIN ERROR
+
+# Three law points with V_PTAT = 0 and delta V_BE = V_T ln 8, read off the 25 and 85 C line.
+LAW_CASE = [LawPoint(temp, current, vctat, 0.0, thermal_voltage(temp) * math.log(8))
+            for temp, current, vctat in ((-40.0, 1.5e-6, 0.80), (25.0, 2.0e-6, 0.70),
+                                         (85.0, 2.5e-6, 0.60))]
+
+
+def flat_vg(temp_c):
+    return 0.6
+
+
+def test_gain_error_against_hand_calculation():
+    # VG = 0.6 V at every temperature, gain 1e4, vdd 1.8 V. The rest at vdd is the farther one:
+    # e = (0.6 - 1.8) / 1e4 = -1.2e-4 V on VR1.
+    # With V_PTAT = 0, f = I (1 + s) / (V_CTAT + V_T ln(1 + s)) and s = e / delta V_BE, so to
+    # first order f moves by d = f s (1 - V_T / V_CTAT):
+    #   -40 C: f = 1.875e-6, s = -1.2e-4 / 41.779 mV = -2.87228e-3, V_T = 20.0913 mV
+    #    25 C: f = 2.857143e-6, s = -2.24609e-3, V_T = 25.6926 mV
+    #    85 C: f = 4.166667e-6, s = -1.86981e-3, V_T = 30.8630 mV
+    # d = -5.25027e-9, -6.18185e-9, -7.39011e-9. The plain line has a slope of
+    # m = (4.166667 - 2.857143)e-6 / 60 = 2.18254e-8 per C and reads -40 C as
+    # 25 + (1.875 - 2.857143) / 0.0218254 = -20.0 C. The shifted line moves that reading by
+    # (d(-40) - chord) / m, chord = d(25) + (-20 - 25) / 60 x (d(85) - d(25)) = -5.27566e-9,
+    # so by (-5.25027 + 5.27566)e-9 / 2.18254e-8 = 1.1635e-3 C.
+    e = (0.6 - 1.8) / 1e4
+    plain = [item.current_a / item.vctat_v for item in LAW_CASE]
+    shifts = [reading * e / item.delta_vbe_v * (1 - thermal_voltage(item.temp_c) / item.vctat_v)
+              for reading, item in zip(plain, LAW_CASE)]
+    slope = (plain[2] - plain[1]) / 60
+    read = 25 + (plain[0] - plain[1]) / slope
+    chord = shifts[1] + (read - 25) / 60 * (shifts[2] - shifts[1])
+    hand = abs(shifts[0] - chord) / slope
+    assert read == pytest.approx(-20.0, abs=1e-9)
+    assert hand == pytest.approx(1.1635e-3, rel=1e-3)
+    assert bgr_ota.gain_error_c(1e4, LAW_CASE, flat_vg, 1.8) == pytest.approx(hand, rel=0.02)
+
+
+def test_gain_error_falls_as_one_over_gain():
+    first = bgr_ota.gain_error_c(1e4, LAW_CASE, flat_vg, 1.8)
+    assert bgr_ota.gain_error_c(2e4, LAW_CASE, flat_vg, 1.8) == pytest.approx(first / 2, rel=0.01)
+
+
+def test_gain_error_takes_the_farther_rest():
+    # VG at 0.6 V sits 0.6 V from ground and 1.2 V from vdd, VG at 1.2 V the other way round
+    near = bgr_ota.gain_error_c(1e4, LAW_CASE, flat_vg, 1.8)
+    mirrored = bgr_ota.gain_error_c(1e4, LAW_CASE, lambda temp_c: 1.2, 1.8)
+    assert mirrored == pytest.approx(near, rel=0.02)
+    assert bgr_ota.gain_error_c(1e4, LAW_CASE, flat_vg, 1.2) == pytest.approx(near / 2, rel=0.02)
+
+
+def test_gain_error_refuses_missing_or_garbled_points():
+    with pytest.raises(LawError, match="no reading at 85 C"):
+        bgr_ota.gain_error_c(1e4, LAW_CASE[:2], flat_vg, 1.8)
+    with pytest.raises(LawError, match="reading at -40 C is nan"):
+        bgr_ota.gain_error_c(1e4, LAW_CASE, lambda temp_c: math.nan, 1.8)
+
+
+FLOOR = 10 ** (bgr_ota.GAIN_FLOOR_DB / 20)
+
+
+def fake_error(monkeypatch):
+    monkeypatch.setattr(bgr_ota, "gain_error_c", lambda gain, scale, vg, vdd: scale / gain)
+
+
+# the error at the floor against a budget of 0.1 C, and the least gain
+@pytest.mark.parametrize("factor, least_db", [
+    (0.999, bgr_ota.GAIN_FLOOR_DB), (1.0, bgr_ota.GAIN_FLOOR_DB),
+    (1.001, bgr_ota.GAIN_FLOOR_DB + 20 * math.log10(1.001)),
+    (10.0, bgr_ota.GAIN_FLOOR_DB + 20.0), (0.01, bgr_ota.GAIN_FLOOR_DB),
+])
+def test_least_gain_scales_with_the_error(monkeypatch, factor, least_db):
+    fake_error(monkeypatch)
+    least, error = bgr_ota.least_gain_db(0.1, [(0.1 * factor * FLOOR, None, 1.8)])
+    assert error == pytest.approx(0.1 * factor, rel=1e-12)
+    assert least == pytest.approx(least_db, abs=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_gain_takes_the_worst_corner(monkeypatch, reverse):
+    fake_error(monkeypatch)
+    corners = [(0.2 * FLOOR, None, 1.8), (0.4 * FLOOR, None, 1.8), (0.3 * FLOOR, None, 1.8)]
+    if reverse:
+        corners.reverse()
+    least, error = bgr_ota.least_gain_db(0.1, corners)
+    assert error == pytest.approx(0.4)
+    assert least == pytest.approx(bgr_ota.GAIN_FLOOR_DB + 20 * math.log10(4.0))
+
+
+def test_least_gain_meets_the_budget_on_the_hand_case():
+    least, error = bgr_ota.least_gain_db(1e-3, [(LAW_CASE, flat_vg, 1.8)])
+    assert error == pytest.approx(1.1635e-3 * 1e4 / FLOOR, rel=0.02)
+    assert least > bgr_ota.GAIN_FLOOR_DB
+    at_least = bgr_ota.gain_error_c(10 ** (least / 20), LAW_CASE, flat_vg, 1.8)
+    assert at_least == pytest.approx(1e-3, rel=0.01)
+
+
+def test_line_temperatures():
+    temps = [-40.0, 25.0, 85.0, 125.0]
+    assert law.line_temperatures(temps, [0.35, 1.0, 1.6, 2.0]) == pytest.approx(temps)
+    with pytest.raises(LawError, match="no reading at 25 C"):
+        law.line_temperatures([-40.0, 85.0], [0.35, 1.6])
+    with pytest.raises(LawError, match="equal"):
+        law.line_temperatures([25.0, 85.0], [1.0, 1.0])
+    with pytest.raises(LawError, match="appears twice"):
+        law.line_temperatures([25.0, 85.0, 25.0], [1.0, 1.6, 1.0])
+    with pytest.raises(LawError, match="is inf"):
+        law.line_temperatures([25.0, 85.0], [1.0, math.inf])
+
+
+# ROWS
+
+def centroid(row, device):
+    places = [index for index, name in enumerate(row) if name == device]
+    return sum(places) / len(places)
+
+
+def check_row(row, counts):
+    middle = (len(row) - 1) / 2
+    assert row[0] == "DUMMY" and row[-1] == "DUMMY" and "DUMMY" not in row[1:-1]
+    assert len(row) == 2 + sum(counts.values())
+    for device, count in counts.items():
+        assert row.count(device) == count
+        assert centroid(row, device) == middle, f"{device} centred at {centroid(row, device)}"
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 16, 64])
+def test_pair_row_is_common_centroid(fingers):
+    check_row(bgr_ota.centroid_row(("M1", "M2"), fingers), {"M1": fingers, "M2": fingers})
+
+
+@pytest.mark.parametrize("fingers", [1, 3, 0, -2])
+def test_pair_row_refuses_an_odd_or_small_count(fingers):
+    with pytest.raises(SizingError, match=f"{fingers} fingers") as error:
+        bgr_ota.centroid_row(("M1", "M2"), fingers)
+    assert error.value.key == "pair_gmid"
+
+
+@pytest.mark.parametrize("load_fingers, stage_fingers", [(2, 8), (4, 2), (2, 16), (6, 12)])
+def test_load_row_is_common_centroid(load_fingers, stage_fingers):
+    check_row(bgr_ota.load_row(load_fingers, stage_fingers),
+              {"M3": load_fingers, "M4": load_fingers, "M6": stage_fingers})
+
+
+@pytest.mark.parametrize("stage_fingers", [7, 1])
+def test_load_row_refuses_an_odd_output_stage(stage_fingers):
+    with pytest.raises(SizingError, match=f"{stage_fingers} output-stage") as error:
+        bgr_ota.load_row(2, stage_fingers)
+    assert error.value.key == "stage2_ua"
+
+
+@pytest.mark.xfail(strict=True, reason="load_row passes an odd load_fingers to centroid_row, "
+                   "whose SizingError names pair_gmid, not load_fingers; the table accepts any "
+                   "load_fingers from 2 to 16, so 3 runs the whole sizing and fails only when "
+                   "the schematic is written, without the table line")
+def test_load_row_names_load_fingers_for_an_odd_count():
+    with pytest.raises(SizingError) as error:
+        bgr_ota.load_row(3, 12)
+    assert error.value.key == "load_fingers"
+
+
+def test_bias_row_of_even_units_is_common_centroid():
+    units = {"MB": 2, "MT": 2, "M7": 4}
+    check_row(bgr_ota.bias_row(units), units)
+
+
+@pytest.mark.xfail(strict=True, reason="bias_row of the committed units (MB 2, MT 1, M7 2) is "
+                   "DUMMY MT M7 MB MB M7 DUMMY: the middle is slot 3, MB is centred at 3.5 and "
+                   "MT at 1, though DUMMY M7 MB MT MB M7 DUMMY centres all three")
+def test_bias_row_of_the_committed_units_is_common_centroid():
+    units = {"MB": 2, "MT": 1, "M7": 2}
+    check_row(bgr_ota.bias_row(units), units)
+
+
+@pytest.mark.parametrize("tail_ua, stage2_ua, iptat_ua, units", [
+    (1.0, 2.0, 2.0, {"MB": 2, "MT": 1, "M7": 2}),
+    (1.0, 2.0 / 3.0, 2.0, {"MB": 6, "MT": 3, "M7": 2}),
+    (2.0 / 3.0, 1.0, 2.0, {"MB": 6, "MT": 2, "M7": 3}),
+    (0.25, 0.5, 2.0, {"MB": 8, "MT": 1, "M7": 2}),
+    (2.0, 4.0, 2.0, {"MB": 1, "MT": 1, "M7": 2}),
+])
+def test_bias_units_find_whole_ratios(tail_ua, stage2_ua, iptat_ua, units):
+    table = {"tail_ua": tail_ua, "stage2_ua": stage2_ua, "iptat_ua": iptat_ua}
+    assert bgr_ota.bias_units(table) == units
+
+
+@pytest.mark.parametrize("tail_ua, stage2_ua", [(2.0 / 9.0, 2.0), (2.0, 2.0 / 9.0), (0.3, 2.0),
+                                                (2.0, 1.0001)])
+def test_bias_units_refuse_a_ratio_past_the_unit_limit(tail_ua, stage2_ua):
+    with pytest.raises(SizingError, match="no whole multiples") as error:
+        bgr_ota.bias_units({"tail_ua": tail_ua, "stage2_ua": stage2_ua, "iptat_ua": 2.0})
+    assert error.value.key == "tail_ua"
+
+
+# EXTRACTED CORE
+
+def test_read_core_of_the_extracted_case():
+    load = bgr_ota.read_core(CASE.read_text(), CASE)
+    assert load.r1_segments == 4
+    assert load.res_l_um == pytest.approx(2.13)
+    assert load.rp_string == (("res_high_po", 2.13), ("res_xhigh_po", 2.13),
+                              ("res_high_po", 2.13))
+    assert load.vg_fingers == ((2.0, 12.0),) * 8
+    assert load.branch_w_um == pytest.approx(4.0)
+    # VG to VCTAT and to VDDI; VG to itself is left out
+    assert load.wiring_f == pytest.approx(1.5e-15 + 2.25e-15, rel=1e-12)
+
+
+def test_case_capacitors_are_parsed():
+    subcircuit = parse_subcircuit(CASE.read_text(), "bgr_core", CASE)
+    assert [(item.name, item.nodes, item.value) for item in subcircuit.capacitors] == [
+        ("Cw0", ("IBIAS", "ITA"), 1.25e-16), ("Cw1", ("VCTAT", "VG"), 1.5e-15),
+        ("Cw2", ("VG", "VDDI"), 2.25e-15), ("Cw3", ("VG", "VG"), 4e-15),
+        ("Cw4", ("ITA", "ITB"), 8e-15)]
+    assert len(subcircuit.instances) == 21
+
+
+GARBLED_CAPACITORS = [
+    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI", "two nodes and a value"),
+    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI 2.25e-15 m=2", "two nodes and a value"),
+    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI 2.25p", "2.25p is not a number"),
+    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI -2.25e-15", "negative"),
+    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI nan", "value nan"),
+]
+
+
+@pytest.mark.parametrize("old, new, words", GARBLED_CAPACITORS,
+                         ids=["three_tokens", "five_tokens", "suffix", "negative", "nan"])
+def test_garbled_capacitor_fails(old, new, words):
+    text = CASE.read_text().replace(old, new)
+    assert text != CASE.read_text()
+    with pytest.raises(NetlistError, match=words):
+        parse_subcircuit(text, "bgr_core", CASE)
+    with pytest.raises(NetlistError, match=words):
+        bgr_ota.read_core(text, CASE)
+
+
+@pytest.mark.xfail(strict=True, reason="netlist._capacitor takes inf (and 1e999) as a value, "
+                   "because it refuses only values that are not >= 0, so read_core adds an "
+                   "infinite wiring capacitance to VG")
+def test_infinite_capacitor_fails():
+    text = CASE.read_text().replace("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI inf")
+    with pytest.raises(NetlistError):
+        parse_subcircuit(text, "bgr_core", CASE)
+
+
+def test_branch_is_read_from_the_vctat_fingers_alone():
+    text = CASE.read_text().replace("X11 VCTAT VG VDDI", "X11 VR1 VG VDDI")
+    assert bgr_ota.read_core(text, CASE).branch_w_um == pytest.approx(2.0)
+
+
+# replacements in the case, and the words of the error
+GARBLED_CORES = [
+    ((("X11 VCTAT VG VDDI", "X11 VR1 VG VDDI"), ("X12 VDDI VG VCTAT", "X12 VDDI VG VR1")),
+     "no mirror finger with its gate on VG and drain on VCTAT"),
+    ((("w=2 l=12\nX16", "w=2 l=10\nX16"),), "mirror fingers on VG of unequal lengths"),
+    ((("w=2 l=12\nX16", "l=12\nX16"),), "X15 has no width or length"),
+    ((("VSS sky130_fd_pr__res_xhigh_po_0p69 l=2.13\nX6", "VSS sky130_fd_pr__res_xhigh_po_0p69 "
+                                                          "l=2.5\nX6"),),
+     "R1 segments of unequal lengths"),
+    ((("X6 e2 net_16_8_1_2", "X6 e3 net_16_8_1_2"),),
+     "no single resistor string from VR1 to E2"),
+]
+
+
+@pytest.mark.parametrize("replacements, words", GARBLED_CORES,
+                         ids=["no_vctat_finger", "unequal_finger_length", "finger_without_width",
+                              "unequal_r1", "r1_open"])
+def test_garbled_core_fails(replacements, words):
+    text = CASE.read_text()
+    for old, new in replacements:
+        assert old in text
+        text = text.replace(old, new)
+    with pytest.raises(WaltsError, match=words):
+        bgr_ota.read_core(text, CASE)
+
+
+def test_string_walk_takes_segments_either_way_round():
+    subcircuit = parse_subcircuit(CASE.read_text(), "bgr_core", CASE)
+    string = predict._string(subcircuit, {"sky130_fd_pr__res_xhigh_po_0p69"}, "VR1", "E2", "R1",
+                             10, CASE)
+    assert [instance.name for instance, _ in string] == ["X3", "X4", "X5", "X6"]
+    with pytest.raises(WaltsError, match="more than 3 segments"):
+        predict._string(subcircuit, {"sky130_fd_pr__res_xhigh_po_0p69"}, "VR1", "E2", "R1", 3,
+                        CASE)
+
+
+# PREDICTION CHECK OF THE GAIN
+
+@pytest.mark.parametrize("simulated, passed", [
+    (88.99, True), (89.01, False), (81.01, True), (80.99, False),
+    (85.0 + 20 * math.log10(2), False), (85.0 - 20 * math.log10(2), False), (math.nan, False),
+])
+def test_gain_figure_tolerance(simulated, passed):
+    figure = predict.gain_figure(0.49, 85.0, simulated)
+    assert figure.name == "ota_gain_0.49v_db"
+    assert figure.passed is passed
+
+
+def test_printed_series_keeps_order_and_repeats():
+    output = "dc_gain_db = 8.51e+01\nugf_hz = 1e6\n  dc_gain_db = 84.0\ndc_gain_db_x = 1\n"
+    assert predict.printed_series(output, "dc_gain_db", "run") == [85.1, 84.0]
+    assert predict.printed_series(output, "pm_deg", "run") == []
+    with pytest.raises(SimulationError, match="dc_gain_db = nan"):
+        predict.printed_series("dc_gain_db = nan\n", "dc_gain_db", "run")
+    with pytest.raises(SimulationError, match="not a number"):
+        predict.printed_series("dc_gain_db = 8.5.1\n", "dc_gain_db", "run")
+
+
+FIGURES = {"least_gain_db": 70.0, "floor_error_c": 0.018,
+           "typical": [{"input_v": 0.49, "gain_db": 85.3, "ugf_hz": 9.9e5,
+                        "phase_margin_deg": 76.1},
+                       {"input_v": 0.84, "gain_db": 85.5, "ugf_hz": 1.0e6,
+                        "phase_margin_deg": 75.3}]}
+
+
+def write_figures(root, text):
+    path = root / predict.OTA_FIGURES
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def test_predicted_gains_are_read(tmp_path):
+    write_figures(tmp_path, json.dumps(FIGURES))
+    assert predict.predicted_gains(tmp_path) == {0.49: 85.3, 0.84: 85.5}
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no bgr_ota figures"),
+    ('{"typical": [', "garbled"),
+    ('{"least_gain_db": 70.0}', "garbled"),
+    ('{"typical": [{"input_v": 0.49}]}', "garbled"),
+    ('{"typical": 3}', "garbled"),
+], ids=["missing", "cut_short", "no_typical", "no_gain", "not_a_list"])
+def test_predicted_gains_refuse_missing_or_garbled_figures(tmp_path, text, words):
+    if text is not None:
+        write_figures(tmp_path, text)
+    with pytest.raises(WaltsError, match=words):
+        predict.predicted_gains(tmp_path)
+
+
+
+@pytest.mark.xfail(strict=True, reason="predicted_gains takes a gain_db that is text or null "
+                   "as it stands, and the prediction check then stops on a TypeError in "
+                   "Figure.passed instead of an error that names bgr_ota.json")
+@pytest.mark.parametrize("gain", ['"85.3"', "null"], ids=["text", "null"])
+def test_predicted_gains_refuse_a_gain_that_is_no_number(tmp_path, gain):
+    write_figures(tmp_path, f'{{"typical": [{{"input_v": 0.49, "gain_db": {gain}}}]}}')
+    with pytest.raises(WaltsError, match="garbled"):
+        predict.predicted_gains(tmp_path)
+
+def stand_in(tmp_path, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    return folder
+
+
+OTA_CASE = """\
+* bgr_ota stand-in
+.subckt bgr_ota VDDI VSS PWRUP IBIAS INP INN OUT
+X1 OUT INP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+"""
+
+
+def ota_project(tmp_path, monkeypatch, printed, figures):
+    root = tmp_path / "project"
+    (root / "benches").mkdir(parents=True)
+    shutil.copy(ROOT / predict.OTA_BENCH, root / predict.OTA_BENCH)
+    write_figures(root, json.dumps(figures))
+    ota_path = tmp_path / "bgr_ota.spice"
+    ota_path.write_text(OTA_CASE)
+    lines = "".join(f"echo '{line}'\n" for line in printed.splitlines())
+    monkeypatch.setenv("PATH", str(stand_in(tmp_path, lines + "exit 0\n")))
+    return root, ota_path
+
+
+@pytest.mark.parametrize("printed, passed", [
+    ("dc_gain_db = 84.0\ndc_gain_db = 86.0\n", [True, True]),
+    ("dc_gain_db = 80.0\ndc_gain_db = 86.0\n", [False, True]),
+    ("dc_gain_db = 84.0\n", None),
+])
+def test_ota_figures_pair_each_level_with_its_gain(tmp_path, monkeypatch, printed, passed):
+    root, ota_path = ota_project(tmp_path, monkeypatch, printed, FIGURES)
+    if passed is None:
+        with pytest.raises(WaltsError, match="1 dc_gain_db values for 2 input levels"):
+            predict.ota_figures(root, "* core\n", ota_path, tmp_path / "build")
+        return
+    figures = predict.ota_figures(root, "* core\n", ota_path, tmp_path / "build")
+    assert [figure.name for figure in figures] == ["ota_gain_0.49v_db", "ota_gain_0.84v_db"]
+    assert [figure.predicted for figure in figures] == [85.3, 85.5]
+    assert [figure.passed for figure in figures] == passed
+    deck = (tmp_path / "build" / "ota_bench" / "bgr_ota.sp").read_text().splitlines()
+    assert {".include bgr_core.spice", ".include bgr_ota.spice", ".temp 27",
+            "set num_threads=1"} <= set(deck)
+
+
+def test_ota_figures_need_a_prediction_at_each_level(tmp_path, monkeypatch):
+    figures = {**FIGURES, "typical": FIGURES["typical"][:1]}
+    root, ota_path = ota_project(tmp_path, monkeypatch, "dc_gain_db = 84.0\ndc_gain_db = 86.0\n",
+                                 figures)
+    with pytest.raises(WaltsError, match="no predicted gain at 0.84 V"):
+        predict.ota_figures(root, "* core\n", ota_path, tmp_path / "build")
+
+
+def test_ota_figures_refuse_a_missing_netlist(tmp_path):
+    with pytest.raises(WaltsError, match="netlist not found"):
+        predict.ota_figures(tmp_path, "* core\n", tmp_path / "bgr_ota.spice", tmp_path / "build")
+
+
+# COMMAND LINE
+
+def project(tmp_path):
+    root = tmp_path / "project"
+    (root / "spec").mkdir(parents=True)
+    shutil.copy(ROOT / "spec" / "tempsens.toml", root / "spec")
+    return root
+
+
+def size_ota(root, *extra):
+    return main(["--root", str(root), "size", str(root / "spec" / "tempsens.toml"),
+                 "--cell", "bgr_ota", *extra])
+
+
+def test_size_ota_needs_a_load(tmp_path, capsys):
+    root = project(tmp_path)
+    assert size_ota(root) == 2
+    assert "needs --load" in capsys.readouterr().err
+    assert sorted(path.name for path in root.iterdir()) == ["spec"]
+
+
+def test_size_ota_refuses_a_missing_load(tmp_path, capsys):
+    root = project(tmp_path)
+    missing = tmp_path / "bgr_core.spice"
+    assert size_ota(root, "--load", str(missing)) == 2
+    assert f"{missing}: cannot read the bgr_core netlist" in capsys.readouterr().err
+    assert sorted(path.name for path in root.iterdir()) == ["spec"]
+
+
+def test_size_ota_refuses_a_garbled_load(tmp_path, capsys):
+    root = project(tmp_path)
+    garbled = tmp_path / "bgr_core.spice"
+    garbled.write_text(CASE.read_text().replace("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI"))
+    assert size_ota(root, "--load", str(garbled)) == 2
+    assert f"{garbled}: Cw2: a capacitor needs two nodes and a value" in capsys.readouterr().err
+    assert sorted(path.name for path in root.iterdir()) == ["spec"]
+
+
+GAIN_ROW = """\
+[[spec]]
+name = "bgr_ota_gain"
+figure = "bgr_ota.dc_gain_db"
+min = {minimum}
+unit = "dB"
+"""
+OTHER_ROW = """\
+[[spec]]
+name = "bgr_ota_pm"
+min = 90.0
+"""
+
+
+@pytest.mark.parametrize("minimum, least_db, passed", [
+    (72.5, 72.5, True), (72.46, 72.5, True), (72.44, 72.5, False), (80.0, 72.5, True),
+    (70, 70.0, True), (69.9, 70.0, False),
+])
+def test_gain_row_holds_the_derived_gain(tmp_path, minimum, least_db, passed):
+    path = tmp_path / "tempsens.toml"
+    path.write_text(OTHER_ROW + GAIN_ROW.format(minimum=minimum))
+    if passed:
+        check_gain_row(path, least_db)
+        return
+    with pytest.raises(WaltsError, match=f"holds the gain to {minimum:g} dB, below the "
+                                         f"{least_db:.1f} dB"):
+        check_gain_row(path, least_db)
+
+
+@pytest.mark.parametrize("text, words", [
+    (OTHER_ROW, "no single row bgr_ota_gain"),
+    (GAIN_ROW.format(minimum=70.0) * 2, "no single row bgr_ota_gain"),
+    (GAIN_ROW.format(minimum='"70"'), "no single row bgr_ota_gain"),
+    (GAIN_ROW.replace("min = {minimum}\n", ""), "no single row bgr_ota_gain"),
+    (GAIN_ROW.format(minimum="70.0 dB"), "cannot read the sign-off rows"),
+    (None, "cannot read the sign-off rows"),
+], ids=["no_row", "two_rows", "text_min", "no_min", "garbled", "missing"])
+def test_gain_row_missing_or_garbled_fails(tmp_path, text, words):
+    path = tmp_path / "tempsens.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(WaltsError, match=words):
+        check_gain_row(path, 70.0)
+
+
+def test_committed_gain_row_holds_the_floor():
+    rows = tomllib.loads((ROOT / "signoff" / "tempsens.toml").read_text())["spec"]
+    assert [row["min"] for row in rows if row["name"] == "bgr_ota_gain"] == [70.0]
+    check_gain_row(ROOT / "signoff" / "tempsens.toml", bgr_ota.GAIN_FLOOR_DB)
+
+
+# SCHEMATIC, SYMBOL AND SIZES FILE
+
+# drain, gate, source and body of every finger, and its model
+CIRCUIT = {
+    "M1": (("Y", "INN", "TAIL", "VSS"), "nfet_01v8_lvt"),
+    "M2": (("X", "INP", "TAIL", "VSS"), "nfet_01v8_lvt"),
+    "MDN": (("VSS", "VSS", "VSS", "VSS"), "nfet_01v8_lvt"),
+    "MB": (("IBIAS", "IBIAS", "VSS", "VSS"), "nfet_01v8"),
+    "MT": (("TAIL", "IBIAS", "VSS", "VSS"), "nfet_01v8"),
+    "M7": (("OUT", "IBIAS", "VSS", "VSS"), "nfet_01v8"),
+    "MDB": (("VSS", "VSS", "VSS", "VSS"), "nfet_01v8"),
+    "M3": (("Y", "Y", "VDDI", "VDDI"), "pfet_01v8"),
+    "M4": (("X", "Y", "VDDI", "VDDI"), "pfet_01v8"),
+    "M6": (("OUT", "X", "VDDI", "VDDI"), "pfet_01v8"),
+    "MDP": (("VDDI", "VDDI", "VDDI", "VDDI"), "pfet_01v8"),
+    "MIP": (("PWRUPB", "PWRUP", "VDDI", "VDDI"), "pfet_01v8"),
+    "MIN": (("PWRUPB", "PWRUP", "VSS", "VSS"), "nfet_01v8"),
+}
+# fingers of SIZES: pair 4 a side, bias 2 + 1 + 2, load 2 + 2 and output 8, two dummies a row
+COUNTS = {"M1": 4, "M2": 4, "MDN": 2, "MB": 2, "MT": 1, "M7": 2, "MDB": 2, "M3": 2, "M4": 2,
+          "M6": 8, "MDP": 2, "MIP": 1, "MIN": 1}
+# A power-down switch conducts while PWRUP is low: a PMOS gated by PWRUP pulls a node of the
+# amplifier to VDDI, an NMOS gated by PWRUPB pulls one to VSS.
+SWITCHED_NETS = {"X", "Y", "TAIL", "OUT", "IBIAS"}
+SWITCH_RULE = {"pfet_01v8": ("PWRUP", "VDDI"), "nfet_01v8": ("PWRUPB", "VSS")}
+SIZE_OF = {"nfet_01v8_lvt": (4.0, 1.0), "nfet_01v8": (4.75, 4.0), "pfet_01v8": (5.77, 4.0)}
+
+
+@pytest.fixture(scope="module")
+def ota_netlist(tmp_path_factory):
+    """The schematic of SIZES, netlisted by xschem as make netlist does."""
+    folder = tmp_path_factory.mktemp("xschem")
+    (folder / "home" / ".xschem").mkdir(parents=True)
+    schematic = folder / "bgr_ota.sch"
+    schematic.write_text(bgr_ota_schematic(SIZES, "spec/case.toml", bgr_ota.MODELS))
+    result = subprocess.run(
+        ["xschem", "--rcfile", "xschem/xschemrc", "--tcl", "set undo_type memory", "-n", "-s",
+         "-q", "-x", "-o", str(folder), str(schematic)],
+        cwd=ROOT, env={**os.environ, "HOME": str(folder / "home")},
+        capture_output=True, text=True, timeout=120)
+    netlist = folder / "bgr_ota.spice"
+    if result.returncode != 0 or not netlist.is_file():
+        pytest.fail(f"xschem did not netlist the bgr_ota schematic: {result.stderr}")
+    return parse_subcircuit(netlist.read_text(), "bgr_ota", netlist)
+
+
+def instance_prefix(name):
+    return re.sub(r"_\d+$", "", name.removeprefix("X"))
+
+
+def test_schematic_netlists_to_the_circuit(ota_netlist):
+    assert ota_netlist.ports == tuple(name for name, _ in OTA_PORTS)
+    found = {}
+    switches = []
+    for instance in ota_netlist.instances:
+        prefix = instance_prefix(instance.name)
+        if prefix in ("RZ", "CC"):
+            continue
+        size = (float(instance.parameters["w"]), float(instance.parameters["l"]))
+        if prefix not in CIRCUIT:
+            model = instance.model.removeprefix(bgr_ota.KIT_PREFIX)
+            drain, gate, source, body = instance.nodes
+            assert (gate, source) == SWITCH_RULE[model] and body == source, instance.name
+            assert drain in SWITCHED_NETS, instance.name
+            assert size == (SIZES.switch_w_um, SIZES.switch_l_um), instance.name
+            switches.append((drain, source))
+            continue
+        nodes, model = CIRCUIT[prefix]
+        assert instance.nodes == nodes, instance.name
+        assert instance.model == bgr_ota.KIT_PREFIX + model, instance.name
+        if prefix in ("MIP", "MIN"):
+            assert size == (SIZES.switch_w_um, SIZES.switch_l_um), instance.name
+        else:
+            assert size == SIZE_OF[model], instance.name
+        found[prefix] = found.get(prefix, 0) + 1
+    assert found == COUNTS
+    # X and OUT high turn the output stage and the core mirror off, IBIAS low the bias
+    assert {("X", "VDDI"), ("OUT", "VDDI"), ("IBIAS", "VSS")} <= set(switches)
+    assert len({drain for drain, _ in switches}) == len(switches)
+
+
+def test_schematic_compensation(ota_netlist):
+    string = predict._string(ota_netlist, {bgr_ota.KIT_PREFIX + "res_xhigh_po_0p69"}, "X", "CZ",
+                             "RZ", 10, "bgr_ota")
+    assert [length for _, length in string] == [2.13] * SIZES.rz_segments
+    capacitors = [instance for instance in ota_netlist.instances
+                  if instance.model == bgr_ota.CC_MODEL]
+    assert len(capacitors) == SIZES.cc_units
+    for instance in capacitors:
+        assert instance.nodes == ("CZ", "OUT")
+        assert float(instance.parameters["w"]) == float(instance.parameters["l"]) == 18.0
+
+
+def test_symbol_pins():
+    text = bgr_ota_symbol("spec/case.toml")
+    pins = {match.group(3): (float(match.group(1)), match.group(4)) for match in re.finditer(
+        r"^B 5 (\S+) (\S+) \S+ \S+ \{name=(\w+) dir=(\w+)\}$", text, re.MULTILINE)}
+    assert pins == {name: (pins[name][0], direction) for name, direction in OTA_PORTS}
+    assert {name for name, (x, _) in pins.items() if x > 0} == {"OUT"}
+    assert "Generated by walts size from spec/case.toml" in text
+
+
+SIZES_NAMES = ("pair_model", "pair_w", "pair_l", "pair_row", "nmos_model", "bias_w", "bias_l",
+               "bias_row", "pmos_model", "load_w", "load_l", "load_row", "switch_w", "switch_l",
+               "rz_model", "rz_w", "rz_l", "rz_segments", "cc_model", "cc_w", "cc_l", "cc_units")
+
+
+def tcl_values(text):
+    values = {}
+    for line in text.splitlines()[1:]:
+        match = re.fullmatch(r"set bgr_ota\((\w+)\) (.+)", line)
+        assert match, line
+        assert match.group(1) not in values
+        values[match.group(1)] = match.group(2)
+    return values
+
+
+def test_sizes_file_of_the_hand_sizes():
+    text = bgr_ota_sizes_tcl(SIZES, "spec/case.toml", bgr_ota.MODELS)
+    assert text.startswith("# Generated by walts size from spec/case.toml")
+    values = tcl_values(text)
+    assert tuple(values) == SIZES_NAMES
+    assert values["pair_row"] == "{DUMMY M1 M2 M2 M1 M1 M2 M2 M1 DUMMY}"
+    assert values["bias_row"] == "{" + " ".join(SIZES.bias_row) + "}"
+    assert values["load_row"] == "{DUMMY M6 M6 M6 M6 M3 M4 M4 M3 M6 M6 M6 M6 DUMMY}"
+    assert (values["pair_model"], values["nmos_model"], values["pmos_model"]) == (
+        "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+    assert (values["bias_w"], values["load_w"], values["rz_l"], values["cc_w"]) == \
+        ("4.75", "5.77", "2.13", "18")
+    assert (values["rz_segments"], values["cc_units"]) == ("3", "2")
+
+
+def test_committed_sizes_file_keeps_its_names():
+    values = tcl_values((ROOT / "layout" / "bgr_ota_sizes.tcl").read_text())
+    assert tuple(values) == SIZES_NAMES
+
+
+# VG LOAD AGAINST AN AC SIMULATION
+
+SUPPLY_V = 1.8
+# near the bench's operating point at tt, 27 C, with the outputs at 0.6 V as in the bench
+HELD_V = {"vctat": 0.70, "vr1": 0.70, "vptat": 0.54, "ita": 0.6, "itb": 0.6, "ibias": 0.6}
+VG_LOAD_LIMIT = 0.05            # a factor of 2 is far outside
+
+
+def test_vg_load_against_an_ac_simulation(tmp_path):
+    # The loop is cut: every mirror drain is held by a source and VG alone is driven, at the
+    # mirror's V_SG for I_PTAT from the tables, with 1 V of AC at 1 kHz.
+    if not CORE_NETLIST.is_file():
+        pytest.fail(f"{CORE_NETLIST} not found; make netlist (run by make pytest) writes it")
+    text = restore_top(CORE_NETLIST.read_text())
+    load = bgr_ota.read_core(text, CORE_NETLIST)
+    assert load.wiring_f == 0.0
+
+    tables = gmid.build(ROOT / "build" / "walts")
+    core_table = tomllib.loads((ROOT / "spec" / "tempsens.toml").read_text())["bgr_core"]
+    current = core_table["iptat_ua"] * 1e-6
+    length = load.vg_fingers[0][1]
+    vsg = tables.vgs_at(bgr_ota.PMOS, "tt", 27.0, length, current / load.branch_w_um)
+    predicted = bgr_ota.vg_capacitance(tables, "tt", 27.0, load, vsg)
+
+    deck = ["* VG load of bgr_core, loop cut, VG driven alone",
+            *views.model_lines("flat", views.LOCKED[0]),
+            ".include bgr_core.spice",
+            ".temp 27",
+            f"vdd vddi 0 {SUPPLY_V:g}",
+            "vss vss 0 0",
+            f"vpwrup pwrup 0 {SUPPLY_V:g}",
+            f"vg vg 0 dc {SUPPLY_V - vsg:.6f} ac 1",
+            *(f"v{node} {node} 0 {voltage:g}" for node, voltage in HELD_V.items()),
+            "xdut vddi vss pwrup vg vctat vr1 vptat ita itb ibias bgr_core",
+            ".control", "set num_threads=1",
+            "op", "let ita_ua = i(vita) * 1e6", "print ita_ua",
+            "ac lin 1 1k 1k",
+            "let vg_load_f = imag(-i(vg)) / (2 * pi * 1e3)", "print vg_load_f",
+            ".endc", ".end"]
+    run_dir = tmp_path / "vg_load"
+    output = ngspice.run("\n".join(deck) + "\n", run_dir, "vg_load",
+                         extra_files={"bgr_core.spice": text})
+    values = ngspice.printed_values(output, ["ita_ua", "vg_load_f"], run_dir / "vg_load.out")
+    simulated = values["vg_load_f"]
+    print(f"\nVG load at tt, 27 C, V_SG = {vsg:.4f} V: tables {predicted * 1e12:.4f} pF, "
+          f"ngspice {simulated * 1e12:.4f} pF ({(predicted / simulated - 1) * 100:+.2f} %), "
+          f"ITA {values['ita_ua']:.3f} uA")
+    # the mirror must be on, or the comparison says nothing about C_gg in saturation
+    assert 1.0 < values["ita_ua"] < 4.0
+    assert predicted == pytest.approx(simulated, rel=VG_LOAD_LIMIT)
