@@ -51,7 +51,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # LAYOUT
 layout: $(CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/%_sizes.tcl
+build/layout/%.gds: layout/%.tcl layout/%_sizes.tcl layout/common.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	@test -s $@
