@@ -503,10 +503,6 @@ def test_load_row_refuses_an_odd_output_stage(stage_fingers):
     assert error.value.key == "stage2_ua"
 
 
-@pytest.mark.xfail(strict=True, reason="load_row passes an odd load_fingers to centroid_row, "
-                   "whose SizingError names pair_gmid, not load_fingers; the table accepts any "
-                   "load_fingers from 2 to 16, so 3 runs the whole sizing and fails only when "
-                   "the schematic is written, without the table line")
 def test_load_row_names_load_fingers_for_an_odd_count():
     with pytest.raises(SizingError) as error:
         bgr_ota.load_row(3, 12)
@@ -518,9 +514,6 @@ def test_bias_row_of_even_units_is_common_centroid():
     check_row(bgr_ota.bias_row(units), units)
 
 
-@pytest.mark.xfail(strict=True, reason="bias_row of the committed units (MB 2, MT 1, M7 2) is "
-                   "DUMMY MT M7 MB MB M7 DUMMY: the middle is slot 3, MB is centred at 3.5 and "
-                   "MT at 1, though DUMMY M7 MB MT MB M7 DUMMY centres all three")
 def test_bias_row_of_the_committed_units_is_common_centroid():
     units = {"MB": 2, "MT": 1, "M7": 2}
     check_row(bgr_ota.bias_row(units), units)
@@ -589,9 +582,6 @@ def test_garbled_capacitor_fails(old, new, words):
         bgr_ota.read_core(text, CASE)
 
 
-@pytest.mark.xfail(strict=True, reason="netlist._capacitor takes inf (and 1e999) as a value, "
-                   "because it refuses only values that are not >= 0, so read_core adds an "
-                   "infinite wiring capacitance to VG")
 def test_infinite_capacitor_fails():
     text = CASE.read_text().replace("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI inf")
     with pytest.raises(NetlistError):
@@ -694,14 +684,12 @@ def test_predicted_gains_refuse_missing_or_garbled_figures(tmp_path, text, words
 
 
 
-@pytest.mark.xfail(strict=True, reason="predicted_gains takes a gain_db that is text or null "
-                   "as it stands, and the prediction check then stops on a TypeError in "
-                   "Figure.passed instead of an error that names bgr_ota.json")
 @pytest.mark.parametrize("gain", ['"85.3"', "null"], ids=["text", "null"])
 def test_predicted_gains_refuse_a_gain_that_is_no_number(tmp_path, gain):
     write_figures(tmp_path, f'{{"typical": [{{"input_v": 0.49, "gain_db": {gain}}}]}}')
     with pytest.raises(WaltsError, match="garbled"):
         predict.predicted_gains(tmp_path)
+
 
 def stand_in(tmp_path, script):
     folder = tmp_path / "bin"
@@ -801,6 +789,23 @@ def test_size_ota_refuses_a_garbled_load(tmp_path, capsys):
     assert size_ota(root, "--load", str(garbled)) == 2
     assert f"{garbled}: Cw2: a capacitor needs two nodes and a value" in capsys.readouterr().err
     assert sorted(path.name for path in root.iterdir()) == ["spec"]
+
+
+def test_size_ota_refuses_an_odd_load_count_before_any_run(tmp_path, monkeypatch, capsys):
+    root = project(tmp_path)
+    table = root / "spec" / "tempsens.toml"
+    text = table.read_text()
+    assert "load_fingers = 2 " in text
+    table.write_text(text.replace("load_fingers = 2 ", "load_fingers = 3 "))
+    load = tmp_path / "bgr_core.spice"
+    load.write_text(CASE.read_text())
+    monkeypatch.setenv("PATH", str(stand_in(tmp_path, "echo 'stand-in ran' >&2\nexit 3\n")))
+    assert size_ota(root, "--load", str(load)) == 2
+    error = capsys.readouterr().err
+    line = next(number for number, entry in enumerate(table.read_text().splitlines(), start=1)
+                if entry.startswith("load_fingers"))
+    assert f"tempsens.toml:{line}: [bgr_ota] load_fingers:" in error
+    assert "stand-in ran" not in error
 
 
 GAIN_ROW = """\

@@ -170,10 +170,10 @@ class OtaSizes:
         return load_row(self.load_fingers, self.stage_fingers)
 
 
-def centroid_row(pair, fingers):
+def centroid_row(pair, fingers, key="pair_gmid"):
     """ABBA repeats with a dummy at each end; both devices have their centroid in the middle."""
     if fingers < 2 or fingers % 2:
-        raise SizingError(f"{fingers} fingers a side do not form ABBA groups", "pair_gmid")
+        raise SizingError(f"{fingers} fingers a side do not form ABBA groups", key)
     first, second = pair
     row = []
     for _ in range(fingers // 2):
@@ -182,20 +182,22 @@ def centroid_row(pair, fingers):
 
 
 def bias_row(units):
-    """The diode in the middle, the tail and sink split evenly round it."""
-    middle = ["MB"] * units["MB"]
-    sides = []
-    for name in ("MT", "M7"):
-        sides += [name] * units[name]
-    left = sides[0::2]
-    right = sides[1::2]
-    return ("DUMMY", *left, *middle, *reversed(right), "DUMMY")
+    """A row that reads the same both ways, so every device has its centroid in the middle:
+    half of each device's fingers on each side, an odd finger in the middle."""
+    odd = [name for name in ("M7", "MB", "MT") if units[name] % 2]
+    if len(odd) > 1:
+        raise SizingError(f"{' and '.join(odd)} both have an odd finger count, which no "
+                          "symmetric row holds", "tail_ua")
+    half = []
+    for name in ("M7", "MB", "MT"):
+        half += [name] * (units[name] // 2)
+    return ("DUMMY", *half, *odd, *reversed(half), "DUMMY")
 
 
 def load_row(load_fingers, stage_fingers):
     if stage_fingers % 2:
         raise SizingError(f"{stage_fingers} output-stage fingers do not split evenly", "stage2_ua")
-    core = list(centroid_row(("M3", "M4"), load_fingers)[1:-1])
+    core = list(centroid_row(("M3", "M4"), load_fingers, "load_fingers")[1:-1])
     half = ["M6"] * (stage_fingers // 2)
     return ("DUMMY", *half, *core, *half, "DUMMY")
 
@@ -552,9 +554,20 @@ def law_points(points, load):
     return found
 
 
+def check_table(table, core_table):
+    """Checks that need no sweep, so that bad input fails before any ngspice run."""
+    units = bias_units({**table, "iptat_ua": core_table["iptat_ua"]})
+    bias_row(units)
+    stage = whole(table["load_fingers"] * units["M7"] / (units["MT"] / 2), "output-stage fingers",
+                  "stage2_ua")
+    load_row(table["load_fingers"], stage)
+
+
 def size(table, core_table, load, corners, build_dir):
     """Sizes of bgr_ota from the [bgr_ota] table, for the extracted bgr_core load."""
     from walts import devices, gmid
+
+    check_table(table, core_table)
 
     tables = gmid.build(build_dir)
     run_dir = build_dir / "size" / "bgr_ota"

@@ -142,6 +142,8 @@ def size_ota(arguments):
         raise WaltsError("walts size --cell bgr_ota needs --load, the extracted bgr_core netlist")
     core_table = _read_table(spec_path)
     table = load_table(spec_path, "bgr_ota", BGR_OTA_KEYS)
+    with _named(spec_path, "bgr_ota"):
+        bgr_ota.check_table(table, core_table)
     load_path = Path(arguments.load)
     try:
         load_text = load_path.read_text()

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -120,8 +121,8 @@ def _capacitor(tokens, source):
         value = float(tokens[3])
     except ValueError:
         raise NetlistError(f"{source}: {tokens[0]}: value {tokens[3]} is not a number") from None
-    if not value >= 0:
-        raise NetlistError(f"{source}: {tokens[0]}: value {tokens[3]} is negative")
+    if not math.isfinite(value) or value < 0:
+        raise NetlistError(f"{source}: {tokens[0]}: value {tokens[3]} is negative or not finite")
     return Capacitor(tokens[0], (tokens[1], tokens[2]), value)
 
 

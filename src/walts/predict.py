@@ -282,7 +282,11 @@ def predicted_gains(root):
     path = root / OTA_FIGURES
     try:
         figures = json.loads(path.read_text())
-        return {entry["input_v"]: entry["gain_db"] for entry in figures["typical"]}
+        gains = {float(entry["input_v"]): entry["gain_db"] for entry in figures["typical"]}
+        if not all(isinstance(gain, (int, float)) and not isinstance(gain, bool)
+                   and math.isfinite(gain) for gain in gains.values()):
+            raise ValueError("a gain that is no number")
+        return gains
     except OSError:
         raise WaltsError(f"{path}: no bgr_ota figures (run walts size --cell bgr_ota first)") from None
     except (ValueError, KeyError, TypeError):
