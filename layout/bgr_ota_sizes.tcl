@@ -16,8 +16,8 @@ set bgr_ota(switch_l) 1
 set bgr_ota(rz_model) sky130_fd_pr__res_xhigh_po_0p69
 set bgr_ota(rz_w) 0.69
 set bgr_ota(rz_l) 2.13
-set bgr_ota(rz_segments) 13
+set bgr_ota(rz_segments) 14
 set bgr_ota(cc_model) sky130_fd_pr__cap_mim_m3_1
-set bgr_ota(cc_w) 28
-set bgr_ota(cc_l) 28
-set bgr_ota(cc_units) 2
+set bgr_ota(cc_w) 24
+set bgr_ota(cc_l) 24
+set bgr_ota(cc_units) 3

@@ -88,6 +88,8 @@ class Point:
     vptat_v: float
     vg_v: float                 # mirror gate that the bandgap sets
     load_f: float               # capacitance on VG
+    segment_ohm: float = 0.0    # one res_xhigh_po segment of the nulling resistor
+    mim_scale: float = 1.0      # MIM capacitance against its typical value
 
 
 def sweep_key(corner):
@@ -117,8 +119,10 @@ def vptat(point, rp_string, length_um):
     return point.current_a * resistance
 
 
-def operating_points(tables, points_by_corner, corners, load):
-    """The bandgap's current, V_CTAT, V_PTAT and VG at every locked corner and temperature."""
+def operating_points(tables, points_by_corner, corners, load, mim_scales=None):
+    """The bandgap's current, V_CTAT, V_PTAT and VG at every locked corner and temperature,
+    with the nulling-resistor segment and the MIM scale of its passives."""
+    mim_scales = mim_scales or {}
     found = []
     length = load.vg_fingers[0][1]
     for corner, vdd in corners:
@@ -130,7 +134,9 @@ def operating_points(tables, points_by_corner, corners, load):
             vsg = tables.vgs_at(PMOS, corner.process, temp, length, current / load.branch_w_um)
             found.append(Point(corner.name, corner.process, vdd, temp, current,
                                core[temp].vctat_v, vptat(core[temp], load.rp_string, load.res_l_um),
-                               vdd - vsg, vg_capacitance(tables, corner.process, temp, load, vsg)))
+                               vdd - vsg, vg_capacitance(tables, corner.process, temp, load, vsg),
+                               core[temp].segments[bgr_core.R1_MATERIAL][0],
+                               mim_scales.get(corner.passives, 1.0)))
     return found
 
 
@@ -400,9 +406,9 @@ def measure_response(frequencies, gains):
 
 # COMPENSATION
 
-def mim_capacitance(sides_um, run_dir):
-    """Capacitance of one square cap_mim_m3_1 unit of each side, flat view, tt."""
-    deck = [f"* cap_mim_m3_1 units against side", *views.model_lines("flat", views.LOCKED[0])]
+def mim_capacitance(sides_um, run_dir, corner=views.LOCKED[0]):
+    """Capacitance of one square cap_mim_m3_1 unit of each side, flat view."""
+    deck = [f"* cap_mim_m3_1 units against side", *views.model_lines("flat", corner)]
     names = []
     for index, side in enumerate(sides_um):
         deck += [f"v{index} n{index} 0 dc 0 ac 1", f"x{index} n{index} 0 {CC_MODEL} w={side:g} l={side:g}"]
@@ -431,10 +437,16 @@ class Compensation:
     worst: tuple                # (Stage, Response) with the least phase margin
 
 
+def compensated(stage, segments, capacitance):
+    """Response of one stage with the resistor and capacitor of its own passive corner."""
+    point = stage.point
+    return stage_response(stage, segments * point.segment_ohm, capacitance * point.mim_scale)
+
+
 def choose_compensation(stages, units_f, segment_ohm, aim_deg):
     """The least Miller capacitance, in whole MIM units, for which some count of nulling
     resistor segments gives every stage at least aim_deg of phase margin; that count is the
-    one with the largest least margin."""
+    one with the largest least margin. units_f and segment_ohm are typical values."""
     candidates = sorted((units * capacitance, side, units)
                         for side, capacitance in units_f.items()
                         for units in range(1, MAX_CC_UNITS + 1))
@@ -442,7 +454,7 @@ def choose_compensation(stages, units_f, segment_ohm, aim_deg):
     for capacitance, side, units in candidates:
         for segments in range(1, MAX_RZ_SEGMENTS + 1):
             rz = segments * segment_ohm
-            responses = [(stage, stage_response(stage, rz, capacitance)) for stage in stages]
+            responses = [(stage, compensated(stage, segments, capacitance)) for stage in stages]
             worst = min(responses, key=lambda pair: pair[1].phase_margin_deg)
             margin = worst[1].phase_margin_deg
             if best is None or margin > best.worst[1].phase_margin_deg:
@@ -574,14 +586,20 @@ def size(table, core_table, load, corners, build_dir):
     sweeps = bgr_core.corner_sweeps(core_table, load.res_l_um, run_dir / "corners",
                                     [("flat", corner) for corner in views.LOCKED])
     by_corner = core_points(sweeps, load, core_table["pnp_ratio"])
-    points = operating_points(tables, by_corner, corners, load)
+    temp = core_table["temp_c"]
+    ibias = core_table["iptat_ua"] * 1e-6
+    segment_ohm = devices.resistor_fit(temp, ibias, run_dir / "rz_segment").at(load.res_l_um)
+    mim = mim_capacitance(CC_SIDES_UM, run_dir / "mim")
+    largest = CC_SIDES_UM[-1]
+    scales = {corner.passives: mim_capacitance((largest,), run_dir / f"mim_{corner.name}",
+                                               corner)[largest] / mim[largest]
+              for corner in views.LOCKED if corner.passives != "typical"}
+    points = operating_points(tables, by_corner, corners, load, scales)
 
     # currents and unit widths at the sizing temperature
-    ibias = core_table["iptat_ua"] * 1e-6
     units = bias_units({**table, "iptat_ua": core_table["iptat_ua"]})
     tail = ibias * units["MT"] / units["MB"]
     output = ibias * units["M7"] / units["MB"]
-    temp = core_table["temp_c"]
     bias_w = finger_width(ibias, units["MB"],
                           density_at_gmid(tables, NMOS, table["bias_l_um"], table["bias_gmid"],
                                           "bias_gmid", temp), "bias_gmid")
@@ -594,9 +612,6 @@ def size(table, core_table, load, corners, build_dir):
                                    "pair_gmid", temp)
     first = math.ceil(tail / 2 / (pair_density * gmid.FINGER_W_UM))
     first += first % 2
-
-    segment_ohm = devices.resistor_fit(temp, ibias, run_dir / "rz_segment").at(load.res_l_um)
-    mim = mim_capacitance(CC_SIDES_UM, run_dir / "mim")
 
     def sized(fingers, compensation=None):
         return OtaSizes(
@@ -627,7 +642,8 @@ def size(table, core_table, load, corners, build_dir):
               for point in points for level in INPUT_LEVELS_V]
     compensation = choose_compensation(stages, mim, segment_ohm, table["phase_margin_aim_deg"])
     sizes = sized(fingers, compensation)
-    responses = tuple((stage, stage_response(stage, sizes.rz_ohm, sizes.cc_f)) for stage in stages)
+    responses = tuple((stage, compensated(stage, sizes.rz_segments, sizes.cc_f))
+                      for stage in stages)
 
     corners_law = []
     for corner, vdd in corners:
