@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -167,11 +168,12 @@ def test_vg_capacitance_sums_the_fingers_and_the_wiring():
 
 def test_operating_points_read_vg_at_the_branch_density():
     load = bgr_ota.CoreLoad(4, 2.0, (("res_high_po", 4.0),), ((2.0, 12.0),) * 8, 4.0, 0.0)
-    segments = {"res_high_po": (1000.0, 400.0)}
+    segments = {"res_high_po": (1000.0, 400.0), "res_xhigh_po": (6700.0, 6500.0)}
     core = {("tt", "typical"): [law.CorePoint(temp, 2e-6 * (1 + index), 0.7, segments)
                                 for index, temp in enumerate(bgr_ota.TEMPS_C)]}
     tables = FlatTables()
-    found = bgr_ota.operating_points(tables, core, [(views.LOCKED[0], 1.8)], load)
+    found = bgr_ota.operating_points(tables, core, [(views.LOCKED[0], 1.8)], load,
+                                     {"low": 0.9})
     assert [item.temp_c for item in found] == list(bgr_ota.TEMPS_C)
     assert all(item.vg_v == pytest.approx(1.8 - 0.75) for item in found)
     # 2, 4 and 6 uA through a branch of 4 um
@@ -180,6 +182,9 @@ def test_operating_points_read_vg_at_the_branch_density():
     # a 4 um segment of a 2 um fit: 1000 + (4 / 2 - 1) x 400 ohm at 2 uA
     assert found[0].vptat_v == pytest.approx(2e-6 * 1400.0)
     assert found[0].load_f == pytest.approx(8 * 2.0 * 12e-15)
+    # the nulling-resistor segment of the corner, and no MIM scale at typical passives
+    assert found[0].segment_ohm == 6700.0
+    assert found[0].mim_scale == 1.0
 
     core[("tt", "typical")].pop(1)
     with pytest.raises(WaltsError, match="no point at 27 C"):
@@ -274,9 +279,13 @@ def fake_margin(stage, rz_ohm, cc_f):
     return bgr_ota.Response(80.0, 1e6, 50 + 10 * cc_f * 1e12 - abs(segments - 5) - stage)
 
 
+def typical_passives(stage, segments, capacitance):
+    return fake_margin(stage, segments * 1e3, capacitance)
+
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_compensation_takes_the_least_capacitor_that_reaches_the_aim(monkeypatch, reverse):
-    monkeypatch.setattr(bgr_ota, "stage_response", fake_margin)
+    monkeypatch.setattr(bgr_ota, "compensated", typical_passives)
     stages = [0.0, 3.0, 1.0]
     if reverse:
         stages.reverse()
@@ -292,12 +301,21 @@ def test_compensation_takes_the_least_capacitor_that_reaches_the_aim(monkeypatch
 
 
 def test_compensation_that_cannot_reach_the_aim_names_it(monkeypatch):
-    monkeypatch.setattr(bgr_ota, "stage_response", fake_margin)
+    monkeypatch.setattr(bgr_ota, "compensated", typical_passives)
     # 4 units of 1.6 pF give at best 50 + 64 - 3 = 111 deg
     bgr_ota.choose_compensation([3.0], {10: 1e-12, 12: 1.6e-12}, 1e3, 110.99)
     with pytest.raises(SizingError, match="reaches 111.01 degrees") as error:
         bgr_ota.choose_compensation([3.0], {10: 1e-12, 12: 1.6e-12}, 1e3, 111.01)
     assert error.value.key == "phase_margin_aim_deg"
+
+
+def test_compensation_takes_each_stage_at_its_own_passives(monkeypatch):
+    seen = []
+    monkeypatch.setattr(bgr_ota, "stage_response",
+                        lambda stage, rz, cc: seen.append((rz, cc)) or bgr_ota.Response(80.0, 1e6, 60.0))
+    low = Point("ss_rclow_1v7", "ss", 1.7, 27.0, 2e-6, 0.7, 0.5, 0.4, 3e-12, 5000.0, 0.9)
+    bgr_ota.compensated(SimpleNamespace(point=low), 3, 2e-12)
+    assert seen == [(pytest.approx(15000.0), pytest.approx(1.8e-12))]
 
 
 def test_mim_unit_against_the_kit_formula(tmp_path):
