@@ -34,7 +34,7 @@ First review
      - medium
      - No plain input pair covers the comparator's 0.49 to 0.835 V range at ss, -40 C and 1.7 V.
      - A wide ``pfet_01v8_lvt`` pair, and WALTS checks comparator and OTA headroom at every corner.
-     - A WALTS unit test just past the headroom limit in each direction, and the crossings study at ``ss_1v7`` and ``ss_rclow_1v7``. To come with the comparator sizing.
+     - For the OTA, present: WALTS checks the tail of the input pair at the lowest V_CTAT of each temperature with the largest V_GS, the pair's drain at the highest V_CTAT, and the output at the lowest and highest VG, at every locked corner and at -40, 27 and 125 C, before it accepts a size. ``tests/test_walts_ota.py`` holds each check just inside and just past its limit, moved from either side. The tail check sets the input pair (16 fingers a side of 4/1 um, 0.206 V for 0.203 V at ss_rclow_1v7 and 125 C). For the comparator, and the crossings study at ``ss_1v7`` and ``ss_rclow_1v7``: to come with the comparator sizing.
    * - R5
      - medium
      - Comparator delay and reset time add curvature that the per-corner line keeps, and rounding K to whole segments adds up to 0.84 C.
@@ -129,7 +129,7 @@ The extracted ``bgr_core`` was run at every locked corner, its bench, layout and
      - medium
      - VG sits near 0.41 V at sf, -40 C and 1.7 V.
      - WALTS checks the OTA output range against the lowest VG of every corner.
-     - A WALTS unit test on each side of the limit, and the ``bgr`` bench at the crossings. To come with ``bgr_ota``. The longer mirror (L = 12 um for R13) lowers VG to 0.346 V at ss_1v7 and -40 C, which the ``bgr_core`` bench now prints as ``vg_v``.
+     - Present: WALTS's output-range checks (the sink at the lowest VG, the output device at the highest) at every locked corner and temperature, with unit tests on each side of the limit in ``tests/test_walts_ota.py``. The longer mirror (L = 12 um for R13) lowers VG to 0.326 V at ss_rclow_1v7 and -40 C, where the check finds 0.307 V against the 0.143 V that the sink needs. The ``bgr_ota`` bench sets its output at the VG of a reference ``bgr_core`` and holds at least 79.7 dB of gain there. The ``bgr`` bench at the crossings: to come with ``bgr``.
    * - R15
      - low
      - The bench amplifier's gain of 2000 left VR1 0.14 to 0.22 mV below VCTAT, an error of 0.2 to 0.5 % in I_PTAT that changes with temperature.
