@@ -19,6 +19,7 @@ from walts.law import LawError
 from walts.netlist import NetlistError, parse_subcircuit, restore_top
 from walts.ngspice import SimulationError
 from walts.schematic import OTA_PORTS, bgr_ota_schematic, bgr_ota_symbol
+from walts.spec import BGR_OTA_KEYS, load_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "bgr_core_extracted_case.spice"
@@ -807,6 +808,19 @@ def test_size_ota_refuses_a_garbled_load(tmp_path, capsys):
     assert size_ota(root, "--load", str(garbled)) == 2
     assert f"{garbled}: Cw2: a capacitor needs two nodes and a value" in capsys.readouterr().err
     assert sorted(path.name for path in root.iterdir()) == ["spec"]
+
+
+@pytest.mark.parametrize("aim, passes", [(60.0, True), (59.99, False)])
+def test_phase_margin_aim_may_not_fall_below_the_row(aim, passes):
+    table = load_table(ROOT / "spec" / "tempsens.toml", "bgr_ota", BGR_OTA_KEYS)
+    core = load_table(ROOT / "spec" / "tempsens.toml", "bgr_core")
+    table = {**table, "phase_margin_deg": 60.0, "phase_margin_aim_deg": aim}
+    if passes:
+        bgr_ota.check_table(table, core)
+        return
+    with pytest.raises(SizingError, match="below the 60 degrees") as error:
+        bgr_ota.check_table(table, core)
+    assert error.value.key == "phase_margin_aim_deg"
 
 
 def test_size_ota_refuses_an_odd_load_count_before_any_run(tmp_path, monkeypatch, capsys):

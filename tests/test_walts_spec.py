@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from walts.cli import main
-from walts.spec import BGR_CORE_KEYS, SpecError, load_table
+from walts.spec import BGR_CORE_KEYS, BGR_OTA_KEYS, SpecError, load_table
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "tempsens.toml"
@@ -193,3 +193,35 @@ def test_predict_fails_without_a_netlist(tmp_path, capsys):
                  "--netlist", str(tmp_path / "bgr_core.spice")])
     assert code != 0
     assert "bgr_core.spice" in capsys.readouterr().err
+
+
+# BGR_OTA TABLE
+
+OTA_LIMITS = [
+    ("tail_ua", "0.1", "0.099"), ("stage2_ua", "20", "20.1"),
+    ("pair_l_um", "0.5", "0.49"), ("pair_gmid", "30", "30.1"),
+    ("load_fingers", "16", "17"), ("switch_l_um", "0.5", "0.49"),
+    ("headroom_v", "0.3", "0.301"), ("phase_margin_aim_deg", "45", "44.9"),
+    ("gain_budget_c", "0.5", "0.501"), ("gain_budget_c", "0.001", "0"),
+]
+
+
+@pytest.mark.parametrize("key, inside, past", OTA_LIMITS)
+def test_ota_range_limits(tmp_path, key, inside, past):
+    path = write_spec(tmp_path, replace_value(good_text(), key, inside))
+    assert load_table(path, "bgr_ota", BGR_OTA_KEYS)[key] == float(inside)
+    path = write_spec(tmp_path, replace_value(good_text(), key, past))
+    with pytest.raises(SpecError, match=rf"tempsens.toml:{key_line(path, key)}: \[bgr_ota\] {key}: "
+                                        r"must be"):
+        load_table(path, "bgr_ota", BGR_OTA_KEYS)
+
+
+def test_ota_missing_key_and_unknown_key(tmp_path):
+    text = good_text()
+    path = write_spec(tmp_path, "\n".join(row for row in text.splitlines()
+                                          if not row.startswith("pair_gmid")) + "\n")
+    with pytest.raises(SpecError, match=r"\[bgr_ota\] pair_gmid: key is missing"):
+        load_table(path, "bgr_ota", BGR_OTA_KEYS)
+    path = write_spec(tmp_path, text.replace("pair_gmid = ", "pair_gm = "))
+    with pytest.raises(SpecError, match=r"\[bgr_ota\] pair_gm: unknown key"):
+        load_table(path, "bgr_ota", BGR_OTA_KEYS)

@@ -568,6 +568,10 @@ def law_points(points, load):
 
 def check_table(table, core_table):
     """Checks that need no sweep, so that bad input fails before any ngspice run."""
+    if table["phase_margin_aim_deg"] < table["phase_margin_deg"]:
+        raise SizingError(f"{table['phase_margin_aim_deg']:g} degrees is below the "
+                          f"{table['phase_margin_deg']:g} degrees that the OTA must hold",
+                          "phase_margin_aim_deg")
     units = bias_units({**table, "iptat_ua": core_table["iptat_ua"]})
     bias_row(units)
     stage = whole(table["load_fingers"] * units["M7"] / (units["MT"] / 2), "output-stage fingers",
