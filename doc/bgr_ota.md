@@ -2,7 +2,7 @@
 
 `bgr_ota` is the amplifier that closes the bandgap loop. It holds VR1 equal to VCTAT by driving the gate VG of the `bgr_core` mirror, so that V_T ln(8) stands across R1. It is a two-stage Miller OTA with an `nfet_01v8_lvt` input pair, a PMOS mirror load, a PMOS common-source output stage and a nulling resistor in series with the Miller capacitor. Its bias is the IBIAS branch of `bgr_core`, a copy of I_PTAT, so every current in the OTA is PTAT and the gm of the weak-inversion devices stays nearly flat over temperature. The cell sits on VDD_INT behind the power-down header of `bgr`.
 
-All figures on this page come from the `.ci/run` of commit 3a4fbfd on a clean clone (run ci3 of 2026-12-25), unless a line names another run.
+All figures on this page come from the `.ci/run` of commit 3a4fbfd on a clean clone on 2026-12-25, unless a line names another run. The `.ci/run` of commit ec417c2, which changed only input checks and tests, printed the same figures.
 
 | Port | Description |
 |---|---|
