@@ -456,17 +456,20 @@ if {[lindex $cc_bottom 0] > 1e-6 || [lindex $cc_bottom 1] > 1e-6} {
 }
 
 # HEIGHTS
-# from the bottom of the VSS ring, which is placed later
-set y [expr {$ring_width + $tap_gap + $row_height(bias)}]
-set row_edge(bias) $y
-set y [expr {$y + $channel_gap + $m3_width / 2.0}]
-foreach net $channel_nets(B) {
-    set track_y(B,$net) $y
-    set y [expr {$y + $m3_width + $m3_space}]
+# the tracks of one channel above y, one per net; returns the channel's top
+proc channel_tracks {channel y} {
+    set y [expr {$y + $::channel_gap + $::m3_width / 2.0}]
+    foreach net $::channel_nets($channel) {
+        set ::track_y($channel,$net) $y
+        set y [expr {$y + $::m3_width + $::m3_space}]
+    }
+    return [expr {$y - $::m3_space - $::m3_width / 2.0 + $::channel_gap}]
 }
-set y [expr {$y - $m3_space - $m3_width / 2.0 + $channel_gap}]
-set row_edge(pair) $y
-set ring_height [expr {$y + $row_height(pair) + $tap_gap + $ring_width}]
+
+# from the bottom of the VSS ring, which is placed later
+set row_edge(bias) [expr {$ring_width + $tap_gap + $row_height(bias)}]
+set row_edge(pair) [channel_tracks B $row_edge(bias)]
+set ring_height [expr {$row_edge(pair) + $row_height(pair) + $tap_gap + $ring_width}]
 
 # as many rows of resistor bars as the ring holds, in a meander that turns
 # down at the right end of a row of an odd number of bars
@@ -479,14 +482,8 @@ if {$res_rows > 1 && $res_columns % 2 == 0} {
 set res_rows [expr {($bgr_ota(rz_segments) + $res_columns - 1) / $res_columns}]
 set res_block [expr {$res_rows * ($res_height + $res_row_gap) - $res_row_gap}]
 set ring_height [expr {max($ring_height, $res_block + 2 * ($ring_width + $tap_to_res))}]
-set y [expr {$ring_height + $channel_gap + $m3_width / 2.0}]
-foreach net $channel_nets(A) {
-    set track_y(A,$net) $y
-    set y [expr {$y + $m3_width + $m3_space}]
-}
-set y [expr {$y - $m3_space - $m3_width / 2.0 + $channel_gap}]
-set row_edge(load) $y
-set bus_y1 [expr {$y + $row_height(load) + $tap_gap}]
+set row_edge(load) [channel_tracks A $ring_height]
+set bus_y1 [expr {$row_edge(load) + $row_height(load) + $tap_gap}]
 set bus_y2 [expr {$bus_y1 + $ring_width}]
 set well_y2 [expr {$bus_y2 + $well_margin}]
 set block_height [expr {$well_y2 + $band_to_ring + $band_rise}]

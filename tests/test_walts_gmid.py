@@ -11,20 +11,11 @@ from walts import gmid, ngspice, views
 from walts.gmid import TableError
 from walts.ngspice import SimulationError
 
+from helpers import stand_in
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "walts"
 LIMIT = 0.03
-
-
-# STAND-IN NGSPICE
-
-def stand_in(tmp_path, script):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    path = folder / "ngspice"
-    path.write_text("#!/bin/sh\n" + script)
-    path.chmod(0o755)
-    return folder
 
 
 # SYNTHETIC TABLE

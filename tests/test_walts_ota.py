@@ -10,7 +10,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from walts import WaltsError, bgr_ota, gmid, law, ngspice, predict, views
+from walts import WaltsError, bgr_ota, gmid, law, netlist, ngspice, predict, views
 from walts.bgr_core import SizingError, thermal_voltage
 from walts.bgr_ota import Bias, Headroom, LawPoint, OtaSizes, Point, Stage
 from walts.cli import check_gain_row, main
@@ -20,6 +20,8 @@ from walts.netlist import NetlistError, parse_subcircuit, restore_top
 from walts.ngspice import SimulationError
 from walts.schematic import OTA_PORTS, bgr_ota_schematic, bgr_ota_symbol
 from walts.spec import BGR_OTA_KEYS, load_table
+
+from helpers import stand_in
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "bgr_core_extracted_case.spice"
@@ -640,11 +642,11 @@ def test_garbled_core_fails(replacements, words):
 
 def test_string_walk_takes_segments_either_way_round():
     subcircuit = parse_subcircuit(CASE.read_text(), "bgr_core", CASE)
-    string = predict._string(subcircuit, {"sky130_fd_pr__res_xhigh_po_0p69"}, "VR1", "E2", "R1",
+    string = netlist.series_string(subcircuit, {"sky130_fd_pr__res_xhigh_po_0p69"}, "VR1", "E2", "R1",
                              10, CASE)
     assert [instance.name for instance, _ in string] == ["X3", "X4", "X5", "X6"]
     with pytest.raises(WaltsError, match="more than 3 segments"):
-        predict._string(subcircuit, {"sky130_fd_pr__res_xhigh_po_0p69"}, "VR1", "E2", "R1", 3,
+        netlist.series_string(subcircuit, {"sky130_fd_pr__res_xhigh_po_0p69"}, "VR1", "E2", "R1", 3,
                         CASE)
 
 
@@ -678,7 +680,7 @@ FIGURES = {"least_gain_db": 70.0, "floor_error_c": 0.018,
 
 
 def write_figures(root, text):
-    path = root / predict.OTA_FIGURES
+    path = root / bgr_ota.FIGURES
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
@@ -702,21 +704,11 @@ def test_predicted_gains_refuse_missing_or_garbled_figures(tmp_path, text, words
         predict.predicted_gains(tmp_path)
 
 
-
 @pytest.mark.parametrize("gain", ['"85.3"', "null"], ids=["text", "null"])
 def test_predicted_gains_refuse_a_gain_that_is_no_number(tmp_path, gain):
     write_figures(tmp_path, f'{{"typical": [{{"input_v": 0.49, "gain_db": {gain}}}]}}')
     with pytest.raises(WaltsError, match="garbled"):
         predict.predicted_gains(tmp_path)
-
-
-def stand_in(tmp_path, script):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    path = folder / "ngspice"
-    path.write_text("#!/bin/sh\n" + script)
-    path.chmod(0o755)
-    return folder
 
 
 OTA_CASE = """\
@@ -973,7 +965,7 @@ def test_schematic_netlists_to_the_circuit(ota_netlist):
 
 
 def test_schematic_compensation(ota_netlist):
-    string = predict._string(ota_netlist, {bgr_ota.KIT_PREFIX + "res_xhigh_po_0p69"}, "X", "CZ",
+    string = netlist.series_string(ota_netlist, {bgr_ota.KIT_PREFIX + "res_xhigh_po_0p69"}, "X", "CZ",
                              "RZ", 10, "bgr_ota")
     assert [length for _, length in string] == [2.13] * SIZES.rz_segments
     capacitors = [instance for instance in ota_netlist.instances

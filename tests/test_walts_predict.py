@@ -176,7 +176,7 @@ def reference():
 
 
 def test_reference_netlist_holds_the_sizes():
-    assert predict.r1_string(reference(), REFERENCE) == [2.13] * 4
+    assert bgr_core.r1_string(reference(), REFERENCE) == [2.13] * 4
     predict.check_sizes(reference(), resistors(), 8, REFERENCE)
 
 
@@ -241,7 +241,7 @@ def test_netlisted_schematic_matches_the_reference():
 def test_broken_r1_string_is_refused():
     text = REFERENCE.read_text().replace("R1_3 E2 VSS", "R1_3 E3 VSS")
     with pytest.raises(WaltsError, match="VR1 to E2"):
-        predict.r1_string(parse_subcircuit(text, "bgr_core", "x"), "x")
+        bgr_core.r1_string(parse_subcircuit(text, "bgr_core", "x"), "x")
 
 
 def test_one_rp_segment_of_another_length_is_refused():
@@ -266,7 +266,7 @@ XR1_1 VR1 E2 VSS sky130_fd_pr__res_xhigh_po_0p69 L=2.13 mult=1 m=1
 
 
 def test_rp_string_walks_from_vptat_to_vss():
-    string = predict.rp_string(parse_subcircuit(STRING, "bgr_core", "x"), "x")
+    string = bgr_core.rp_string(parse_subcircuit(STRING, "bgr_core", "x"), "x")
     assert string == [("res_xhigh_po", 2.13), ("res_high_po", 2.13), ("res_generic_nd", 4.26)]
 
 
@@ -282,7 +282,7 @@ def test_broken_rp_string_is_refused(old, new, words):
     assert old in STRING
     subcircuit = parse_subcircuit(STRING.replace(old, new), "bgr_core", "x")
     with pytest.raises(WaltsError, match=words):
-        predict.rp_string(subcircuit, "x")
+        bgr_core.rp_string(subcircuit, "x")
 
 
 def chain(count, top="VPTAT", bottom="VSS"):
@@ -294,19 +294,19 @@ def chain(count, top="VPTAT", bottom="VSS"):
 
 
 def test_rp_string_of_the_most_segments():
-    assert len(predict.rp_string(chain(bgr_core.MAX_RP_SEGMENTS), "x")) == bgr_core.MAX_RP_SEGMENTS
+    assert len(bgr_core.rp_string(chain(bgr_core.MAX_RP_SEGMENTS), "x")) == bgr_core.MAX_RP_SEGMENTS
 
 
 def test_rp_string_of_one_segment_too_many_is_refused():
     with pytest.raises(WaltsError, match="more than"):
-        predict.rp_string(chain(bgr_core.MAX_RP_SEGMENTS + 1), "x")
+        bgr_core.rp_string(chain(bgr_core.MAX_RP_SEGMENTS + 1), "x")
 
 
 def test_r1_string_of_the_most_segments_and_one_more():
     most = bgr_core.MAX_R1_SEGMENTS
-    assert len(predict.r1_string(chain(most, "VR1", "E2"), "x")) == most
+    assert len(bgr_core.r1_string(chain(most, "VR1", "E2"), "x")) == most
     with pytest.raises(WaltsError, match="more than"):
-        predict.r1_string(chain(most + 1, "VR1", "E2"), "x")
+        bgr_core.r1_string(chain(most + 1, "VR1", "E2"), "x")
 
 
 def tcl_value(name):
@@ -318,9 +318,9 @@ def test_reference_rp_string_follows_the_layout_rows():
     rows = tuple(tuple(row.split()) for row in re.findall(r"\{([^{}]*)\}", tcl_value("res_rows")))
     words = tcl_value("res_models").strip("{}").split()
     models = dict(zip(words[::2], words[1::2]))
-    expected = [(predict.MATERIALS[models[letter]], float(tcl_value("res_l")))
+    expected = [(bgr_core.MATERIALS[models[letter]], float(tcl_value("res_l")))
                 for _, _, letter in bgr_core.string_order(rows, "PS")]
-    assert predict.rp_string(reference(), REFERENCE) == expected
+    assert bgr_core.rp_string(reference(), REFERENCE) == expected
     assert len(expected) == int(tcl_value("rp_segments"))
 
 

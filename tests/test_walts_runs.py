@@ -9,23 +9,13 @@ from walts import ngspice
 from walts.cli import main
 from walts.ngspice import SimulationError
 
+from helpers import stand_in
+
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "tests" / "cases" / "bgr_core_reference.spice"
 
 # built from parts so that this file does not hold them
 MACHINE_PATHS = tuple(f"/{folder}/" for folder in ("opt", "root", "work", "home", "tmp"))
-
-
-# STAND-IN NGSPICE
-
-def stand_in(tmp_path, script):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    if script is not None:
-        path = folder / "ngspice"
-        path.write_text("#!/bin/sh\n" + script)
-        path.chmod(0o755)
-    return folder
 
 
 def project(tmp_path):

@@ -3,6 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from walts import WaltsError, devices, law, views
+from walts.netlist import series_string
 from walts.ngspice import workers
 
 BOLTZMANN = 1.380649e-23        # J/K
@@ -373,3 +374,22 @@ def size(table, build_dir):
         pullup_w_um=table["pullup_w_um"],
         pullup_l_um=table["pullup_l_um"],
     )
+
+
+# NETLIST STRINGS
+
+def r1_string(subcircuit, source):
+    """Segment lengths of the resistor string from VR1 to E2, in order."""
+    string = series_string(subcircuit, {devices.RES_MODEL}, "VR1", "E2", "R1", MAX_R1_SEGMENTS,
+                           source)
+    return [length for _, length in string]
+
+
+MATERIALS = {model: material for material, (model, _) in devices.RESISTORS.items()}
+
+
+def rp_string(subcircuit, source):
+    """(material, length) of each segment of R_P from VPTAT to VSS, in order."""
+    string = series_string(subcircuit, MATERIALS, "VPTAT", "VSS", "R_P", MAX_RP_SEGMENTS,
+                           source)
+    return [(MATERIALS[instance.model], length) for instance, length in string]

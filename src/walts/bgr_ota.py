@@ -1,16 +1,17 @@
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy
 
-from walts import WaltsError, bgr_core, law, ngspice, views
+from walts import WaltsError, bgr_core, gmid, law, ngspice, views
 from walts.bgr_core import SizingError, thermal_voltage
+from walts.devices import KIT_PREFIX, PFET_MODEL
 from walts.netlist import parse_subcircuit
 
 TEMPS_C = (-40.0, 27.0, 125.0)
 INPUT_LEVELS_V = (0.49, 0.84)   # V_CTAT at 125 C and at -40 C, the levels of the bench
 GAIN_FLOOR_DB = 70.0
-OFFSET_BUDGET_C = 0.5           # OTA offset and mirror mismatch in the two-point error budget
 MAX_PAIR_FINGERS = 64           # per side
 MAX_BIAS_UNITS = 8
 MAX_RZ_SEGMENTS = 40
@@ -22,11 +23,10 @@ VSB_ITERATIONS = 8
 PAIR = "nfet_01v8_lvt"
 NMOS = "nfet_01v8"
 PMOS = "pfet_01v8"
-KIT_PREFIX = "sky130_fd_pr__"
-MIRROR_MODEL = KIT_PREFIX + PMOS
 CC_MODEL = KIT_PREFIX + "cap_mim_m3_1"
-MODELS = {"pair": KIT_PREFIX + PAIR, "nmos": KIT_PREFIX + NMOS, "pmos": KIT_PREFIX + PMOS,
+MODELS = {"pair": KIT_PREFIX + PAIR, "nmos": KIT_PREFIX + NMOS, "pmos": PFET_MODEL,
           "cc": CC_MODEL}
+FIGURES = Path("build/walts/size/bgr_ota.json")   # what walts size predicts, for walts predict
 
 
 # CORE AS SEEN BY THE OTA
@@ -43,18 +43,16 @@ class CoreLoad:
 
 
 def read_core(text, source):
-    from walts import predict
-
     subcircuit = parse_subcircuit(text, "bgr_core", source)
-    r1 = predict.r1_string(subcircuit, source)
+    r1 = bgr_core.r1_string(subcircuit, source)
     if len({round(length, 3) for length in r1}) != 1:
         raise WaltsError(f"{source}: R1 segments of unequal lengths {sorted(set(r1))}")
-    rp = tuple(predict.rp_string(subcircuit, source))
+    rp = tuple(bgr_core.rp_string(subcircuit, source))
 
     fingers = []
     branch = 0.0
     for instance in subcircuit.instances:
-        if instance.model != MIRROR_MODEL or instance.nodes[1] != "VG":
+        if instance.model != PFET_MODEL or instance.nodes[1] != "VG":
             continue
         try:
             width = float(instance.parameters["w"])
@@ -574,15 +572,17 @@ def check_table(table, core_table):
                           "phase_margin_aim_deg")
     units = bias_units({**table, "iptat_ua": core_table["iptat_ua"]})
     bias_row(units)
-    stage = whole(table["load_fingers"] * units["M7"] / (units["MT"] / 2), "output-stage fingers",
-                  "stage2_ua")
-    load_row(table["load_fingers"], stage)
+    load_row(table["load_fingers"], output_fingers(table["load_fingers"], units))
+
+
+def output_fingers(load_fingers, units):
+    """Fingers of M6, at the current density of the mirror load."""
+    return whole(load_fingers * units["M7"] / (units["MT"] / 2), "output-stage fingers",
+                 "stage2_ua")
 
 
 def size(table, core_table, load, corners, build_dir):
     """Sizes of bgr_ota from the [bgr_ota] table, for the extracted bgr_core load."""
-    from walts import devices, gmid
-
     check_table(table, core_table)
 
     tables = gmid.build(build_dir)
@@ -592,7 +592,8 @@ def size(table, core_table, load, corners, build_dir):
     by_corner = core_points(sweeps, load, core_table["pnp_ratio"])
     temp = core_table["temp_c"]
     ibias = core_table["iptat_ua"] * 1e-6
-    segment_ohm = devices.resistor_fit(temp, ibias, run_dir / "rz_segment").at(load.res_l_um)
+    typical = {point.temp_c: point for point in by_corner[sweep_key(views.LOCKED[0])]}
+    segment_ohm = typical[temp].segments[bgr_core.R1_MATERIAL][0]
     mim = mim_capacitance(CC_SIDES_UM, run_dir / "mim")
     largest = CC_SIDES_UM[-1]
     scales = {corner.passives: mim_capacitance((largest,), run_dir / f"mim_{corner.name}",
@@ -603,15 +604,13 @@ def size(table, core_table, load, corners, build_dir):
     # currents and unit widths at the sizing temperature
     units = bias_units({**table, "iptat_ua": core_table["iptat_ua"]})
     tail = ibias * units["MT"] / units["MB"]
-    output = ibias * units["M7"] / units["MB"]
     bias_w = finger_width(ibias, units["MB"],
                           density_at_gmid(tables, NMOS, table["bias_l_um"], table["bias_gmid"],
                                           "bias_gmid", temp), "bias_gmid")
     load_w = finger_width(tail / 2, table["load_fingers"],
                           density_at_gmid(tables, PMOS, table["load_l_um"], table["load_gmid"],
                                           "load_gmid", temp), "load_gmid")
-    stage_fingers = whole(table["load_fingers"] * output / (tail / 2), "output-stage fingers",
-                          "stage2_ua")
+    stage_fingers = output_fingers(table["load_fingers"], units)
     pair_density = density_at_gmid(tables, PAIR, table["pair_l_um"], table["pair_gmid"],
                                    "pair_gmid", temp)
     first = math.ceil(tail / 2 / (pair_density * gmid.FINGER_W_UM))

@@ -171,7 +171,7 @@ def size_ota(arguments):
     folder = root / BUILD / "size"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bgr_ota.md").write_text(text)
-    (folder / "bgr_ota.json").write_text(json.dumps(bgr_ota.figures(design), indent=1) + "\n")
+    (root / bgr_ota.FIGURES).write_text(json.dumps(bgr_ota.figures(design), indent=1) + "\n")
     print(text, end="")
     for path in outputs:
         state = "written" if path in changed else "unchanged"

@@ -4,22 +4,23 @@ from dataclasses import dataclass
 from walts import ngspice, views
 from walts.ngspice import SimulationError
 
-RES_MODEL = "sky130_fd_pr__res_xhigh_po_0p69"
+KIT_PREFIX = "sky130_fd_pr__"
+RES_MODEL = KIT_PREFIX + "res_xhigh_po_0p69"
 RES_W_UM = 0.69
 
 # R_P materials: instance model and the parameters besides the length. R1 is res_xhigh_po.
 RESISTORS = {
     "res_xhigh_po": (RES_MODEL, ""),
-    "res_high_po": ("sky130_fd_pr__res_high_po_0p69", ""),
-    "res_generic_nd": ("sky130_fd_pr__res_generic_nd", f"w={RES_W_UM:g}"),
+    "res_high_po": (KIT_PREFIX + "res_high_po_0p69", ""),
+    "res_generic_nd": (KIT_PREFIX + "res_generic_nd", f"w={RES_W_UM:g}"),
 }
 RESISTOR_SYMBOLS = {
     "res_xhigh_po": "sky130_fd_pr/res_xhigh_po_0p69.sym",
     "res_high_po": "sky130_fd_pr/res_high_po_0p69.sym",
     "res_generic_nd": "sky130_fd_pr/res_generic_nd.sym",
 }
-PNP_MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
-PFET_MODEL = "sky130_fd_pr__pfet_01v8"
+PNP_MODEL = KIT_PREFIX + "pnp_05v5_W3p40L3p40"
+PFET_MODEL = KIT_PREFIX + "pfet_01v8"
 
 CORNER = "tt"
 RES_SWEEP_L_UM = (2.0, 4.0, 8.0)

@@ -14,10 +14,10 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from walts import WaltsError, ngspice, views
+from walts.devices import KIT_PREFIX
 from walts.ngspice import SimulationError
 
 DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
-KIT_PREFIX = "sky130_fd_pr__"
 FINGER_W_UM = 4.0
 VIEW = "flat"                   # the sign-off's model set
 

@@ -22,17 +22,7 @@ def two_point_error(temps_c, readings, required=LAW_TEMPS_C, line=LINE_TEMPS_C):
 
     readings are proportional to the output frequency. Every required temperature must be
     present, and the readings must be finite and differ at the two line points."""
-    points = {}
-    for temp, reading in zip(temps_c, readings, strict=True):
-        if not math.isfinite(reading):
-            raise LawError(f"reading at {temp:g} C is {reading}")
-        if temp in points:
-            raise LawError(f"{temp:g} C appears twice")
-        points[temp] = reading
-    missing = [temp for temp in (*required, *line) if temp not in points]
-    if missing:
-        raise LawError(f"no reading at {', '.join(f'{temp:g} C' for temp in sorted(set(missing)))}")
-
+    points = _readings(temps_c, readings, (*required, *line))
     worst = LineError(0.0, line[0])
     for temp, estimate in zip(points, _line(points, line)):
         error = abs(estimate - temp)
@@ -43,6 +33,11 @@ def two_point_error(temps_c, readings, required=LAW_TEMPS_C, line=LINE_TEMPS_C):
 
 def line_temperatures(temps_c, readings, line=LINE_TEMPS_C):
     """The temperature that the line through two points reads at each reading."""
+    return _line(_readings(temps_c, readings, line), line)
+
+
+def _readings(temps_c, readings, required):
+    """{temperature: reading}, each finite, none twice, and every required one present."""
     points = {}
     for temp, reading in zip(temps_c, readings, strict=True):
         if not math.isfinite(reading):
@@ -50,10 +45,10 @@ def line_temperatures(temps_c, readings, line=LINE_TEMPS_C):
         if temp in points:
             raise LawError(f"{temp:g} C appears twice")
         points[temp] = reading
-    missing = [temp for temp in line if temp not in points]
+    missing = [temp for temp in required if temp not in points]
     if missing:
-        raise LawError(f"no reading at {', '.join(f'{temp:g} C' for temp in missing)}")
-    return _line(points, line)
+        raise LawError(f"no reading at {', '.join(f'{temp:g} C' for temp in sorted(set(missing)))}")
+    return points
 
 
 def _line(points, line):

@@ -137,3 +137,45 @@ def read_subcircuit(path, name):
 
 def signatures(subcircuit):
     return sorted(instance.signature() for instance in subcircuit.instances)
+
+
+def series_string(subcircuit, models, top, bottom, label, limit, source):
+    """(instance, length) of each segment of a series string of the given models, in order.
+
+    A segment may face either way and node names are compared without case, as in an
+    extracted netlist."""
+    ends = {}
+    names = {}
+    for instance in subcircuit.instances:
+        if instance.model not in models:
+            continue
+        first, second = instance.nodes[:2]
+        names.setdefault(first.lower(), first)
+        names.setdefault(second.lower(), second)
+        if first.lower() != second.lower():
+            ends.setdefault(first.lower(), []).append((instance, second.lower()))
+            ends.setdefault(second.lower(), []).append((instance, first.lower()))
+    string = []
+    visited = set()
+    node = top.lower()
+    previous = None
+    while node != bottom.lower():
+        following = [(instance, other) for instance, other in ends.get(node, [])
+                     if instance is not previous]
+        name = names.get(node, top if node == top.lower() else node)
+        if len(following) != 1:
+            raise NetlistError(f"{source}: no single resistor string from {top} to {bottom} "
+                             f"(node {name} has {len(following)} segments leaving it)")
+        if len(string) == limit:
+            raise NetlistError(f"{source}: {label} holds more than {limit} segments")
+        if node in visited:
+            raise NetlistError(f"{source}: no single resistor string from {top} to {bottom} "
+                             f"(it comes back to node {name})")
+        visited.add(node)
+        previous, node = following[0]
+        try:
+            length = float(previous.parameters["l"])
+        except (KeyError, ValueError):
+            raise NetlistError(f"{source}: {previous.name} has no length") from None
+        string.append((previous, length))
+    return string

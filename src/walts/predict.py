@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from walts import WaltsError, bgr_core, devices, law, ngspice, views
-from walts.bgr_ota import INPUT_LEVELS_V
+from walts.bgr_ota import FIGURES, INPUT_LEVELS_V
 from walts.netlist import read_subcircuit, restore_top
 
 BENCH = Path("benches/bgr_core.sp")
@@ -17,7 +17,6 @@ VPTAT_REL_TOL = 0.10            # a factor of 2 in current or in R_P is far outs
 VCTAT_ABS_TOL_V = 0.010         # a factor of 2 in current moves V_CTAT by about 18 mV
 OTA_GAIN_TOL_DB = 4.0           # a factor of 2 in gain is 6 dB
 OTA_BENCH = Path("benches/bgr_ota.sp")
-OTA_FIGURES = Path("build/walts/size/bgr_ota.json")
 
 
 @dataclass(frozen=True)
@@ -133,68 +132,9 @@ def bench_deck(bench_text, netlist_name, temp_c, models=None, vdd=SUPPLY_V, note
     return "\n".join(deck) + "\n"
 
 
-def _string(subcircuit, models, top, bottom, label, limit, source):
-    """(instance, length) of each segment of a series string of the given models, in order.
-
-    A segment may face either way and node names are compared without case, as in an
-    extracted netlist."""
-    ends = {}
-    names = {}
-    for instance in subcircuit.instances:
-        if instance.model not in models:
-            continue
-        first, second = instance.nodes[:2]
-        names.setdefault(first.lower(), first)
-        names.setdefault(second.lower(), second)
-        if first.lower() != second.lower():
-            ends.setdefault(first.lower(), []).append((instance, second.lower()))
-            ends.setdefault(second.lower(), []).append((instance, first.lower()))
-    string = []
-    visited = set()
-    node = top.lower()
-    previous = None
-    while node != bottom.lower():
-        following = [(instance, other) for instance, other in ends.get(node, [])
-                     if instance is not previous]
-        name = names.get(node, top if node == top.lower() else node)
-        if len(following) != 1:
-            raise WaltsError(f"{source}: no single resistor string from {top} to {bottom} "
-                             f"(node {name} has {len(following)} segments leaving it)")
-        if len(string) == limit:
-            raise WaltsError(f"{source}: {label} holds more than {limit} segments")
-        if node in visited:
-            raise WaltsError(f"{source}: no single resistor string from {top} to {bottom} "
-                             f"(it comes back to node {name})")
-        visited.add(node)
-        previous, node = following[0]
-        try:
-            length = float(previous.parameters["l"])
-        except (KeyError, ValueError):
-            raise WaltsError(f"{source}: {previous.name} has no length") from None
-        string.append((previous, length))
-    return string
-
-
-def r1_string(subcircuit, source):
-    """Segment lengths of the resistor string from VR1 to E2, in order."""
-    string = _string(subcircuit, {devices.RES_MODEL}, "VR1", "E2", "R1",
-                     bgr_core.MAX_R1_SEGMENTS, source)
-    return [length for _, length in string]
-
-
-MATERIALS = {model: material for material, (model, _) in devices.RESISTORS.items()}
-
-
-def rp_string(subcircuit, source):
-    """(material, length) of each segment of R_P from VPTAT to VSS, in order."""
-    string = _string(subcircuit, MATERIALS, "VPTAT", "VSS", "R_P", bgr_core.MAX_RP_SEGMENTS,
-                     source)
-    return [(MATERIALS[instance.model], length) for instance, length in string]
-
-
 def check_sizes(subcircuit, resistors, pnp_ratio, source):
     """The netlist must hold the sizes that the prediction is made for."""
-    lengths = r1_string(subcircuit, source)
+    lengths = bgr_core.r1_string(subcircuit, source)
     if len(lengths) != resistors.r1_segments or any(
             abs(length - resistors.res_l_um) > 0.001 for length in lengths):
         found = ", ".join(f"{length:g}" for length in lengths)
@@ -202,7 +142,7 @@ def check_sizes(subcircuit, resistors, pnp_ratio, source):
             f"{source}: R1 is {len(lengths)} segments of L = {found} um, the table sizes "
             f"{resistors.r1_segments} of {resistors.res_l_um:g} um (run walts size, then "
             "make netlist)")
-    rp = rp_string(subcircuit, source)
+    rp = bgr_core.rp_string(subcircuit, source)
     if any(abs(length - resistors.res_l_um) > 0.001 for _, length in rp):
         raise WaltsError(f"{source}: R_P holds segments whose length is not the R1 segment's "
                          f"{resistors.res_l_um:g} um (run walts size, then make netlist)")
@@ -250,7 +190,7 @@ def report(figures):
 
 def run(table, root, netlist_path, build_dir, ota_path=None):
     subcircuit, netlist_text, bench_text = read_inputs(root, netlist_path)
-    string = rp_string(subcircuit, netlist_path)
+    string = bgr_core.rp_string(subcircuit, netlist_path)
     resistors, iptat_ua, vctat_v, vptat_v = predicted_figures(table, build_dir, string)
     check_sizes(subcircuit, resistors, table["pnp_ratio"], netlist_path)
     simulated_iptat, simulated_vctat, simulated_vptat = simulated_figures(
@@ -279,7 +219,7 @@ def printed_series(output, name, source):
 
 def predicted_gains(root):
     """The typical-corner DC gains that walts size wrote for each input level."""
-    path = root / OTA_FIGURES
+    path = root / FIGURES
     try:
         figures = json.loads(path.read_text())
         gains = {float(entry["input_v"]): entry["gain_db"] for entry in figures["typical"]}
@@ -316,6 +256,6 @@ def ota_figures(root, core_text, ota_path, build_dir):
     figures = []
     for level, gain in zip(INPUT_LEVELS_V, simulated):
         if level not in predicted:
-            raise WaltsError(f"{root / OTA_FIGURES}: no predicted gain at {level:g} V")
+            raise WaltsError(f"{root / FIGURES}: no predicted gain at {level:g} V")
         figures.append(gain_figure(level, predicted[level], gain))
     return figures

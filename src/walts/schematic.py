@@ -1,8 +1,8 @@
 from walts.bgr_core import string_order
-from walts.devices import PFET_MODEL, PNP_MODEL, RES_MODEL, RES_W_UM, RESISTOR_SYMBOLS, RESISTORS
+from walts.devices import (KIT_PREFIX, PFET_MODEL, PNP_MODEL, RES_W_UM, RESISTOR_SYMBOLS,
+                           RESISTORS)
 
 XSCHEM_HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\n"
-KIT_PREFIX = "sky130_fd_pr__"
 
 PORTS = (                       # name, direction; the order is the subcircuit order
     ("VDDI", "inout"),
