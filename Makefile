@@ -11,9 +11,9 @@ PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 WALTS := PYTHONPATH=src $(PYTHON) -m walts
-CELLS := bgr_core bgr_ota
+CELLS := bgr_core bgr_ota bgr
 
-.PHONY: all venv size size-core size-ota netlist layout guard-ring predict card signoff test pytest clean
+.PHONY: all venv size size-core size-ota size-bgr netlist layout guard-ring predict card signoff test pytest clean
 
 all: size netlist layout signoff
 
@@ -27,14 +27,19 @@ $(VENV)/installed: pyproject.toml
 	@touch $@
 
 # SIZING
-# The OTA is sized for the extracted bgr_core, whose mirror gate is its load.
-size: size-core size-ota
+# The OTA is sized for the extracted bgr_core, whose mirror gate is its load, and the
+# start-up of bgr for the currents of both.
+size: size-core size-ota size-bgr
 
 size-core: $(VENV)/installed
 	$(WALTS) size spec/tempsens.toml --cell bgr_core
 
 size-ota: $(VENV)/installed build/extracted/bgr_core.spice
 	$(WALTS) size spec/tempsens.toml --cell bgr_ota --load build/extracted/bgr_core.spice
+
+size-bgr: $(VENV)/installed build/extracted/bgr_core.spice size-ota build/xschem/bgr_ota.spice
+	$(WALTS) size spec/tempsens.toml --cell bgr --load build/extracted/bgr_core.spice \
+		--ota build/xschem/bgr_ota.spice
 
 build/extracted/bgr_core.spice: build/layout/bgr_core.gds build/xschem/bgr_core.spice
 	signoff extract signoff/tempsens.toml bgr_core
@@ -48,8 +53,13 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@
 
+# The bgr netlist holds the two cells' subcircuits.
+build/xschem/bgr.spice: $(foreach cell,bgr_core bgr_ota,xschem/$(cell).sch xschem/$(cell).sym)
+
 # LAYOUT
 layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/bgr.gds: build/layout/bgr_core.gds build/layout/bgr_ota.gds
 
 build/layout/%.gds: layout/%.tcl layout/%_sizes.tcl layout/common.tcl
 	@mkdir -p build/layout
@@ -62,13 +72,13 @@ guard-ring: build/layout/bgr_core.gds
 # PREDICTION CHECK
 predict: size netlist
 	$(WALTS) predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice \
-		--ota-netlist build/xschem/bgr_ota.spice
+		--ota-netlist build/xschem/bgr_ota.spice --bgr-netlist build/xschem/bgr.spice
 
 # CARD VIEW
 # The sign-off models drop the temperature coefficient of res_xhigh_po, so the law is
 # also judged on the kit's libs.tech/ngspice models here.
 card: netlist
-	$(WALTS) card --netlist build/xschem/bgr_core.spice
+	$(WALTS) card --netlist build/xschem/bgr_core.spice --bgr-netlist build/xschem/bgr.spice
 
 # SIGN-OFF
 signoff: netlist layout

@@ -123,10 +123,10 @@ def test_judge_needs_the_bench_figure_and_every_point():
 
 # REPORT
 
-def results(flat_c, card_c, reverse=False):
+def results(flat_c, card_c, reverse=False, cell="bgr_core"):
     case = card.Case("tt_1v8", views.Corner("tt_1v8", "tt"), 1.8)
-    found = [card.Result(case, "flat", flat_c, 125.0, 0.90),
-             card.Result(case, "card", card_c, -40.0, 0.92)]
+    found = [card.Result(case, "flat", flat_c, 125.0, 0.90, cell),
+             card.Result(case, "card", card_c, -40.0, 0.92, cell)]
     return found[::-1] if reverse else found
 
 
@@ -136,11 +136,22 @@ def results(flat_c, card_c, reverse=False):
 ])
 def test_report_limit_in_each_column(flat_c, card_c, passed, reverse):
     text, failed = card.report(results(flat_c, card_c, reverse))
-    row = text.splitlines()[1]
+    row = text.splitlines()[2]
     assert row.startswith("tt_1v8") and "0.920 V" in row
     assert row.index(f"{flat_c:6.2f} C at  125 C") < row.index(f"{card_c:6.2f} C at  -40 C")
-    assert failed == ([] if passed else ["tt_1v8"])
+    assert failed == ([] if passed else ["bgr_core tt_1v8"])
     assert row.endswith("pass" if passed else "FAIL")
+
+
+@pytest.mark.parametrize("core_c, bgr_c, failed", [
+    (1.0, 5.01, ["bgr tt_1v8"]), (5.01, 1.0, ["bgr_core tt_1v8"]), (1.0, 5.0, []),
+])
+def test_report_judges_the_closed_loop_apart(core_c, bgr_c, failed):
+    text, found = card.report(results(core_c, 1.0) + results(1.0, bgr_c, cell="bgr"))
+    lines = text.splitlines()
+    assert lines[0].startswith("bgr_core") and lines[4].startswith("bgr, loop closed by its OTA")
+    assert f"{bgr_c:6.2f} C at  -40 C" in lines[6]
+    assert found == failed
 
 
 # CORNERS AND CASES
@@ -213,11 +224,12 @@ def test_run_case_with_a_stand_in_ngspice(tmp_path, monkeypatch):
 
     case = card.cases(ROOT)[13]
     bench = (ROOT / "benches" / "bgr_core.sp").read_text()
-    result = card.run_case(case, "card", REFERENCE.read_text(), bench, tmp_path / "build")
+    result = card.run_case(case, "card", "bgr_core", REFERENCE.read_text(), bench,
+                           tmp_path / "build")
     assert result.error_c == pytest.approx(ERROR_C, abs=1e-6)
     assert result.vptat_max_v == pytest.approx(VPTAT_MAX_V)
 
-    folder = tmp_path / "build" / "card_tt_sheet_16"
+    folder = tmp_path / "build" / "bgr_core_card_tt_sheet_16"
     deck = (folder / "bgr_core.sp").read_text().splitlines()
     assert deck[2] == f".lib {views.library('card')} tt"
     assert ".param vdd=1.8" in deck

@@ -9,7 +9,7 @@ from walts.bgr_core import RATIO_SPREAD
 from walts.devices import RESISTORS, RES_MODEL
 from walts.netlist import read_subcircuit, restore_top
 from walts.ngspice import workers
-from walts.predict import BENCH, bench_deck
+from walts.predict import BENCH, BGR_BENCH, bench_deck
 
 LIMITS = Path("signoff/tempsens.limits.toml")
 ERROR_LIMIT_C = 5.0             # the err2pt row
@@ -35,6 +35,7 @@ class Result:
     error_c: float
     temp_c: float               # where the error is largest
     vptat_max_v: float
+    cell: str = "bgr_core"      # bgr_core with the bench amplifier, or bgr closed by its OTA
 
 
 def locked_corners(root):
@@ -126,51 +127,67 @@ def judge(output, source):
     return refit, values["vptat_max_v"]
 
 
-def run_case(case, view, netlist_text, bench_text, build_dir):
-    folder = build_dir / f"{view}_{re.sub(r'[^A-Za-z0-9]+', '_', case.name).strip('_')}"
-    deck = bench_deck(bench_text, "bgr_core.spice", SWEEP_TEMP_C,
+def run_case(case, view, cell, netlist_text, bench_text, build_dir):
+    label = re.sub(r'[^A-Za-z0-9]+', '_', case.name).strip('_')
+    folder = build_dir / f"{cell}_{view}_{label}"
+    deck = bench_deck(bench_text, f"{cell}.spice", SWEEP_TEMP_C,
                       models=views.model_lines(view, case.corner), vdd=case.vdd, note="walts card")
     netlist = scaled_netlist(netlist_text, case.sheet_factor)
-    output = ngspice.run(deck, folder, "bgr_core", extra_files={"bgr_core.spice": netlist})
-    error, highest = judge(output, folder / "bgr_core.out")
-    return Result(case, view, error.error_c, error.temp_c, highest)
+    output = ngspice.run(deck, folder, cell, extra_files={f"{cell}.spice": netlist})
+    error, highest = judge(output, folder / f"{cell}.out")
+    return Result(case, view, error.error_c, error.temp_c, highest, cell)
 
 
-def run(root, netlist_path, build_dir):
+def _read_pair(root, netlist_path, cell, bench):
     netlist_path = Path(netlist_path)
     if not netlist_path.is_file():
         raise WaltsError(f"{netlist_path}: netlist not found (run make netlist first)")
-    read_subcircuit(netlist_path, "bgr_core")
-    netlist_text = restore_top(netlist_path.read_text())
-    bench_path = root / BENCH
+    read_subcircuit(netlist_path, cell)
+    bench_path = root / bench
     try:
         bench_text = bench_path.read_text()
     except OSError as error:
         raise WaltsError(f"{bench_path}: cannot read the bench: {error.strerror}") from None
+    return restore_top(netlist_path.read_text()), bench_text
 
-    jobs = [(case, view) for case in cases(root) for view in views.VIEWS]
+
+def run(root, netlist_path, build_dir, bgr_path=None):
+    """Every case in both views, on the bgr_core bench and, given its netlist, the bgr bench."""
+    benches = {"bgr_core": _read_pair(root, netlist_path, "bgr_core", BENCH)}
+    if bgr_path is not None:
+        benches["bgr"] = _read_pair(root, bgr_path, "bgr", BGR_BENCH)
+
+    jobs = [(case, view, cell) for cell in benches for case in cases(root) for view in views.VIEWS]
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         results = list(pool.map(
-            lambda job: run_case(*job, netlist_text, bench_text, build_dir), jobs))
+            lambda job: run_case(*job, *benches[job[2]], build_dir), jobs))
     return results
 
 
 def report(results):
-    table = {}
+    tables = {}
     for result in results:
-        table.setdefault(result.case.name, {})[result.view] = result
-    lines = [f"{'case':<20} {'vdd':>4} {'flat':>17} {'card':>17} {'V_PTAT max':>11}  result"]
+        tables.setdefault(result.cell, {}).setdefault(result.case.name, {})[result.view] = result
+    titles = {"bgr_core": "bgr_core, loop closed by the bench amplifier",
+              "bgr": "bgr, loop closed by its OTA"}
+    lines = []
     failed = []
-    for name, row in table.items():
-        cells = []
-        for view in views.VIEWS:
-            result = row[view]
-            cells.append(f"{result.error_c:6.2f} C at {result.temp_c:4g} C")
-        highest = max(result.vptat_max_v for result in row.values())
-        worst = max(result.error_c for result in row.values())
-        verdict = "pass" if worst <= ERROR_LIMIT_C else "FAIL"
-        if verdict == "FAIL":
-            failed.append(name)
-        vdd = next(iter(row.values())).case.vdd
-        lines.append(f"{name:<20} {vdd:>4g} {cells[0]:>17} {cells[1]:>17} {highest:>9.3f} V  {verdict}")
+    for cell, table in tables.items():
+        if lines:
+            lines.append("")
+        lines += [titles[cell],
+                  f"{'case':<20} {'vdd':>4} {'flat':>17} {'card':>17} {'V_PTAT max':>11}  result"]
+        for name, row in table.items():
+            cells = []
+            for view in views.VIEWS:
+                result = row[view]
+                cells.append(f"{result.error_c:6.2f} C at {result.temp_c:4g} C")
+            highest = max(result.vptat_max_v for result in row.values())
+            worst = max(result.error_c for result in row.values())
+            verdict = "pass" if worst <= ERROR_LIMIT_C else "FAIL"
+            if verdict == "FAIL":
+                failed.append(f"{cell} {name}")
+            vdd = next(iter(row.values())).case.vdd
+            lines.append(f"{name:<20} {vdd:>4g} {cells[0]:>17} {cells[1]:>17} {highest:>9.3f} V  "
+                         f"{verdict}")
     return "\n".join(lines), failed

@@ -6,13 +6,13 @@ import tomllib
 from contextlib import contextmanager
 from pathlib import Path
 
-from walts import WaltsError, bgr_core, bgr_ota, card, predict, views
+from walts import WaltsError, bgr, bgr_core, bgr_ota, card, predict, views
 from walts.bgr_core import SizingError
 from walts.files import write_all
-from walts.layout import bgr_core_sizes_tcl, bgr_ota_sizes_tcl
+from walts.layout import bgr_core_sizes_tcl, bgr_ota_sizes_tcl, bgr_sizes_tcl
 from walts.schematic import (bgr_core_schematic, bgr_core_symbol, bgr_ota_schematic,
-                             bgr_ota_symbol)
-from walts.spec import BGR_OTA_KEYS, SpecError, load_table, where
+                             bgr_ota_symbol, bgr_schematic, bgr_symbol)
+from walts.spec import BGR_KEYS, BGR_OTA_KEYS, SpecError, load_table, where
 
 BUILD = Path("build/walts")
 SECTION = "bgr_core"
@@ -96,6 +96,8 @@ def summary(table, sizes, source):
 def command_size(arguments):
     if arguments.cell == "bgr_ota":
         return size_ota(arguments)
+    if arguments.cell == "bgr":
+        return size_bgr(arguments)
     root = Path(arguments.root)
     spec_path = Path(arguments.spec)
     table = _read_table(spec_path)
@@ -181,13 +183,59 @@ def size_ota(arguments):
     return 0
 
 
+def _read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise WaltsError(f"{path}: cannot read the {what}: {error.strerror}") from None
+
+
+def size_bgr(arguments):
+    root = Path(arguments.root)
+    spec_path = Path(arguments.spec)
+    if not arguments.load or not arguments.ota:
+        raise WaltsError("walts size --cell bgr needs --load, the extracted bgr_core netlist, and "
+                         "--ota, the bgr_ota netlist")
+    core_table = _read_table(spec_path)
+    table = load_table(spec_path, "bgr", BGR_KEYS)
+    with _named(spec_path, "bgr"):
+        bgr.check_table(table)
+    load_path, ota_path = Path(arguments.load), Path(arguments.ota)
+    load_text = _read_text(load_path, "bgr_core netlist")
+    load = bgr_ota.read_core(load_text, load_path)
+    ota_bias = bgr.read_ota_bias(_read_text(ota_path, "bgr_ota netlist"), ota_path)
+    corners = card.locked_corners(root)
+    with _named(spec_path, "bgr"):
+        design = bgr.size(table, core_table, load, load_text, load_path, ota_bias, corners,
+                          root / BUILD)
+
+    source = _source_name(spec_path, root)
+    outputs = {
+        root / "xschem" / "bgr.sch": bgr_schematic(design.sizes, source),
+        root / "xschem" / "bgr.sym": bgr_symbol(source),
+        root / "layout" / "bgr_sizes.tcl": bgr_sizes_tcl(design.sizes, source),
+    }
+    changed = write_all(outputs)
+
+    text = bgr.summary(design, table, source, _source_name(load_path, root))
+    folder = root / BUILD / "size"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bgr.md").write_text(text)
+    print(text, end="")
+    for path in outputs:
+        state = "written" if path in changed else "unchanged"
+        print(f"{state:<9} {path}")
+    print(f"summary   {folder / 'bgr.md'}")
+    return 0
+
+
 def command_predict(arguments):
     root = Path(arguments.root)
     spec_path = Path(arguments.spec)
     table = _read_table(spec_path)
     with _named(spec_path):
         figures, text = predict.run(table, root, Path(arguments.netlist), root / BUILD / "predict",
-                                    arguments.ota_netlist)
+                                    arguments.ota_netlist, arguments.bgr_netlist)
     print(text)
     failed = [figure.name for figure in figures if not figure.passed]
     if failed:
@@ -199,7 +247,7 @@ def command_predict(arguments):
 
 def command_card(arguments):
     root = Path(arguments.root)
-    results = card.run(root, Path(arguments.netlist), root / BUILD / "card")
+    results = card.run(root, Path(arguments.netlist), root / BUILD / "card", arguments.bgr_netlist)
     text, failed = card.report(results)
     print(text)
     if failed:
@@ -217,17 +265,20 @@ def parser():
 
     size = commands.add_parser("size", help="size a cell and write its schematic and sizes")
     size.add_argument("spec", help="specification table, e.g. spec/tempsens.toml")
-    size.add_argument("--cell", choices=("bgr_core", "bgr_ota"), default="bgr_core")
-    size.add_argument("--load", help="extracted bgr_core netlist, the load of bgr_ota")
+    size.add_argument("--cell", choices=("bgr_core", "bgr_ota", "bgr"), default="bgr_core")
+    size.add_argument("--load", help="extracted bgr_core netlist, for bgr_ota and bgr")
+    size.add_argument("--ota", help="netlisted bgr_ota schematic, for bgr")
     size.set_defaults(handler=command_size)
 
     check = commands.add_parser("predict", help="predicted against simulated figures")
     check.add_argument("spec", help="specification table, e.g. spec/tempsens.toml")
     check.add_argument("--netlist", required=True, help="netlisted bgr_core schematic")
     check.add_argument("--ota-netlist", help="netlisted bgr_ota schematic, for the OTA DC gain")
+    check.add_argument("--bgr-netlist", help="netlisted bgr schematic, for the closed-loop I_PTAT")
     check.set_defaults(handler=command_predict)
     views = commands.add_parser("card", help="ideal-law error of the bench in both model views")
     views.add_argument("--netlist", required=True, help="netlisted bgr_core schematic")
+    views.add_argument("--bgr-netlist", help="netlisted bgr schematic, for the closed loop")
     views.set_defaults(handler=command_card)
     return main_parser
 

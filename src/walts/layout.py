@@ -1,4 +1,4 @@
-from walts.devices import PFET_MODEL, PNP_MODEL, RES_MODEL, RES_W_UM, RESISTORS
+from walts.devices import NFET_MODEL, PFET_MODEL, PNP_MODEL, RES_MODEL, RES_W_UM, RESISTORS
 from walts.schematic import number
 
 
@@ -66,3 +66,23 @@ def bgr_ota_sizes_tcl(sizes, source, models):
         ("cc_units", str(sizes.cc_units)),
     )
     return _sizes_file("bgr_ota", values, source)
+
+
+def bgr_sizes_tcl(sizes, source):
+    values = (
+        ("pmos_model", PFET_MODEL),
+        ("nmos_model", NFET_MODEL),
+        ("header_w", number(sizes.header_w_um)),
+        ("header_l", number(sizes.header_l_um)),
+        ("header_fingers", str(sizes.header_fingers)),
+        ("switch_w", number(sizes.switch_w_um)),
+        ("switch_l", number(sizes.switch_l_um)),
+        ("weak_w", number(sizes.weak_w_um)),
+        ("weak_l", number(sizes.weak_l_um)),
+        ("weak_count", str(sizes.weak_count)),
+        ("copy_w", number(sizes.copy_w_um)),
+        ("copy_l", number(sizes.copy_l_um)),
+        ("pull_w", number(sizes.pull_w_um)),
+        ("pull_l", number(sizes.pull_l_um)),
+    )
+    return _sizes_file("bgr", values, source)

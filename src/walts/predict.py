@@ -17,6 +17,7 @@ VPTAT_REL_TOL = 0.10            # a factor of 2 in current or in R_P is far outs
 VCTAT_ABS_TOL_V = 0.010         # a factor of 2 in current moves V_CTAT by about 18 mV
 OTA_GAIN_TOL_DB = 4.0           # a factor of 2 in gain is 6 dB
 OTA_BENCH = Path("benches/bgr_ota.sp")
+BGR_BENCH = Path("benches/bgr.sp")
 
 
 @dataclass(frozen=True)
@@ -70,8 +71,8 @@ def gain_figure(level_v, predicted_db, simulated_db):
                   absolute_limit=OTA_GAIN_TOL_DB)
 
 
-def iptat_figure(predicted_ua, simulated_ua):
-    return Figure("iptat_ua", "uA", predicted_ua, simulated_ua, relative_limit=IPTAT_REL_TOL)
+def iptat_figure(predicted_ua, simulated_ua, name="iptat_ua"):
+    return Figure(name, "uA", predicted_ua, simulated_ua, relative_limit=IPTAT_REL_TOL)
 
 
 def vctat_figure(predicted_v, simulated_v):
@@ -188,7 +189,7 @@ def report(figures):
     return "\n".join(lines)
 
 
-def run(table, root, netlist_path, build_dir, ota_path=None):
+def run(table, root, netlist_path, build_dir, ota_path=None, bgr_path=None):
     subcircuit, netlist_text, bench_text = read_inputs(root, netlist_path)
     string = bgr_core.rp_string(subcircuit, netlist_path)
     resistors, iptat_ua, vctat_v, vptat_v = predicted_figures(table, build_dir, string)
@@ -199,6 +200,10 @@ def run(table, root, netlist_path, build_dir, ota_path=None):
                vptat_figure(vptat_v, simulated_vptat)]
     if ota_path is not None:
         figures += ota_figures(root, netlist_text, ota_path, build_dir)
+    if bgr_path is not None:
+        figures.append(iptat_figure(iptat_ua, closed_loop_iptat(root, bgr_path, table["temp_c"],
+                                                                build_dir),
+                                    "bgr_iptat_ua"))
     header = (f"bgr_core at {devices.CORNER}, {SUPPLY_V:g} V, {table['temp_c']:g} C: "
               f"R1 = {resistors.r1_segments} x {resistors.res_l_um:.2f} um = "
               f"{resistors.r1_fit_ohm / 1e3:.3f} kOhm")
@@ -259,3 +264,23 @@ def ota_figures(root, core_text, ota_path, build_dir):
             raise WaltsError(f"{root / FIGURES}: no predicted gain at {level:g} V")
         figures.append(gain_figure(level, predicted[level], gain))
     return figures
+
+
+# BGR CLOSED LOOP
+
+def closed_loop_iptat(root, bgr_path, temp_c, build_dir):
+    """I_PTAT of the bgr bench on the netlisted bgr, the loop closed by the OTA."""
+    bgr_path = Path(bgr_path)
+    if not bgr_path.is_file():
+        raise WaltsError(f"{bgr_path}: netlist not found (run make netlist first)")
+    read_subcircuit(bgr_path, "bgr")
+    bench_path = root / BGR_BENCH
+    try:
+        bench_text = bench_path.read_text()
+    except OSError as error:
+        raise WaltsError(f"{bench_path}: cannot read the bench: {error.strerror}") from None
+    run_dir = build_dir / "bgr_bench"
+    deck = bench_deck(bench_text, "bgr.spice", temp_c)
+    output = ngspice.run(deck, run_dir, "bgr",
+                         extra_files={"bgr.spice": restore_top(bgr_path.read_text())})
+    return ngspice.printed_values(output, ["iptat_ua"], run_dir / "bgr.out")["iptat_ua"]

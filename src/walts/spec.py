@@ -66,6 +66,22 @@ BGR_OTA_KEYS = {
                          reason=" (the budget of OTA offset and mirror mismatch)"),
 }
 
+BGR_KEYS = {
+    "active_ua": Key(float, low=1.0, high=100.0, reason=" (the active-current limit)"),
+    "header_drop_v": Key(float, low=0.01, high=0.2),
+    "header_w_um": Key(float, low=0.42, high=20.0, reason=" (pfet_01v8 finger width)"),
+    "header_l_um": Key(float, low=0.5, high=4.0, reason=" (no minimum length in power-down)"),
+    "switch_w_um": Key(float, low=0.42, high=10.0),
+    "switch_l_um": Key(float, low=0.5, high=10.0, reason=" (no minimum length in power-down)"),
+    "weak_w_um": Key(float, low=0.55, high=2.0, reason=" (pfet_01v8 at L = 20 um has no "
+                                                       "valid ss model at 0.42 um)"),
+    "weak_l_um": Key(float, low=1.0, high=20.0, reason=" (pfet_01v8 length)"),
+    "release_margin": Key(float, low=1.2, high=10.0),
+    "pull_w_um": Key(float, low=0.42, high=2.0),
+    "pull_l_um": Key(float, low=0.5, high=10.0, reason=" (nfet_01v8 of 0.42 um beyond 10 um has "
+                                                       "no valid ss model)"),
+}
+
 TYPE_NAMES = {float: "a number", int: "a whole number"}
 
 
