@@ -13,7 +13,7 @@ XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q 
 WALTS := PYTHONPATH=src $(PYTHON) -m walts
 CELLS := bgr_core bgr_ota bgr
 
-.PHONY: all venv size size-core size-ota size-bgr netlist layout guard-ring predict card signoff test pytest clean
+.PHONY: all venv size size-core size-ota size-bgr netlist layout guard-ring predict card crossings signoff test pytest clean
 
 all: size netlist layout signoff
 
@@ -79,6 +79,13 @@ predict: size netlist
 # also judged on the kit's libs.tech/ngspice models here.
 card: netlist
 	$(WALTS) card --netlist build/xschem/bgr_core.spice --bgr-netlist build/xschem/bgr.spice
+
+# CROSSINGS
+# The bgr benches at the crossings of process, passives, supply and temperature that the
+# specification allows, in both model views. Not part of make test. WORKERS caps the number of
+# ngspice runs at once.
+crossings: $(VENV)/installed build/extracted/bgr.spice
+	$(WALTS) crossings --netlist build/extracted/bgr.spice $(if $(WORKERS),--workers $(WORKERS))
 
 # SIGN-OFF
 signoff: netlist layout

@@ -6,7 +6,7 @@ import tomllib
 from contextlib import contextmanager
 from pathlib import Path
 
-from walts import WaltsError, bgr, bgr_core, bgr_ota, card, predict, views
+from walts import WaltsError, bgr, bgr_core, bgr_ota, card, crossings, predict, views
 from walts.bgr_core import SizingError
 from walts.files import write_all
 from walts.layout import bgr_core_sizes_tcl, bgr_ota_sizes_tcl, bgr_sizes_tcl
@@ -258,6 +258,23 @@ def command_card(arguments):
     return 0
 
 
+def command_crossings(arguments):
+    root = Path(arguments.root)
+    if arguments.workers is not None and arguments.workers < 1:
+        raise WaltsError(f"--workers {arguments.workers}: at least one ngspice run is needed")
+    results, cpu_s = crossings.run(root, Path(arguments.netlist), root / BUILD / "crossings",
+                                   arguments.workers)
+    text, failed = crossings.report(results)
+    print(text)
+    print(f"ngspice CPU time: {cpu_s:.0f} s")
+    if failed:
+        print(f"crossings failed: {len(failed)} of {len(results)} rows miss or fail "
+              f"({', '.join(failed)})")
+        return 1
+    print(f"crossings passed: {len(results)} rows")
+    return 0
+
+
 def parser():
     main_parser = argparse.ArgumentParser(prog="walts", description="WALTS sizing tool")
     main_parser.add_argument("--root", default=".", help="project root (default: .)")
@@ -280,6 +297,10 @@ def parser():
     views.add_argument("--netlist", required=True, help="netlisted bgr_core schematic")
     views.add_argument("--bgr-netlist", help="netlisted bgr schematic, for the closed loop")
     views.set_defaults(handler=command_card)
+    study = commands.add_parser("crossings", help="bgr benches at the crossings in both model views")
+    study.add_argument("--netlist", required=True, help="bgr netlist, extracted or netlisted")
+    study.add_argument("--workers", type=int, help="ngspice runs at once (default: every CPU)")
+    study.set_defaults(handler=command_crossings)
     return main_parser
 
 

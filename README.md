@@ -57,6 +57,7 @@ The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem
 | `make size` | `walts size` of `bgr_core`, its layout and extraction (`signoff extract`), then `walts size` of `bgr_ota` for that extracted load | about 1.3 min |
 | `make predict` | sizes, netlists and compares WALTS's predicted I_PTAT, V_CTAT, V_PTAT and OTA DC gain with ngspice at tt, 1.8 V and 27 C | about 1.8 min |
 | `make card` | runs the `bgr_core` bench on the netlisted schematic in both model views at every locked corner, at the card set's resistor corners and in the ratio case, and fails when an ideal-law error passes 5 C | about 40 s |
+| `make crossings` | runs the `bgr` and `bgr_startup` benches on the extracted `bgr` at the crossings of process, passives, supply and temperature in both model views, outside `make test` (`doc/bgr_crossings.md`); `WORKERS=4` caps the ngspice runs at once | about 5 min with `WORKERS=4` |
 | `make guard-ring` | checks with KLayout that the PNP array of `bgr_core` lies inside a closed p+ tap ring on VSS | a few seconds |
 
 The times are wall-clock times on this machine with the layouts and netlists already built, except that of `make test`, which is the whole `.ci/run` of this change on a clean clone, apt and the Python environment included.
