@@ -22,30 +22,27 @@ vita ita 0 0.6
 vitb itb 0 0.6
 
 * The nodeset puts VG in the middle of its range for the first iterations, where the loop
-* has its working point. reltol is tightened so that the law's points agree with single
-* operating points to 1e-5.
+* has its working point, and the gate of the start-up pull at 0 V, where the start-up has
+* let go. Without the second, operating points in the card view failed every stepping
+* and fell back on a transient op that had not settled. reltol is tightened so that the
+* law's points agree with single operating points to 1e-5.
 .option reltol=1e-5
-.nodeset v(vg)={vdd - 1.25}
+.param guess_vg={vdd - 1.25} guess_vctat=0.7 guess_vr1=0.7 guess_vptat=0.55
+.param guess_vddi={vdd} guess_ibias=0.6 guess_x=0.75
+.nodeset v(vg)={guess_vg} v(vctat)={guess_vctat} v(vr1)={guess_vr1} v(vptat)={guess_vptat}
++ v(vddi)={guess_vddi} v(xdut.ibias)={guess_ibias} v(xdut.xota.x)={guess_x} v(xdut.sub)=0
 
 .control
 set num_threads=1
-
-* POWER-DOWN
-* The leakage point needs gmin of 1e-15. The active points run at 1e-12, because at 1e-15
-* the operating point at ff_rchigh_1v9 and 25 C failed every stepping and landed on a false
-* root (2 mA in ITA), and 1 pA a node is nothing against their microamps.
-option gmin=1e-15
-alter vpwrup dc = 0
-alter vita dc = 0
-alter vitb dc = 0
-op
-let ipd_na = -i(vdd) * 1e9
-let vg_pd_v = v(vg)
-let vddi_pd_v = v(vddi)
-print ipd_na vg_pd_v vddi_pd_v
-reset
+set deck_temp = $temp
+* An operating point that falls back on a transient runs it for 60 us, three times the
+* start-up limit, so that it ends at the working point and not on the way there.
+optran 1 1 1 50n 60u 0
 
 * ACTIVE
+* The active points run at gmin 1e-12, because at 1e-15 an operating point at ff_rchigh_1v9
+* and 25 C failed every stepping and landed on a false root (2 mA in ITA), and 1 pA a node
+* is nothing against their microamps.
 option gmin=1e-12
 op
 let iptat_ua = i(vita) * 1e6
@@ -57,6 +54,15 @@ let iact_ua = -i(vdd) * 1e6
 let vg_v = v(vg)
 let startup_gate_v = v(xdut.sub)
 print iptat_ua vctat_v vptat_v vr1_vctat_mv header_drop_mv iact_ua vg_v startup_gate_v
+let solution = vector(7)
+let solution[0] = v(vg)
+let solution[1] = v(vctat)
+let solution[2] = v(vr1)
+let solution[3] = v(vptat)
+let solution[4] = v(vddi)
+let solution[5] = v(xdut.ibias)
+let solution[6] = v(xdut.xota.x)
+set active_plot = $curplot
 
 * LOOP GAIN
 * Voltage injection gives Tv = -v(otaout) / v(vg), current injection Ti = i(driver side) /
@@ -79,35 +85,111 @@ meas ac phase_dc find loop_phase at=0.1
 meas ac phase_ugf find loop_phase at=loop_ugf_hz
 let phase_margin_deg = 180 - (phase_dc - phase_ugf)
 print phase_margin_deg
-reset
-option gmin=1e-12
 
 * IDEAL LAW OVER TEMPERATURE
 * As in the bgr_core bench, with the loop closed by the OTA: f goes as I_T / (V_CTAT + V_PTAT)
-* with ideal ramps, and the line runs through 25 and 85 C, the fourth and seventh points. Each
-* point is its own operating point from the nodeset, because a dc sweep of temperature carried
-* one point's solution into the next and fell onto false roots from 25 C on.
-let law_temps = vector(9)
+* with ideal ramps, and the line runs through 25 and 85 C, the fourth and seventh points.
+* The loop has a false root at low current, where the start-up and the OTA balance, and
+* operating points from one fixed nodeset landed on it at some temperatures (card view, ss,
+* 85 C), as did a dc sweep of temperature, and a fresh operating point at 27 C after the
+* loop gain fell back on a transient op there (card view, ss_1v7). So the points are walked
+* out from the active point at the deck's own temperature over a grid of steps of 15 C or
+* less, each from a nodeset at the solution of its neighbour on seven nets, and the law's
+* figures follow the points in temperature order. With four nets the step from 105 to 125 C
+* still failed in the card view, and a step of 27 C landed on a false root in the flat view.
+compose law_temps values (-40) (-15) 0 25 40 60 85 105 125
+compose walk_temps values (-40) (-27.5) (-15) 0 12.5 25 40 50 60 72.5 85 95 105 115 125
 let law_reading = vector(9)
 let law_vptat = vector(9)
-let point = 0
+let guess = {$active_plot}.solution
 set law_plot = $curplot
-foreach temp_now -40 -15 0 25 40 60 85 105 125
-  set temp = $temp_now
+set order = ( 5 6 7 8 9 10 11 12 13 14 4 3 2 1 0 )
+set first_step = 5
+set restart = 4
+if $deck_temp < -20
+  set order = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 )
+  set first_step = 0
+  set restart = -1
+end
+if $deck_temp > 95
+  set order = ( 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 )
+  set first_step = 14
+  set restart = -1
+end
+foreach step $order
+  if $step = $restart
+    let guess = first
+  end
+  let guess_vg = guess[0]
+  let guess_vctat = guess[1]
+  let guess_vr1 = guess[2]
+  let guess_vptat = guess[3]
+  let guess_vddi = guess[4]
+  let guess_ibias = guess[5]
+  let guess_x = guess[6]
+  let temp_now = walk_temps[$step]
+  alterparam guess_vg = $&guess_vg
+  alterparam guess_vctat = $&guess_vctat
+  alterparam guess_vr1 = $&guess_vr1
+  alterparam guess_vptat = $&guess_vptat
+  alterparam guess_vddi = $&guess_vddi
+  alterparam guess_ibias = $&guess_ibias
+  alterparam guess_x = $&guess_x
+  set temp_text = $&temp_now
+  reset
+  option gmin=1e-12
+  set temp = $temp_text
   op
   let reading_now = i(vita) / (v(vctat) + v(vptat))
+  let solution = vector(7)
+  let solution[0] = v(vg)
+  let solution[1] = v(vctat)
+  let solution[2] = v(vr1)
+  let solution[3] = v(vptat)
+  let solution[4] = v(vddi)
+  let solution[5] = v(xdut.ibias)
+  let solution[6] = v(xdut.xota.x)
   let vptat_now = v(vptat)
-  echo law_point $temp_now $&reading_now $&vptat_now
   set op_plot = $curplot
   setplot $law_plot
-  let law_temps[point] = $temp_now
-  let law_reading[point] = {$op_plot}.reading_now
-  let law_vptat[point] = {$op_plot}.vptat_now
-  let point = point + 1
+  let guess = {$op_plot}.solution
+  if $step = $first_step
+    let first = guess
+  end
+  let reading_here = {$op_plot}.reading_now
+  let vptat_here = guess[3]
+  let law_index = vecmax((law_temps eq $temp_text) * vector(9))
+  let on_law = vecmax(law_temps eq $temp_text)
+  if on_law > 0
+    echo law_point $temp_text $&reading_here $&vptat_here
+    let law_reading[law_index] = reading_here
+    let law_vptat[law_index] = vptat_here
+  end
 end
 let law_estimate = 25 + (law_reading - law_reading[3]) * 60 / (law_reading[6] - law_reading[3])
 let law_err2pt_c = vecmax(abs(law_estimate - law_temps))
 let vptat_max_v = vecmax(law_vptat)
 print law_err2pt_c vptat_max_v
+
+* POWER-DOWN
+* The leakage point needs gmin of 1e-15, and nodesets at its own level of 0 V. Those of the
+* working point sent the card view's gmin stepping through a resistor model overflow.
+alterparam guess_vg = 0
+alterparam guess_vctat = 0
+alterparam guess_vr1 = 0
+alterparam guess_vptat = 0
+alterparam guess_vddi = 0
+alterparam guess_ibias = 0
+alterparam guess_x = 0
+reset
+option gmin=1e-15
+alter vpwrup dc = 0
+alter vita dc = 0
+alter vitb dc = 0
+op
+let ipd_na = -i(vdd) * 1e9
+let vg_pd_v = v(vg)
+let vddi_pd_v = v(vddi)
+print ipd_na vg_pd_v vddi_pd_v
 .endc
 .end

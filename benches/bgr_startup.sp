@@ -25,7 +25,7 @@ vitb itb 0 dc 0.6 pwl(0 0 {edge_start} 0 {edge_end} 0.6)
 * level, so that it is the working point even where no start-up acts. Gear integration,
 * because trapezoidal steps left a 0.4 % ripple on the ITA current that never settled.
 .option reltol=1e-5 method=gear
-.nodeset v(vg)={vdd - 1.25}
+.nodeset v(vg)={vdd - 1.25} v(vctat)=0.7 v(vr1)=0.7 v(vptat)=0.55 v(xdut.sub)=0
 
 .control
 set num_threads=1
@@ -42,7 +42,9 @@ print iptat_final_ua
 
 * STARTS
 * The start time is the last time outside the 0.1 % band less the time that PWRUP crosses
-* half the supply. A run that never settles gives the whole window, which fails the row.
+* half the supply. A run that never settles gives the whole window, which fails the row, and
+* so does a final value under 0.1 uA, the zero-current root that the operating point can find
+* where no start-up acts (at -40 C with the start-up removed).
 foreach wake 0 1
   alterparam wake = $wake
   reset
@@ -51,6 +53,9 @@ foreach wake 0 1
   let half_supply = kept[1]
   meas tran pwrup_edge_s when v(pwrup)=$&half_supply rise=1
   let settled_s = vecmax(outside)
+  if kept[0] < 1e-7
+    let settled_s = time[length(time) - 1]
+  end
   let start_us = (settled_s - pwrup_edge_s) * 1e6
   if $wake = 0
     let startup_us = start_us

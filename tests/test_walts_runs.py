@@ -54,11 +54,13 @@ def test_failed_ngspice_run_is_an_error(tmp_path, monkeypatch, capsys, command, 
 # NGSPICE OUTPUT
 
 # A singular matrix on one Newton step that gmin stepping gets past is let through, and only
-# in exactly that form.
+# in exactly the forms that name one node or two.
 @pytest.mark.parametrize("line, passed", [
     ("Warning: singular matrix: check node vr1", True),
     ("Warning: singular matrix:  check node vr1", True),
+    ("Warning: singular matrix:  check nodes xdut.xcore.r1_1 and xdut.xcore.xr1_2.x0.t2", True),
     ("Warning: singular matrix: check node vr1 and vg", False),
+    ("Warning: singular matrix: check nodes vr1 and", False),
     ("Error: singular matrix: check node vr1", False),
     ("Note: Transient op started", False),
 ])

@@ -28,7 +28,8 @@ FAILURE_PATTERNS = re.compile(
     re.IGNORECASE)
 # ngspice warns of a singular matrix on a Newton step that its gmin stepping then gets past.
 # An operating point that it cannot reach ends in an "aborted" line, which still fails.
-PASSING_WARNINGS = re.compile(r"^\s*Warning: singular matrix:\s+check node \S+\s*$")
+PASSING_WARNINGS = re.compile(
+    r"^\s*Warning: singular matrix:\s+check (node \S+|nodes \S+ and \S+)\s*$")
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
