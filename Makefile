@@ -70,7 +70,9 @@ guard-ring: build/layout/bgr_core.gds
 	$(PYTHON_EXE) layout/check_guard_ring.py build/layout/bgr_core.gds
 
 # PREDICTION CHECK
-predict: size netlist
+# The bgr start-up is not sized again here: the check needs only its committed schematic, and
+# a core sized for a wrong current (the ln8_as_8 fault) can leave no start-up that releases.
+predict: size-core size-ota netlist
 	$(WALTS) predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice \
 		--ota-netlist build/xschem/bgr_ota.spice --bgr-netlist build/xschem/bgr.spice
 

@@ -97,11 +97,16 @@ print phase_margin_deg
 * less, each from a nodeset at the solution of its neighbour on seven nets, and the law's
 * figures follow the points in temperature order. With four nets the step from 105 to 125 C
 * still failed in the card view, and a step of 27 C landed on a false root in the flat view.
+* A point that still lands outside the rails (VR1 at -40 kV on the extracted cell, tt_1v7,
+* -15 C, where the resistor model's voltage coefficient turns a segment negative) is solved
+* again from a point halfway to its neighbour. Diodes that clamp the ports instead spoiled
+* the power-down point at gmin 1e-15.
 compose law_temps values (-40) (-15) 0 25 40 60 85 105 125
 compose walk_temps values (-40) (-27.5) (-15) 0 12.5 25 40 50 60 72.5 85 95 105 115 125
 let law_reading = vector(9)
 let law_vptat = vector(9)
 let guess = {$active_plot}.solution
+let last_temp = $deck_temp
 set law_plot = $curplot
 set order = ( 5 6 7 8 9 10 11 12 13 14 4 3 2 1 0 )
 set first_step = 5
@@ -119,6 +124,7 @@ end
 foreach step $order
   if $step = $restart
     let guess = first
+    let last_temp = first_temp
   end
   let guess_vg = guess[0]
   let guess_vctat = guess[1]
@@ -140,6 +146,35 @@ foreach step $order
   option gmin=1e-12
   set temp = $temp_text
   op
+  let sane = (v(vr1) gt -0.2) * (v(vr1) lt v(vdd) + 0.2) * (v(vptat) gt -0.2) * (v(vptat) lt v(vdd) + 0.2) * (v(vg) gt -0.2) * (v(vddi) gt -0.2)
+  if sane < 1
+    set retry_text = $temp_text
+    let mid_temp = ({$law_plot}.temp_now + {$law_plot}.last_temp) / 2
+    set mid_text = $&mid_temp
+    echo law_retry $temp_text from $mid_text
+    reset
+    option gmin=1e-12
+    set temp = $mid_text
+    op
+    let guess_vg = v(vg)
+    let guess_vctat = v(vctat)
+    let guess_vr1 = v(vr1)
+    let guess_vptat = v(vptat)
+    let guess_vddi = v(vddi)
+    let guess_ibias = v(xdut.ibias)
+    let guess_x = v(xdut.xota.x)
+    alterparam guess_vg = $&guess_vg
+    alterparam guess_vctat = $&guess_vctat
+    alterparam guess_vr1 = $&guess_vr1
+    alterparam guess_vptat = $&guess_vptat
+    alterparam guess_vddi = $&guess_vddi
+    alterparam guess_ibias = $&guess_ibias
+    alterparam guess_x = $&guess_x
+    reset
+    option gmin=1e-12
+    set temp = $retry_text
+    op
+  end
   let reading_now = i(vita) / (v(vctat) + v(vptat))
   let solution = vector(7)
   let solution[0] = v(vg)
@@ -155,7 +190,9 @@ foreach step $order
   let guess = {$op_plot}.solution
   if $step = $first_step
     let first = guess
+    let first_temp = temp_now
   end
+  let last_temp = temp_now
   let reading_here = {$op_plot}.reading_now
   let vptat_here = guess[3]
   let law_index = vecmax((law_temps eq $temp_text) * vector(9))
