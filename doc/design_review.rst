@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first review of the sensor plan found eleven cases (R1 to R11), and a second reading of the plan and the specification found three more (S1 to S3). The review of the first cell and of the resistor change found nine (R12 to R20). Each row below gives the case, the fix that the plan adopted, and the test or run that shows the fix. A test marked *present* runs in CI now. One marked *to come* belongs to a cell or bench that is not built yet, and its item stands in ``signoff/pending``.
+The first review of the sensor plan found eleven cases (R1 to R11), and a second reading of the plan and the specification found three more (S1 to S3). The review of the first cell and of the resistor change found nine (R12 to R20), and the review of the comparator plan and of the joined bandgap eleven (R21 to R31). Each row below gives the case, the fix that the plan adopted, and the test or run that shows the fix. A test marked *present* runs in CI now. One marked *to come* belongs to a cell or bench that is not built yet, and its item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -44,12 +44,12 @@ First review
      - high
      - N-well leakage to the substrate passes 1 nA at 125 C, and the extracted netlist has no well diode.
      - A long-channel PMOS header feeds VDD_INT, only the header and the PWRUP stage keep a well on VDD_1V8, and the ``power`` bench adds the kit's junction diodes from measured wells.
-     - The well-measurement script against a hand calculation, and the ``power`` bench with the diodes. To come. The ``bgr_core`` mirror well is tied to its VDDI port, which the header will feed.
+     - The well-measurement script against a hand calculation, and the ``power`` bench with the diodes: to come. What the ``bgr`` power-down point covers so far, present: the header (8 fingers of 5/1 um) and the PWRUP inverter (1/1 um) are the only devices between VDD and VSS in power-down, none of minimum length, and they share the only n-well on VDD. The stretch row ``bgr_pd_current`` reads the extracted cell's current from VDD with PWRUP low at gmin 1e-15: at most 4 pA at -40 and 27 C, and 0.34 to 0.35 nA at 125 C at every corner (0.354 nA at ``ff_1v9``), the reverse current of the header's drain junctions, against 0.4 nA. The extracted netlist holds no well diode, so the header well's diode is not in that figure.
    * - R7
      - low
      - The planning leakage table read ngspice's gmin floor.
      - Leakage points run with gmin at 1e-15 or less.
-     - A unit test of one device's leakage at two gmin values, and the ``power`` bench setting gmin. To come.
+     - Present for ``bgr``: its power-down point runs at gmin 1e-15, and ``tests/test_walts_bgr.py`` holds the off header at ff, 125 C and 1.9 V at gmin 1e-15 against the same run at 1e-18 (within 1 %). The ``power`` bench: to come.
    * - R8
      - medium
      - Quantisation alone can fail the counted row at the ``ff_rchigh_1v9`` corner.
@@ -129,7 +129,7 @@ The extracted ``bgr_core`` was run at every locked corner, its bench, layout and
      - medium
      - VG sits near 0.41 V at sf, -40 C and 1.7 V.
      - WALTS checks the OTA output range against the lowest VG of every corner.
-     - Present: WALTS's output-range checks (the sink at the lowest VG, the output device at the highest) at every locked corner and temperature, with unit tests on each side of the limit in ``tests/test_walts_ota.py``. The longer mirror (L = 12 um for R13) lowers VG to 0.326 V at ss_rclow_1v7 and -40 C, where the check finds 0.307 V against the 0.143 V that the sink needs. The ``bgr_ota`` bench sets its output at the VG of a reference ``bgr_core`` and holds at least 79.7 dB of gain there. The ``bgr`` bench at the crossings: to come with ``bgr``.
+     - Present: WALTS's output-range checks (the sink at the lowest VG, the output device at the highest) at every locked corner and temperature, with unit tests on each side of the limit in ``tests/test_walts_ota.py``. The longer mirror (L = 12 um for R13) lowers VG to 0.326 V at ss_rclow_1v7 and -40 C, where the check finds 0.307 V against the 0.143 V that the sink needs. The ``bgr_ota`` bench sets its output at the VG of a reference ``bgr_core`` and holds at least 79.7 dB of gain there. The ``bgr`` benches at the crossings, present: at ``sf_1v7`` and ``fs_1v7`` at -40 C, in both model views, the loop holds with a phase margin of at least 61 degrees and starts within 9.6 us (``doc/bgr.md``).
    * - R15
      - low
      - The bench amplifier's gain of 2000 left VR1 0.14 to 0.22 mV below VCTAT, an error of 0.2 to 0.5 % in I_PTAT that changes with temperature.
@@ -139,7 +139,7 @@ The extracted ``bgr_core`` was run at every locked corner, its bench, layout and
      - medium
      - VG floats when VDDI collapses behind the header.
      - ``bgr`` drives VG to a defined level in power-down and at power-up.
-     - The ``bgr`` power-down point and its start-up row. To come.
+     - Present: MNV and MNG pull VDDI and VG to VSS while PWRUP is low. The ``bgr`` power-down point prints VG (``vg_pd_v``, within 0.13 nV of 0 V at every corner and temperature in the sign-off run) and the supply current (``bgr_pd_current``). The binding rows ``bgr_startup`` and ``bgr_wake`` start from every node at 0 V, after a supply ramp and after a power-down, and hold 20 us at every corner and temperature (14.38 and 14.04 us at worst, ``ss_1v7``, 125 C). The fault ``no_startup`` fails ``bgr_startup``.
    * - R17
      - high
      - The mixed R_P reaches about 2 C, and the card set's resistor corners set the worst case.
@@ -154,9 +154,79 @@ The extracted ``bgr_core`` was run at every locked corner, its bench, layout and
      - high
      - The plan's well diode was the p+ to n-well junction, not the n-well to substrate one.
      - The ``power`` bench uses ``diode_ps2nw`` with its corner multipliers.
-     - The well-measurement script against a hand calculation, and a single-diode run. To come. The ``bgr_core`` power-down current (present, stretch row ``bgr_core_pd_current``) has no well diode in it.
+     - The well-measurement script against a hand calculation, and a single-diode run. To come. The ``bgr_core`` and ``bgr`` power-down currents (present, stretch rows ``bgr_core_pd_current`` and ``bgr_pd_current``) have no well diode in them.
    * - R20
      - low
      - The plan said that R1 falls by 11 % over temperature in the card view, where it falls by 20 %.
      - The sentence was corrected.
      - Present: the hand comparison of R12 (the card segment of ``res_xhigh_po`` falls by 20 % from -40 to 125 C).
+
+Review of the comparator plan and of the joined bandgap
+-------------------------------------------------------
+
+A planning sweep of a ramp comparator, a loop-gain run of the joined ``bgr_core`` and ``bgr_ota``, and a planning oscillator around the two cells gave R21 to R31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - R21
+     - high
+     - The comparator sweep scaled the ramp slope with the transistor corner, so its corners were not the locked corners.
+     - The plan names ``ss_rclow_1v7`` at 125 C as the worst delay point and ``ff_rchigh_1v9`` as the worst counted resolution.
+     - The ``cmp`` bench at every locked corner with its delay row. To come with ``cmp``.
+   * - R22
+     - high
+     - Five microamps a comparator does not meet the 1/20 rule.
+     - n = 5 with a low-threshold mirror, and the rule holds comparator, latch and reset switch.
+     - The ``cmp`` delay row and the ``relax`` bench. To come.
+   * - R23
+     - medium
+     - The counted row needs about 5.7 MHz, and 4 MHz meets neither it nor the delay rule.
+     - The plan states the frequency that the row needs, and WALTS prints the trade.
+     - WALTS's trade table and the counted row. To come.
+   * - R24
+     - medium
+     - The comparator current left out its bias diode.
+     - The budget counts the diodes and names ``ss_rclow_1v7`` at 125 C.
+     - Present in part: WALTS sizes the ``bgr`` header for the budget's 73 uA at that point (8 fingers, 44.2 mV predicted, and a pytest holds the drop within 10 % in ngspice). The ``cmp`` and ``power`` currents: to come.
+   * - R25
+     - medium
+     - Voltage injection alone reads the bandgap's phase margin 8 to 10 degrees high.
+     - The ``bgr`` bench measures the loop gain by combined voltage and current injection.
+     - Present: ``benches/bgr.sp`` breaks the loop at VG between the ports OTAOUT and VG and combines both injections, and ``tests/test_walts_bgr.py`` runs the same lines on a toy loop of known gain with finite impedances on both sides (DC gain within 0.01 dB, margin within 0.5 degrees, where voltage injection alone is 0.83 dB high). The binding row ``bgr_phase_margin`` holds at least 45 degrees at every locked corner and temperature (61.2 degrees at worst, ``ss_rclow_1v7``, -40 C).
+   * - R26
+     - high
+     - A K chosen on the law alone leaves about 1 C of the oscillator's own error.
+     - WALTS chooses K with its oscillator model in both views.
+     - The ``cmp`` and ``relax`` benches and the ``osc`` bench at the chosen K. To come.
+   * - R27
+     - high
+     - The card check had no share of the CI budget.
+     - The card check gets about 40 core-minutes and records its CPU time.
+     - To come with the ``osc`` bench in the card check.
+   * - R28
+     - high
+     - A K chosen from the extracted oscillator closes a loop through layout.
+     - WALTS sizes in two stages.
+     - To come with ``relax``.
+   * - R29
+     - medium
+     - No K met the error budget line by line.
+     - One budget line of 3.5 C.
+     - The ``osc`` bench in both views. To come.
+   * - R30
+     - medium
+     - Mirror mismatch acts as an error of K.
+     - The ``bgr`` and ``osc`` benches print the sigma of I_VPTAT/I_B beside ITB/ITA.
+     - Present for ``bgr_core``: the 20-sample row ``bgr_core_mirror_sigma``. The ``bgr`` sigma rows and ``err2pt_mc``: to come.
+   * - R31
+     - low
+     - The plan stated the sense of the K correction backwards.
+     - A WALTS test holds the sense.
+     - To come with the second sizing stage.

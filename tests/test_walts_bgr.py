@@ -282,3 +282,28 @@ def test_combined_injection_gives_the_loop_gain_of_a_toy_loop(tmp_path):
 
     voltage_only = gain + ro / rl
     assert 20 * math.log10(voltage_only) - values["loop_gain_db"] > 0.5
+
+
+# LEAKAGE AT TWO GMIN VALUES
+
+def test_header_leakage_is_no_gmin_floor(tmp_path):
+    """The off header at ff, 125 C and 1.9 V reads the same at gmin 1e-15, the bench's value,
+    and at 1e-18, so the power-down point reads the device and not the solver's floor."""
+    values = table()
+    currents = {}
+    for gmin in (1e-15, 1e-18):
+        deck = [
+            "* off header",
+            *views.model_lines("flat", views.Corner("ff", "ff")),
+            ".temp 125",
+            f".option gmin={gmin:g}",
+            "vs s 0 1.9",
+            "vd d 0 0",
+            *(f"xh{index} d s s s sky130_fd_pr__pfet_01v8 w={values['header_w_um']:g} "
+              f"l={values['header_l_um']:g} nf=1" for index in range(8)),
+            ".control", "op", "let leak = -i(vs)", "print leak", ".endc", ".end"]
+        folder = tmp_path / f"gmin_{gmin:g}"
+        output = ngspice.run("\n".join(deck) + "\n", folder, "leak")
+        currents[gmin] = ngspice.printed_values(output, ["leak"], folder)["leak"]
+    assert currents[1e-15] == pytest.approx(currents[1e-18], rel=0.01)
+    assert 1e-12 < currents[1e-15] < 1e-9

@@ -194,3 +194,8 @@ def test_failed_runs_and_misses_fail_the_study(tmp_path, monkeypatch, capsys):
     assert "| 7.10 | 21.00 |" in row
     assert "FAIL: bgr_startup: ngspice exited with 1" in row
     assert "bgr_wake (stretch) 21 us > 20" in row
+
+
+def test_flat_names_follow_the_extracted_netlist():
+    text = "let x = v(xdut.xota.x)\n.nodeset v(xdut.sub)=0 v(vg)=0.5\n"
+    assert crossings.flat_names(text) == "let x = v(xdut.xota_x)\n.nodeset v(xdut.sub)=0 v(vg)=0.5\n"

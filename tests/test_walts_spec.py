@@ -172,7 +172,7 @@ def test_sizing_errors_name_file_line_and_key(tmp_path, capsys, key, value, word
     ("iptat_ua = 2.0", "iptat_ua = -2.0", "iptat_ua"),
     ("vptat_max_v = 0.95", "vptat_max_v = 0.95\nvptat_mx_v = 0.95", "vptat_mx_v"),
     ("k_step_max = 0.25", "k_step_max = 0.25\nk_ratio = 11.5", "k_ratio"),
-    ("[bgr_core]", "[bgr]", "[bgr_core]"),
+    ("[bgr_core]", "[bgr_cores]", "[bgr_core]"),
 ])
 def test_bad_table_is_refused(tmp_path, capsys, old, new, named):
     path = write_spec(tmp_path, good_text().replace(old, new))

@@ -193,17 +193,26 @@ def run_bench(case, view, bench, netlist_text, bench_text, names, build_dir):
     return result
 
 
+def flat_names(bench_text):
+    """The bench with every net two levels down (xdut.xota.x) named as the flat extracted
+    netlist names it (xdut.xota_x), as signoff does for its own runs."""
+    return re.sub(r"\bxdut\.(\w+)\.(\w+)", r"xdut.\1_\2", bench_text)
+
+
 def read_inputs(root, netlist_path):
     netlist_path = Path(netlist_path)
     if not netlist_path.is_file():
         raise WaltsError(f"{netlist_path}: netlist not found")
-    read_subcircuit(netlist_path, "bgr")
+    subcircuit = read_subcircuit(netlist_path, "bgr")
+    flat = not any(instance.model in ("bgr_core", "bgr_ota") for instance in subcircuit.instances)
     texts = {}
     for bench, path in BENCHES.items():
         try:
             texts[bench] = (root / path).read_text()
         except OSError as error:
             raise WaltsError(f"{root / path}: cannot read the bench: {error.strerror}") from None
+        if flat:
+            texts[bench] = flat_names(texts[bench])
     return restore_top(netlist_path.read_text()), texts
 
 

@@ -19,7 +19,8 @@ The specification is `signoff/tempsens.limits.toml`, a copy of the locked table.
 |---|---|
 | `bgr_core` | schematic written by WALTS, layout from a Magic generator, DRC, LVS and extraction in `signoff run` |
 | `bgr_ota` | schematic written by WALTS from its gm/ID tables, layout from a Magic generator, DRC, LVS and extraction in `signoff run` |
-| `bgr`, `cmp`, `relax`, `tempsens`, `sar_cdac`, `sar_cmp` | not built yet |
+| `bgr` | schematic written by WALTS, layout from a Magic generator that places the two cells above, DRC, LVS and extraction in `signoff run` |
+| `cmp`, `relax`, `tempsens`, `sar_cdac`, `sar_cmp` | not built yet |
 
 `bgr_core` holds Q1 and eight separate Q2 units of `pnp_05v5_W3p40L3p40` in a 3x3 common-centroid array inside a p+ guard ring on VSS, R1 as a string of `res_xhigh_po_0p69` segments and R_P as a string that mixes `res_xhigh_po_0p69` and `res_high_po_0p69` segments, interleaved in two rows with a dummy at each end of each row, and the long-channel PMOS mirror of four fingers per branch in common centroid, with its power-down pull-up. Its sizes, the law of the oscillator in both model views, its prediction check and its extracted figures are in `doc/bgr_core.md`.
 
@@ -36,6 +37,8 @@ The specification is `signoff/tempsens.limits.toml`, a copy of the locked table.
 | IBIAS | bias current output |
 
 `bgr_ota` is the two-stage Miller OTA that drives VG: an `nfet_01v8_lvt` input pair of 16 fingers a side with dummies in common centroid, a PMOS mirror load and output stage, a nulling resistor of `res_xhigh_po_0p69` segments and a Miller capacitor of `cap_mim_m3_1` units. It is biased from the IBIAS branch of `bgr_core`, and in power-down it holds its output and inner nodes at VDDI. Its ports are VDDI, VSS, PWRUP, IBIAS, INP (to VR1), INN (to VCTAT) and OUT (to VG). Its sizing, headroom checks, bench and extracted figures are in `doc/bgr_ota.md`.
+
+`bgr` is the whole bandgap: `bgr_core` and `bgr_ota` with the long-channel PMOS header that feeds VDDI from VDD_1V8, the PWRUP inverter, pull-downs that hold VDDI and VG at VSS in power-down, and the start-up circuit. Its ports are VDD, VSS, PWRUP, VDDI, VG, OTAOUT, VCTAT, VR1, VPTAT, ITA and ITB. OTAOUT is the OTA output and joins VG in the level above, so that the testbench can break the loop there. Its sizing, benches, the start-up and power-down figures, the fault `no_startup` and the crossings study are in `doc/bgr.md`.
 
 ## Set-up
 
@@ -54,10 +57,10 @@ The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem
 |---|---|---|
 | `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off | about 4.8 min |
 | `make test` | netlists every schematic, builds every layout, runs pytest, the prediction check and the card check, then `signoff run signoff/tempsens.toml` | about 10 min |
-| `make size` | `walts size` of `bgr_core`, its layout and extraction (`signoff extract`), then `walts size` of `bgr_ota` for that extracted load | about 1.3 min |
-| `make predict` | sizes, netlists and compares WALTS's predicted I_PTAT, V_CTAT, V_PTAT and OTA DC gain with ngspice at tt, 1.8 V and 27 C | about 1.8 min |
-| `make card` | runs the `bgr_core` bench on the netlisted schematic in both model views at every locked corner, at the card set's resistor corners and in the ratio case, and fails when an ideal-law error passes 5 C | about 40 s |
-| `make crossings` | runs the `bgr` and `bgr_startup` benches on the extracted `bgr` at the crossings of process, passives, supply and temperature in both model views, outside `make test` (`doc/bgr_crossings.md`); `WORKERS=4` caps the ngspice runs at once | about 5 min with `WORKERS=4` |
+| `make size` | `walts size` of `bgr_core`, its layout and extraction (`signoff extract`), then `walts size` of `bgr_ota` for that extracted load, then `walts size` of the `bgr` header and start-up | about 1.5 min |
+| `make predict` | sizes the core and the OTA, netlists and compares WALTS's predicted I_PTAT, V_CTAT, V_PTAT and OTA DC gain with ngspice at tt, 1.8 V and 27 C, and the predicted I_PTAT with the closed loop of `bgr` | about 1.8 min |
+| `make card` | runs the `bgr_core` and `bgr` benches on the netlisted schematics in both model views at every locked corner, at the card set's resistor corners and in the ratio case, and fails when an ideal-law error passes 5 C | about 1.8 min |
+| `make crossings` | runs the `bgr` and `bgr_startup` benches on the extracted `bgr` at the crossings of process, passives, supply and temperature in both model views, outside `make test` (`doc/bgr.md`); `WORKERS=4` caps the ngspice runs at once | about 2.1 min on 8 workers |
 | `make guard-ring` | checks with KLayout that the PNP array of `bgr_core` lies inside a closed p+ tap ring on VSS | a few seconds |
 
 The times are wall-clock times on this machine with the layouts and netlists already built, except that of `make test`, which is the whole `.ci/run` of this change on a clean clone, apt and the Python environment included.
@@ -72,7 +75,7 @@ The times are wall-clock times on this machine with the layouts and netlists alr
 
 ## Views
 
-Generated files land in `build/`, which is never committed, with one exception. `walts size spec/tempsens.toml` rewrites `xschem/bgr_core.sch`, `xschem/bgr_core.sym` and `layout/bgr_core_sizes.tcl`, and `walts size spec/tempsens.toml --cell bgr_ota --load build/extracted/bgr_core.spice` rewrites `xschem/bgr_ota.sch`, `xschem/bgr_ota.sym` and `layout/bgr_ota_sizes.tcl`. These are committed, and each says that `walts size` generated it. A second run on the same table changes none of them.
+Generated files land in `build/`, which is never committed, with one exception. `walts size spec/tempsens.toml` rewrites `xschem/bgr_core.sch`, `xschem/bgr_core.sym` and `layout/bgr_core_sizes.tcl`, and `walts size spec/tempsens.toml --cell bgr_ota --load build/extracted/bgr_core.spice` rewrites `xschem/bgr_ota.sch`, `xschem/bgr_ota.sym` and `layout/bgr_ota_sizes.tcl`, and `walts size spec/tempsens.toml --cell bgr --load build/extracted/bgr_core.spice --ota build/xschem/bgr_ota.spice` rewrites `xschem/bgr.sch`, `xschem/bgr.sym` and `layout/bgr_sizes.tcl`. These are committed, and each says that `walts size` generated it. A second run on the same table changes none of them.
 
 | View | How to open it, from the project root |
 |---|---|
@@ -85,7 +88,9 @@ Generated files land in `build/`, which is never committed, with one exception. 
 
 `walts size spec/tempsens.toml` sizes `bgr_core` and prints its sizes, which it also writes to `build/walts/size/summary.md`. Sizing chooses the R_P mix from ngspice sweeps in both model views (`libs.tech/combined` and `libs.tech/ngspice`) at every corner, and the summary gives the ideal-law error of each. `walts predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice` is the prediction check, which fails when I_PTAT or V_PTAT is more than 10 % or V_CTAT more than 10 mV away from the simulation. `walts card --netlist build/xschem/bgr_core.spice` is the card check behind `make card`. Each prints a line as each ngspice run starts, and runs its sweeps on a pool of workers, one ngspice thread each.
 
-`walts size spec/tempsens.toml --cell bgr_ota --load build/extracted/bgr_core.spice` sizes the OTA for the mirror gate of the extracted `bgr_core` and writes its summary to `build/walts/size/bgr_ota.md`. It reads gm/ID tables of four MOSFETs at tt, ss and ff and at -40, 27 and 125 C from `build/walts/gmid/`, or sweeps them there when the cache is missing or its settings changed. It accepts a size only when the headroom of the input pair's tail and drain and of the output at the lowest and highest VG holds at every locked corner, and it fails when the sign-off row `bgr_ota_gain` holds less gain than the error budget asks for. With `--ota-netlist build/xschem/bgr_ota.spice`, `walts predict` also compares the OTA's predicted DC gain at both input levels with the `bgr_ota` bench on the schematics, within 4 dB.
+`walts size spec/tempsens.toml --cell bgr_ota --load build/extracted/bgr_core.spice` sizes the OTA for the mirror gate of the extracted `bgr_core` and writes its summary to `build/walts/size/bgr_ota.md`. It reads gm/ID tables of four MOSFETs at tt, ss and ff and at -40, 27 and 125 C from `build/walts/gmid/`, or sweeps them there when the cache is missing or its settings changed. It accepts a size only when the headroom of the input pair's tail and drain and of the output at the lowest and highest VG holds at every locked corner, and it fails when the sign-off row `bgr_ota_gain` holds less gain than the error budget asks for. With `--ota-netlist build/xschem/bgr_ota.spice`, `walts predict` also compares the OTA's predicted DC gain at both input levels with the `bgr_ota` bench on the schematics, within 4 dB, and with `--bgr-netlist build/xschem/bgr.spice` the predicted I_PTAT with the closed loop of the `bgr` bench, within 10 %.
+
+`walts size spec/tempsens.toml --cell bgr --load build/extracted/bgr_core.spice --ota build/xschem/bgr_ota.spice` sizes the header of `bgr` for the `[bgr]` table's drop at the budget's active current, and the start-up chain so that the least copy of the core current beats its highest current by the table's margin at every locked corner and temperature. It writes its summary to `build/walts/size/bgr.md`. `walts crossings --netlist build/extracted/bgr.spice` runs the study behind `make crossings`.
 
 A missing or garbled table, or a value outside the range that the sizing can serve, stops either command with an error that names the file, the line and the key, before any simulation runs, and then nothing is written. A missing ngspice, a failed ngspice run or a wrong kit under `PDK_ROOT` stops them too.
 
@@ -95,5 +100,6 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| `ln8_as_8` | ln(8) replaced by 8 in WALTS | `make predict` fails on I_PTAT, V_CTAT and V_PTAT |
+| `ln8_as_8` | ln(8) replaced by 8 in WALTS | `make predict` fails on I_PTAT, V_CTAT, V_PTAT and the closed-loop I_PTAT of `bgr` |
 | `no_pnp_guard_ring` | guard ring around the PNP array deleted from the generator | `make guard-ring` fails |
+| `no_startup` | start-up devices removed from the `bgr` schematic writer and layout generator | the binding row `bgr_startup` fails (the core stays at zero current) |
