@@ -139,42 +139,6 @@ foreach {key parameters side} $limits {
 }
 
 # HELPERS
-proc mos_parameters {model w l gate_side} {
-    return [dict merge [sky130::${model}_defaults] [list w $w l $l nf 1 guard 0 \
-        topc [expr {$gate_side eq "top"}] botc [expr {$gate_side eq "bottom"}]]]
-}
-
-# diffusion type, then diffusion, left and right contacts and gate contact,
-# relative to the lower left corner of the device
-proc mos_geometry {cell dx dy gate_side} {
-    foreach {diffusion contact} {ndiff ndiffc pdiff pdiffc} {
-        lassign [layer_bbox $cell $diffusion] x1 y1 x2 y2
-        if {$x1 < $x2} break
-    }
-    if {$x1 >= $x2} {
-        error "the kit's $cell holds no diffusion"
-    }
-    set xc [mid $x1 $x2]
-    set left [layer_bbox $cell $contact [list $x1 $y1 $xc $y2]]
-    set right [layer_bbox $cell $contact [list $xc $y1 $x2 $y2]]
-    if {$gate_side eq "top"} {
-        set gate [layer_bbox $cell metal1 [list $x1 $y2 $x2 [expr {$y2 + 2.0}]]]
-    } else {
-        set gate [layer_bbox $cell metal1 [list $x1 [expr {$y1 - 2.0}] $x2 $y1]]
-    }
-    lassign $gate gx1 gy1 gx2 gy2
-    if {$gx1 >= $gx2} {
-        error "the kit's $cell has no gate contact on its $gate_side side"
-    }
-    return [list $diffusion {*}[lmap part [list [list $x1 $y1 $x2 $y2] $left $right $gate] \
-        {shift $part $dx $dy}]]
-}
-
-proc center {part} {
-    lassign $part x1 y1 x2 y2
-    return [list [mid $x1 $x2] [mid $y1 $y2]]
-}
-
 proc via3 {x y} {
     square metal3 $x $y $::via3_pad
     square metal4 $x $y $::via3_pad

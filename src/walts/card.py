@@ -7,9 +7,8 @@ from pathlib import Path
 from walts import WaltsError, law, ngspice, views
 from walts.bgr_core import RATIO_SPREAD
 from walts.devices import RESISTORS, RES_MODEL
-from walts.netlist import read_subcircuit, restore_top
 from walts.ngspice import workers
-from walts.predict import BENCH, BGR_BENCH, bench_deck
+from walts.predict import BENCH, BGR_BENCH, bench_deck, read_pair
 
 LIMITS = Path("signoff/tempsens.limits.toml")
 ERROR_LIMIT_C = 5.0             # the err2pt row
@@ -138,24 +137,11 @@ def run_case(case, view, cell, netlist_text, bench_text, build_dir):
     return Result(case, view, error.error_c, error.temp_c, highest, cell)
 
 
-def _read_pair(root, netlist_path, cell, bench):
-    netlist_path = Path(netlist_path)
-    if not netlist_path.is_file():
-        raise WaltsError(f"{netlist_path}: netlist not found (run make netlist first)")
-    read_subcircuit(netlist_path, cell)
-    bench_path = root / bench
-    try:
-        bench_text = bench_path.read_text()
-    except OSError as error:
-        raise WaltsError(f"{bench_path}: cannot read the bench: {error.strerror}") from None
-    return restore_top(netlist_path.read_text()), bench_text
-
-
 def run(root, netlist_path, build_dir, bgr_path=None):
     """Every case in both views, on the bgr_core bench and, given its netlist, the bgr bench."""
-    benches = {"bgr_core": _read_pair(root, netlist_path, "bgr_core", BENCH)}
+    benches = {"bgr_core": read_pair(root, netlist_path, "bgr_core", BENCH)}
     if bgr_path is not None:
-        benches["bgr"] = _read_pair(root, bgr_path, "bgr", BGR_BENCH)
+        benches["bgr"] = read_pair(root, bgr_path, "bgr", BGR_BENCH)
 
     jobs = [(case, view, cell) for cell in benches for case in cases(root) for view in views.VIEWS]
     with ThreadPoolExecutor(max_workers=workers()) as pool:

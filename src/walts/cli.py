@@ -93,6 +93,14 @@ def summary(table, sizes, source):
     return "\n".join(lines) + "\n"
 
 
+def _print_written(text, outputs, changed, summary_path):
+    print(text, end="")
+    for path in outputs:
+        state = "written" if path in changed else "unchanged"
+        print(f"{state:<9} {path}")
+    print(f"summary   {summary_path}")
+
+
 def command_size(arguments):
     if arguments.cell == "bgr_ota":
         return size_ota(arguments)
@@ -115,11 +123,7 @@ def command_size(arguments):
     text = summary(table, sizes, source)
     summary_path = root / BUILD / "size" / "summary.md"
     summary_path.write_text(text)
-    print(text, end="")
-    for path in outputs:
-        state = "written" if path in changed else "unchanged"
-        print(f"{state:<9} {path}")
-    print(f"summary   {summary_path}")
+    _print_written(text, outputs, changed, summary_path)
     return 0
 
 
@@ -174,11 +178,7 @@ def size_ota(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bgr_ota.md").write_text(text)
     (root / bgr_ota.FIGURES).write_text(json.dumps(bgr_ota.figures(design), indent=1) + "\n")
-    print(text, end="")
-    for path in outputs:
-        state = "written" if path in changed else "unchanged"
-        print(f"{state:<9} {path}")
-    print(f"summary   {folder / 'bgr_ota.md'}")
+    _print_written(text, outputs, changed, folder / "bgr_ota.md")
     print(f"sized     bgr_ota in {elapsed:.1f} s")
     return 0
 
@@ -221,11 +221,7 @@ def size_bgr(arguments):
     folder = root / BUILD / "size"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bgr.md").write_text(text)
-    print(text, end="")
-    for path in outputs:
-        state = "written" if path in changed else "unchanged"
-        print(f"{state:<9} {path}")
-    print(f"summary   {folder / 'bgr.md'}")
+    _print_written(text, outputs, changed, folder / "bgr.md")
     return 0
 
 

@@ -238,22 +238,29 @@ def predicted_gains(root):
         raise WaltsError(f"{path}: garbled bgr_ota figures (run walts size --cell bgr_ota)") from None
 
 
-def ota_figures(root, core_text, ota_path, build_dir):
-    ota_path = Path(ota_path)
-    if not ota_path.is_file():
-        raise WaltsError(f"{ota_path}: netlist not found (run make netlist first)")
-    read_subcircuit(ota_path, "bgr_ota")
-    predicted = predicted_gains(root)
-    bench_path = root / OTA_BENCH
+def read_pair(root, netlist_path, cell, bench):
+    """The netlist of a cell, with its top subcircuit restored, and the text of its bench,
+    both read before any run so that a missing file fails early."""
+    netlist_path = Path(netlist_path)
+    if not netlist_path.is_file():
+        raise WaltsError(f"{netlist_path}: netlist not found (run make netlist first)")
+    read_subcircuit(netlist_path, cell)
+    bench_path = root / bench
     try:
         bench_text = bench_path.read_text()
     except OSError as error:
         raise WaltsError(f"{bench_path}: cannot read the bench: {error.strerror}") from None
+    return restore_top(netlist_path.read_text()), bench_text
+
+
+def ota_figures(root, core_text, ota_path, build_dir):
+    ota_text, bench_text = read_pair(root, ota_path, "bgr_ota", OTA_BENCH)
+    predicted = predicted_gains(root)
 
     run_dir = build_dir / "ota_bench"
     deck = bench_deck(bench_text, ["bgr_core.spice", "bgr_ota.spice"], TYPICAL_TEMP_C)
     output = ngspice.run(deck, run_dir, "bgr_ota", extra_files={
-        "bgr_core.spice": core_text, "bgr_ota.spice": restore_top(ota_path.read_text())})
+        "bgr_core.spice": core_text, "bgr_ota.spice": ota_text})
     simulated = printed_series(output, "dc_gain_db", run_dir / "bgr_ota.out")
     if len(simulated) != len(INPUT_LEVELS_V):
         raise WaltsError(f"{run_dir / 'bgr_ota.out'}: {len(simulated)} dc_gain_db values for "
@@ -270,17 +277,8 @@ def ota_figures(root, core_text, ota_path, build_dir):
 
 def closed_loop_iptat(root, bgr_path, temp_c, build_dir):
     """I_PTAT of the bgr bench on the netlisted bgr, the loop closed by the OTA."""
-    bgr_path = Path(bgr_path)
-    if not bgr_path.is_file():
-        raise WaltsError(f"{bgr_path}: netlist not found (run make netlist first)")
-    read_subcircuit(bgr_path, "bgr")
-    bench_path = root / BGR_BENCH
-    try:
-        bench_text = bench_path.read_text()
-    except OSError as error:
-        raise WaltsError(f"{bench_path}: cannot read the bench: {error.strerror}") from None
+    bgr_text, bench_text = read_pair(root, bgr_path, "bgr", BGR_BENCH)
     run_dir = build_dir / "bgr_bench"
     deck = bench_deck(bench_text, "bgr.spice", temp_c)
-    output = ngspice.run(deck, run_dir, "bgr",
-                         extra_files={"bgr.spice": restore_top(bgr_path.read_text())})
+    output = ngspice.run(deck, run_dir, "bgr", extra_files={"bgr.spice": bgr_text})
     return ngspice.printed_values(output, ["iptat_ua"], run_dir / "bgr.out")["iptat_ua"]
