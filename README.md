@@ -55,10 +55,10 @@ The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off | about 4.8 min |
-| `make test` | netlists every schematic, builds every layout, runs pytest, the prediction check and the card check, then `signoff run signoff/tempsens.toml` | about 10 min |
-| `make size` | `walts size` of `bgr_core`, its layout and extraction (`signoff extract`), then `walts size` of `bgr_ota` for that extracted load, then `walts size` of the `bgr` header and start-up | about 1.5 min |
-| `make predict` | sizes the core and the OTA, netlists and compares WALTS's predicted I_PTAT, V_CTAT, V_PTAT and OTA DC gain with ngspice at tt, 1.8 V and 27 C, and the predicted I_PTAT with the closed loop of `bgr` | about 1.8 min |
+| `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off | about 5.5 min |
+| `make test` | netlists every schematic, builds every layout, runs pytest, the prediction check and the card check, then `signoff run signoff/tempsens.toml` | about 11.5 min |
+| `make size` | `walts size` of `bgr_core`, its layout and extraction (`signoff extract`), then `walts size` of `bgr_ota` for that extracted load, then `walts size` of the `bgr` header and start-up | about 1.4 min |
+| `make predict` | sizes the core and the OTA, netlists and compares WALTS's predicted I_PTAT, V_CTAT, V_PTAT and OTA DC gain with ngspice at tt, 1.8 V and 27 C, and the predicted I_PTAT with the closed loop of `bgr` | about 1.9 min |
 | `make card` | runs the `bgr_core` and `bgr` benches on the netlisted schematics in both model views at every locked corner, at the card set's resistor corners and in the ratio case, and fails when an ideal-law error passes 5 C | about 1.8 min |
 | `make crossings` | runs the `bgr` and `bgr_startup` benches on the extracted `bgr` at the crossings of process, passives, supply and temperature in both model views, outside `make test` (`doc/bgr.md`); `WORKERS=4` caps the ngspice runs at once | about 2.1 min on 8 workers |
 | `make guard-ring` | checks with KLayout that the PNP array of `bgr_core` lies inside a closed p+ tap ring on VSS | a few seconds |

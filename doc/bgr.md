@@ -2,7 +2,7 @@
 
 `bgr` is the whole bandgap. It holds `bgr_core`, the `bgr_ota` that closes its loop, the power-down header that feeds VDD_INT (VDDI) from VDD_1V8, the PWRUP inverter and pull-downs that define every node in power-down, and the start-up circuit. While PWRUP is high the header passes the supply to VDDI with a few millivolts of drop, the OTA holds VR1 at VCTAT, and the core delivers I_PTAT, V_CTAT, V_PTAT and the two timing currents. While PWRUP is low the header is off, VDDI and VG are pulled to VSS, and the cell draws only leakage.
 
-The figures on this page come from `signoff run signoff/tempsens.toml` on the working tree of commit 733987b (the run called "sign-off run" below) and from the runs that each section names.
+The figures on this page come from the `signoff run signoff/tempsens.toml` of the `.ci/run` of commit 0de4a54 on a clean clone (the run called "sign-off run" below), which printed the same bgr figures as a run on the working tree of commit 733987b, and from the runs that each section names.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -89,7 +89,8 @@ The operating points of the closed loop were the hard part of these benches. The
 - The loop gain at DC is 67.1 to 72.9 dB and its unity-gain frequency 175 to 243 kHz over the locked corners in the sign-off run, and the unity-gain frequency 156 to 274 kHz at the crossings below.
 - The closed-loop law agrees with the `bgr_core` bench's law, whose loop is closed by an ideal amplifier, within 0.02 C at every case of `make card` in both views.
 - The power-down current is 0.7 to 4 pA at -40 and 27 C and 0.34 to 0.35 nA at 125 C at every corner. At 125 C it is the reverse current of the header's drain junctions, which sit at 0 V in the VDD well, and it hardly moves with process or supply. The row holds it to 0.4 nA, the `bgr` share of the sensor's 0.5 nA leakage budget, which leaves 0.1 nA for the PWRUP stage and the output pull-down. The header's well diode is not in the extracted netlist and comes with the `power` bench, so the sensor's budget is tight at 125 C.
-- The prediction check (`make predict`) runs `benches/bgr.sp` on the netlisted `bgr` at tt, 1.8 V and 27 C and holds the closed-loop I_PTAT within 10 % of WALTS's prediction: 2.0283 uA against 2.002 uA (+1.31 %) in the run of commit 4de737a.
+- The prediction check (`make predict`) runs `benches/bgr.sp` on the netlisted `bgr` at tt, 1.8 V and 27 C and holds the closed-loop I_PTAT within 10 % of WALTS's prediction: 2.0283 uA against 2.002 uA (+1.31 %) in the `.ci/run` of commit 0de4a54.
+- The sign-off run took 1223 s of CPU time (272 s elapsed on 8 cores), against 569 s before `bgr` landed. The `bgr` and `bgr_startup` benches and the fault `no_startup` are the only additions to the run, and their shares were not measured apart.
 
 ### Fault
 
