@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from walts import WaltsError, bgr, ngspice, views
+from walts import WaltsError, bgr, bgr_ota, ngspice, views
 from walts.bgr_core import SizingError
 from walts.cli import main
 from walts.layout import bgr_sizes_tcl
@@ -110,16 +110,6 @@ XCC_1 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
 .ends
 """
 
-CORE = """\
-.subckt bgr_core VDDI VSS PWRUP VG VCTAT VR1 VPTAT ITA ITB IBIAS
-XMA_1 VCTAT VG VDDI VDDI sky130_fd_pr__pfet_01v8 L=12 W=2 nf=1
-XMA_2 VDDI VG VCTAT VDDI sky130_fd_pr__pfet_01v8 L=12 W=2 nf=1
-XMBIAS_1 IBIAS VG VDDI VDDI sky130_fd_pr__pfet_01v8 L=12 W=2 nf=1
-XMPU VG PWRUP VDDI VDDI sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1
-.ends
-"""
-
-
 def test_ota_bias_diode_in_either_drain_order():
     assert bgr.read_ota_bias(OTA, "ota") == bgr.OtaBias(2, 4.75, 4.0)
 
@@ -142,15 +132,17 @@ def test_ota_without_a_bias_diode_is_refused():
         bgr.read_ota_bias(text, "ota")
 
 
-def test_ibias_share_in_either_drain_order():
-    assert bgr.ibias_share(CORE, "core") == pytest.approx(0.5)
+def core_load(ibias_w_um):
+    return bgr_ota.CoreLoad(4, 2.13, (), ((2.0, 12.0),) * 6, 4.0, 0.0, ibias_w_um)
 
 
-@pytest.mark.parametrize("drop, words", [("XMBIAS_1", "feeds IBIAS"), ("XMA_", "feeds VCTAT")])
-def test_core_without_a_branch_is_refused(drop, words):
-    text = "\n".join(line for line in CORE.splitlines() if not line.startswith(drop)) + "\n"
-    with pytest.raises(WaltsError, match=words):
-        bgr.ibias_share(text, "core")
+def test_ibias_share_of_the_core_load():
+    assert bgr.ibias_share(core_load(2.0)) == pytest.approx(0.5)
+
+
+def test_core_without_an_ibias_branch_is_refused():
+    with pytest.raises(WaltsError, match="feeds IBIAS"):
+        bgr.ibias_share(core_load(0.0))
 
 
 def test_size_bgr_needs_both_netlists(tmp_path, capsys):

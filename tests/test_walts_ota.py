@@ -570,6 +570,7 @@ def test_read_core_of_the_extracted_case():
                               ("res_high_po", 2.13))
     assert load.vg_fingers == ((2.0, 12.0),) * 8
     assert load.branch_w_um == pytest.approx(4.0)
+    assert load.ibias_w_um == pytest.approx(2.0)  # X18 names IBIAS as its source
     # VG to VCTAT and to VDDI; VG to itself is left out
     assert load.wiring_f == pytest.approx(1.5e-15 + 2.25e-15, rel=1e-12)
 
@@ -612,6 +613,11 @@ def test_infinite_capacitor_fails():
 def test_branch_is_read_from_the_vctat_fingers_alone():
     text = CASE.read_text().replace("X11 VCTAT VG VDDI", "X11 VR1 VG VDDI")
     assert bgr_ota.read_core(text, CASE).branch_w_um == pytest.approx(2.0)
+
+
+def test_ibias_branch_in_the_other_drain_order():
+    text = CASE.read_text().replace("X18 VDDI VG IBIAS VDDI", "X18 IBIAS VG VDDI VDDI")
+    assert bgr_ota.read_core(text, CASE).ibias_w_um == pytest.approx(2.0)
 
 
 # replacements in the case, and the words of the error
@@ -664,12 +670,12 @@ def test_gain_figure_tolerance(simulated, passed):
 
 def test_printed_series_keeps_order_and_repeats():
     output = "dc_gain_db = 8.51e+01\nugf_hz = 1e6\n  dc_gain_db = 84.0\ndc_gain_db_x = 1\n"
-    assert predict.printed_series(output, "dc_gain_db", "run") == [85.1, 84.0]
-    assert predict.printed_series(output, "pm_deg", "run") == []
+    assert ngspice.printed_series(output, "dc_gain_db", "run") == [85.1, 84.0]
+    assert ngspice.printed_series(output, "pm_deg", "run") == []
     with pytest.raises(SimulationError, match="dc_gain_db = nan"):
-        predict.printed_series("dc_gain_db = nan\n", "dc_gain_db", "run")
+        ngspice.printed_series("dc_gain_db = nan\n", "dc_gain_db", "run")
     with pytest.raises(SimulationError, match="not a number"):
-        predict.printed_series("dc_gain_db = 8.5.1\n", "dc_gain_db", "run")
+        ngspice.printed_series("dc_gain_db = 8.5.1\n", "dc_gain_db", "run")
 
 
 FIGURES = {"least_gain_db": 70.0, "floor_error_c": 0.018,

@@ -60,21 +60,11 @@ def check_table(table):
 
 # NETLISTS OF THE PARTS
 
-def ibias_share(load_text, source):
+def ibias_share(load):
     """Width of the bgr_core IBIAS branch over that of the VCTAT branch."""
-    subcircuit = parse_subcircuit(load_text, "bgr_core", source)
-    widths = {"IBIAS": 0.0, "VCTAT": 0.0}
-    for instance in subcircuit.instances:
-        if instance.model != PFET_MODEL or instance.nodes[1] != "VG":
-            continue
-        # an extracted device may name its drain and source either way round
-        for net in widths:
-            if net in (instance.nodes[0], instance.nodes[2]):
-                widths[net] += float(instance.parameters.get("w", 0.0))
-    if not widths["VCTAT"] or not widths["IBIAS"]:
-        raise WaltsError(f"{source}: no mirror finger on VG that feeds "
-                         f"{'VCTAT' if not widths['VCTAT'] else 'IBIAS'}")
-    return widths["IBIAS"] / widths["VCTAT"]
+    if not load.ibias_w_um:
+        raise WaltsError("the bgr_core netlist has no mirror finger on VG that feeds IBIAS")
+    return load.ibias_w_um / load.branch_w_um
 
 
 def read_ota_bias(text, source):
@@ -138,12 +128,8 @@ def weak_currents(table, corner, vdd, build_dir):
     deck += [".endc", ".end"]
     folder = build_dir / f"weak_{corner.name}_{vdd:g}"
     output = ngspice.run("\n".join(deck) + "\n", folder, "weak")
-    found = {count: [] for count in range(1, MAX_WEAK_DEVICES + 1)}
-    for line in output.splitlines():
-        match = ngspice.VALUE_LINE.match(line)
-        if match and match.group(1).startswith("weak") and match.group(1)[4:].isdigit():
-            found[int(match.group(1)[4:])].append(
-                ngspice.parse_number(match.group(2), f"{folder}: {match.group(1)}"))
+    found = {count: ngspice.printed_series(output, f"weak{count}", folder)
+             for count in range(1, MAX_WEAK_DEVICES + 1)}
     for count, values in found.items():
         if len(values) != len(TEMPS_C):
             raise WaltsError(f"{folder}: {len(values)} values of weak{count} for "
@@ -175,7 +161,7 @@ def weak_count(weak_a, copy_a, margin):
                       f"{copy_a * 1e9:.0f} nA does not beat it by {margin:g}", "release_margin")
 
 
-def size(table, core_table, load, load_text, load_source, ota_bias, corners, build_dir):
+def size(table, core_table, load, ota_bias, corners, build_dir):
     check_table(table)
     run_dir = build_dir / "size" / "bgr"
 
@@ -186,7 +172,7 @@ def size(table, core_table, load, load_text, load_source, ota_bias, corners, bui
     drop = table["header_drop_v"] * table["active_ua"] * 1e-6 / (fingers * finger)
 
     # least copy current of the core's IBIAS branch
-    share = ibias_share(load_text, load_source)
+    share = ibias_share(load)
     sweeps = bgr_core.corner_sweeps(core_table, load.res_l_um, run_dir / "corners",
                                     [("flat", corner) for corner in views.LOCKED])
     points = core_points(sweeps, load, core_table["pnp_ratio"])

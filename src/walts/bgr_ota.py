@@ -40,6 +40,7 @@ class CoreLoad:
     vg_fingers: tuple           # (W, L) of every mirror finger whose gate is VG
     branch_w_um: float          # width of one mirror branch, the one that feeds VCTAT
     wiring_f: float             # capacitance of VG to every other net
+    ibias_w_um: float = 0.0     # width of the branch that feeds IBIAS
 
 
 def read_core(text, source):
@@ -51,6 +52,7 @@ def read_core(text, source):
 
     fingers = []
     branch = 0.0
+    ibias = 0.0
     for instance in subcircuit.instances:
         if instance.model != PFET_MODEL or instance.nodes[1] != "VG":
             continue
@@ -63,6 +65,8 @@ def read_core(text, source):
         # an extracted device may name its drain and source either way round
         if "VCTAT" in (instance.nodes[0], instance.nodes[2]):
             branch += width
+        if "IBIAS" in (instance.nodes[0], instance.nodes[2]):
+            ibias += width
     if not branch:
         raise WaltsError(f"{source}: no mirror finger with its gate on VG and drain on VCTAT")
     if len({length for _, length in fingers}) != 1:
@@ -70,7 +74,7 @@ def read_core(text, source):
 
     wiring = sum(capacitor.value for capacitor in subcircuit.capacitors
                  if "VG" in capacitor.nodes and capacitor.nodes[0] != capacitor.nodes[1])
-    return CoreLoad(len(r1), r1[0], rp, tuple(fingers), branch, wiring)
+    return CoreLoad(len(r1), r1[0], rp, tuple(fingers), branch, wiring, ibias)
 
 
 # OPERATING POINTS

@@ -141,6 +141,13 @@ def check_gain_row(path, least_db):
                          f"the {least_db:.1f} dB that the sizing derives")
 
 
+def _read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise WaltsError(f"{path}: cannot read the {what}: {error.strerror}") from None
+
+
 def size_ota(arguments):
     root = Path(arguments.root)
     spec_path = Path(arguments.spec)
@@ -151,11 +158,7 @@ def size_ota(arguments):
     with _named(spec_path, "bgr_ota"):
         bgr_ota.check_table(table, core_table)
     load_path = Path(arguments.load)
-    try:
-        load_text = load_path.read_text()
-    except OSError as error:
-        raise WaltsError(f"{load_path}: cannot read the bgr_core netlist: {error.strerror}") from None
-    load = bgr_ota.read_core(load_text, load_path)
+    load = bgr_ota.read_core(_read_text(load_path, "bgr_core netlist"), load_path)
     corners = card.locked_corners(root)
     start = time.perf_counter()
     with _named(spec_path, "bgr_ota"):
@@ -183,13 +186,6 @@ def size_ota(arguments):
     return 0
 
 
-def _read_text(path, what):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise WaltsError(f"{path}: cannot read the {what}: {error.strerror}") from None
-
-
 def size_bgr(arguments):
     root = Path(arguments.root)
     spec_path = Path(arguments.spec)
@@ -201,13 +197,11 @@ def size_bgr(arguments):
     with _named(spec_path, "bgr"):
         bgr.check_table(table)
     load_path, ota_path = Path(arguments.load), Path(arguments.ota)
-    load_text = _read_text(load_path, "bgr_core netlist")
-    load = bgr_ota.read_core(load_text, load_path)
+    load = bgr_ota.read_core(_read_text(load_path, "bgr_core netlist"), load_path)
     ota_bias = bgr.read_ota_bias(_read_text(ota_path, "bgr_ota netlist"), ota_path)
     corners = card.locked_corners(root)
     with _named(spec_path, "bgr"):
-        design = bgr.size(table, core_table, load, load_text, load_path, ota_bias, corners,
-                          root / BUILD)
+        design = bgr.size(table, core_table, load, ota_bias, corners, root / BUILD)
 
     source = _source_name(spec_path, root)
     outputs = {

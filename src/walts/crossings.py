@@ -6,8 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from walts import WaltsError, ngspice, views
-from walts.netlist import read_subcircuit, restore_top
-from walts.predict import BGR_BENCH, bench_deck
+from walts.predict import BGR_BENCH, bench_deck, read_bench, read_netlist
 
 ROWS = Path("signoff/tempsens.toml")
 BENCHES = {"bgr": BGR_BENCH, "bgr_startup": Path("benches/bgr_startup.sp")}
@@ -200,20 +199,14 @@ def flat_names(bench_text):
 
 
 def read_inputs(root, netlist_path):
-    netlist_path = Path(netlist_path)
-    if not netlist_path.is_file():
-        raise WaltsError(f"{netlist_path}: netlist not found")
-    subcircuit = read_subcircuit(netlist_path, "bgr")
+    subcircuit, netlist_text = read_netlist(netlist_path, "bgr")
     flat = not any(instance.model in ("bgr_core", "bgr_ota") for instance in subcircuit.instances)
     texts = {}
     for bench, path in BENCHES.items():
-        try:
-            texts[bench] = (root / path).read_text()
-        except OSError as error:
-            raise WaltsError(f"{root / path}: cannot read the bench: {error.strerror}") from None
+        texts[bench] = read_bench(root, path)
         if flat:
             texts[bench] = flat_names(texts[bench])
-    return restore_top(netlist_path.read_text()), texts
+    return netlist_text, texts
 
 
 def run(root, netlist_path, build_dir, pool_size=None):

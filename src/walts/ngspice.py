@@ -85,6 +85,16 @@ def printed_values(output, names, source):
     return found
 
 
+def printed_series(output, name, source):
+    """Every value printed as 'name = value', in order."""
+    values = []
+    for line in output.splitlines():
+        match = VALUE_LINE.match(line)
+        if match and match.group(1) == name:
+            values.append(parse_number(match.group(2), f"{source}: {name}"))
+    return values
+
+
 def read_columns(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)

@@ -153,18 +153,34 @@ def check_sizes(subcircuit, resistors, pnp_ratio, source):
         raise WaltsError(f"{source}: Q2 has {units} PNP units, the table asks for {pnp_ratio}")
 
 
-def read_inputs(root, netlist_path):
-    """Netlist and bench texts, read before any sweep so that a missing file fails early."""
+def read_netlist(netlist_path, cell):
+    """The subcircuit of a netlisted cell and its text with the top subcircuit restored."""
     netlist_path = Path(netlist_path)
     if not netlist_path.is_file():
         raise WaltsError(f"{netlist_path}: netlist not found (run make netlist first)")
-    subcircuit = read_subcircuit(netlist_path, "bgr_core")
-    bench_path = root / BENCH
+    subcircuit = read_subcircuit(netlist_path, cell)
+    return subcircuit, restore_top(netlist_path.read_text())
+
+
+def read_bench(root, bench):
+    bench_path = root / bench
     try:
-        bench_text = bench_path.read_text()
+        return bench_path.read_text()
     except OSError as error:
         raise WaltsError(f"{bench_path}: cannot read the bench: {error.strerror}") from None
-    return subcircuit, restore_top(netlist_path.read_text()), bench_text
+
+
+def read_pair(root, netlist_path, cell, bench):
+    """The restored netlist of a cell and the text of its bench, both read before any run so
+    that a missing file fails early."""
+    _, text = read_netlist(netlist_path, cell)
+    return text, read_bench(root, bench)
+
+
+def read_inputs(root, netlist_path):
+    """Netlist and bench texts, read before any sweep so that a missing file fails early."""
+    subcircuit, text = read_netlist(netlist_path, "bgr_core")
+    return subcircuit, text, read_bench(root, BENCH)
 
 
 def simulated_figures(netlist_text, bench_text, temp_c, run_dir):
@@ -212,16 +228,6 @@ def run(table, root, netlist_path, build_dir, ota_path=None, bgr_path=None):
 
 # BGR_OTA DC GAIN
 
-def printed_series(output, name, source):
-    """Every value printed as 'name = value', in order."""
-    values = []
-    for line in output.splitlines():
-        match = ngspice.VALUE_LINE.match(line)
-        if match and match.group(1) == name:
-            values.append(ngspice.parse_number(match.group(2), f"{source}: {name}"))
-    return values
-
-
 def predicted_gains(root):
     """The typical-corner DC gains that walts size wrote for each input level."""
     path = root / FIGURES
@@ -238,21 +244,6 @@ def predicted_gains(root):
         raise WaltsError(f"{path}: garbled bgr_ota figures (run walts size --cell bgr_ota)") from None
 
 
-def read_pair(root, netlist_path, cell, bench):
-    """The netlist of a cell, with its top subcircuit restored, and the text of its bench,
-    both read before any run so that a missing file fails early."""
-    netlist_path = Path(netlist_path)
-    if not netlist_path.is_file():
-        raise WaltsError(f"{netlist_path}: netlist not found (run make netlist first)")
-    read_subcircuit(netlist_path, cell)
-    bench_path = root / bench
-    try:
-        bench_text = bench_path.read_text()
-    except OSError as error:
-        raise WaltsError(f"{bench_path}: cannot read the bench: {error.strerror}") from None
-    return restore_top(netlist_path.read_text()), bench_text
-
-
 def ota_figures(root, core_text, ota_path, build_dir):
     ota_text, bench_text = read_pair(root, ota_path, "bgr_ota", OTA_BENCH)
     predicted = predicted_gains(root)
@@ -261,7 +252,7 @@ def ota_figures(root, core_text, ota_path, build_dir):
     deck = bench_deck(bench_text, ["bgr_core.spice", "bgr_ota.spice"], TYPICAL_TEMP_C)
     output = ngspice.run(deck, run_dir, "bgr_ota", extra_files={
         "bgr_core.spice": core_text, "bgr_ota.spice": ota_text})
-    simulated = printed_series(output, "dc_gain_db", run_dir / "bgr_ota.out")
+    simulated = ngspice.printed_series(output, "dc_gain_db", run_dir / "bgr_ota.out")
     if len(simulated) != len(INPUT_LEVELS_V):
         raise WaltsError(f"{run_dir / 'bgr_ota.out'}: {len(simulated)} dc_gain_db values for "
                          f"{len(INPUT_LEVELS_V)} input levels")
