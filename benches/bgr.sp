@@ -35,6 +35,8 @@ vitb itb 0 0.6
 .control
 set num_threads=1
 set deck_temp = $temp
+* the nets of the nodeset, in the order of the solution vectors below
+set guess_names = ( vg vctat vr1 vptat vddi ibias x )
 * An operating point that falls back on a transient runs it for 60 us, three times the
 * start-up limit, so that it ends at the working point and not on the way there.
 optran 1 1 1 50n 60u 0
@@ -126,21 +128,13 @@ foreach step $order
     let guess = first
     let last_temp = first_temp
   end
-  let guess_vg = guess[0]
-  let guess_vctat = guess[1]
-  let guess_vr1 = guess[2]
-  let guess_vptat = guess[3]
-  let guess_vddi = guess[4]
-  let guess_ibias = guess[5]
-  let guess_x = guess[6]
+  let position = 0
+  foreach name $guess_names
+    let value = guess[position]
+    alterparam guess_$name = $&value
+    let position = position + 1
+  end
   let temp_now = walk_temps[$step]
-  alterparam guess_vg = $&guess_vg
-  alterparam guess_vctat = $&guess_vctat
-  alterparam guess_vr1 = $&guess_vr1
-  alterparam guess_vptat = $&guess_vptat
-  alterparam guess_vddi = $&guess_vddi
-  alterparam guess_ibias = $&guess_ibias
-  alterparam guess_x = $&guess_x
   set temp_text = $&temp_now
   reset
   option gmin=1e-12
@@ -156,20 +150,20 @@ foreach step $order
     option gmin=1e-12
     set temp = $mid_text
     op
-    let guess_vg = v(vg)
-    let guess_vctat = v(vctat)
-    let guess_vr1 = v(vr1)
-    let guess_vptat = v(vptat)
-    let guess_vddi = v(vddi)
-    let guess_ibias = v(xdut.ibias)
-    let guess_x = v(xdut.xota.x)
-    alterparam guess_vg = $&guess_vg
-    alterparam guess_vctat = $&guess_vctat
-    alterparam guess_vr1 = $&guess_vr1
-    alterparam guess_vptat = $&guess_vptat
-    alterparam guess_vddi = $&guess_vddi
-    alterparam guess_ibias = $&guess_ibias
-    alterparam guess_x = $&guess_x
+    let guess = vector(7)
+    let guess[0] = v(vg)
+    let guess[1] = v(vctat)
+    let guess[2] = v(vr1)
+    let guess[3] = v(vptat)
+    let guess[4] = v(vddi)
+    let guess[5] = v(xdut.ibias)
+    let guess[6] = v(xdut.xota.x)
+    let position = 0
+    foreach name $guess_names
+      let value = guess[position]
+      alterparam guess_$name = $&value
+      let position = position + 1
+    end
     reset
     option gmin=1e-12
     set temp = $retry_text
@@ -211,13 +205,9 @@ print law_err2pt_c vptat_max_v
 * POWER-DOWN
 * The leakage point needs gmin of 1e-15, and nodesets at its own level of 0 V. Those of the
 * working point sent the card view's gmin stepping through a resistor model overflow.
-alterparam guess_vg = 0
-alterparam guess_vctat = 0
-alterparam guess_vr1 = 0
-alterparam guess_vptat = 0
-alterparam guess_vddi = 0
-alterparam guess_ibias = 0
-alterparam guess_x = 0
+foreach name $guess_names
+  alterparam guess_$name = 0
+end
 reset
 option gmin=1e-15
 alter vpwrup dc = 0
