@@ -421,39 +421,26 @@ set channel_top [expr {$y - $route_width - $route_space + $route_width / 2.0}]
 # the top row the reverse; between them lie the two gate lines and one
 # metal3 track per branch. Drains: right in the bottom row, left in the top
 # row, so that the metal2 stubs of the two rows never share a column.
-set mos_defaults [sky130::${mos_model}_defaults]
-set mos_parameters(1) [dict merge $mos_defaults [list w $bgr_core(mirror_w) \
-    l $bgr_core(mirror_l) nf 1 guard 0 topc 1 botc 0]]
-set mos_parameters(0) [dict merge $mos_defaults [list w $bgr_core(mirror_w) \
-    l $bgr_core(mirror_l) nf 1 guard 0 topc 0 botc 1]]
-set pullup_parameters [dict merge $mos_defaults [list w $bgr_core(pullup_w) \
-    l $bgr_core(pullup_l) nf 1 guard 0 topc 1 botc 0]]
+set mos_parameters(1) [mos_parameters $mos_model $bgr_core(mirror_w) $bgr_core(mirror_l) top]
+set mos_parameters(0) [mos_parameters $mos_model $bgr_core(mirror_w) $bgr_core(mirror_l) bottom]
+set pullup_parameters [mos_parameters $mos_model $bgr_core(pullup_w) $bgr_core(pullup_l) top]
 
-# diffusion, left and right contacts and gate contact, relative to the
-# lower left corner of the device
-proc mos_geometry {cell dx dy gate_side} {
-    set diffusion [layer_bbox $cell pdiff]
-    lassign $diffusion x1 y1 x2 y2
-    if {$x1 >= $x2} {
-        error "the kit's $cell holds no pdiff"
+# diffusion, left and right contacts and gate contact of a pfet, relative to
+# the lower left corner of the device
+proc pfet_shape {model parameters gate_side} {
+    lassign [measure $model $parameters] cell dx dy width height
+    set geometry [mos_geometry $cell $dx $dy $gate_side]
+    if {[lindex $geometry 0] ne "pdiff"} {
+        error "$model draws [lindex $geometry 0], but the mirror and the pull-up need pdiff"
     }
-    set xc [mid $x1 $x2]
-    set left [layer_bbox $cell pdiffc [list $x1 $y1 $xc $y2]]
-    set right [layer_bbox $cell pdiffc [list $xc $y1 $x2 $y2]]
-    if {$gate_side eq "top"} {
-        set gate [layer_bbox $cell metal1 [list $x1 $y2 $x2 [expr {$y2 + 2.0}]]]
-    } else {
-        set gate [layer_bbox $cell metal1 [list $x1 [expr {$y1 - 2.0}] $x2 $y1]]
-    }
-    return [lmap part [list $diffusion $left $right $gate] {shift $part $dx $dy}]
+    return [list $width $height [lrange $geometry 1 end]]
 }
 
 foreach row {0 1} {
-    lassign [measure $mos_model $mos_parameters($row)] cell dx dy mos_width($row) mos_height($row)
-    set mos_shape($row) [mos_geometry $cell $dx $dy [expr {$row ? "top" : "bottom"}]]
+    lassign [pfet_shape $mos_model $mos_parameters($row) [expr {$row ? "top" : "bottom"}]] \
+        mos_width($row) mos_height($row) mos_shape($row)
 }
-lassign [measure $mos_model $pullup_parameters] cell dx dy pullup_width pullup_height
-set pullup_shape [mos_geometry $cell $dx $dy top]
+lassign [pfet_shape $mos_model $pullup_parameters top] pullup_width pullup_height pullup_shape
 if {abs($mos_width(0) - $mos_width(1)) > 1e-6} {
     error "the devices of the two mirror rows are $mos_width(0) and $mos_width(1) um wide,\
         so their slots would not align"
