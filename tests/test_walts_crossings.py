@@ -5,6 +5,7 @@ import pytest
 
 from walts import WaltsError, crossings, views
 from walts.cli import main
+from walts.files import markdown_table
 
 from helpers import stand_in
 
@@ -139,6 +140,12 @@ def test_missing_and_garbled_values_fail():
         assert result.verdict == "FAIL"
         table, failed = crossings.report([result])
         assert f"FAIL: bgr: x: {words}" in table and failed == ["ss_1v7 at -40 C (card)"]
+
+
+
+def test_report_table_keeps_one_column_per_cell():
+    assert markdown_table(("case", "verdict"), [("ss_1v7", "MISS: a | b")]) == [
+        "| case | verdict |", "|---|---|", "| ss_1v7 | MISS: a / b |"]
 
 
 # STAND-IN RUN

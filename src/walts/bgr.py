@@ -6,6 +6,7 @@ from walts import WaltsError, bgr_core, ngspice, views
 from walts.bgr_core import SizingError
 from walts.bgr_ota import core_points
 from walts.devices import NFET_MODEL, PFET_MODEL
+from walts.files import markdown_table
 from walts.netlist import parse_subcircuit
 
 TEMPS_C = (-40.0, 27.0, 125.0)
@@ -225,15 +226,16 @@ def summary(design, table, source, load_source):
                           f"L = {sizes.copy_l_um:g} um"),
         ("Start-up pull on VG", f"W = {sizes.pull_w_um:g} um, L = {sizes.pull_l_um:g} um"),
     ]
-    lines = [f"# bgr sizes from {source} and {load_source}", "", "| Part | Size |", "|---|---|"]
-    lines += [f"| {part} | {text} |" for part, text in rows]
-    lines += ["", "## Start-up release", "",
-              "| Devices in series | Highest pull-up current | Where |", "|---|---|---|"]
+    lines = [f"# bgr sizes from {source} and {load_source}", ""]
+    lines += markdown_table(("Part", "Size"), rows)
+    release = []
     for count in sorted(design.weak_a):
         corner, temp = design.weak_where[count]
         mark = " (chosen)" if count == sizes.weak_count else ""
-        lines.append(f"| {count}{mark} | {design.weak_a[count] * 1e9:.0f} nA | "
-                     f"{corner}, {temp:g} C |")
+        release.append((f"{count}{mark}", f"{design.weak_a[count] * 1e9:.0f} nA",
+                        f"{corner}, {temp:g} C"))
+    lines += ["", "## Start-up release", ""]
+    lines += markdown_table(("Devices in series", "Highest pull-up current", "Where"), release)
     corner, temp = design.copy_where
     lines += ["", f"Least copy current: {design.copy_a * 1e9:.0f} nA ({corner}, {temp:g} C), "
               f"{design.release_margin:.2f} times the chosen pull-up "

@@ -7,6 +7,7 @@ import numpy
 from walts import WaltsError, bgr_core, gmid, law, ngspice, views
 from walts.bgr_core import SizingError, thermal_voltage
 from walts.devices import KIT_PREFIX, PFET_MODEL
+from walts.files import markdown_table
 from walts.netlist import parse_subcircuit
 
 TEMPS_C = (-40.0, 27.0, 125.0)
@@ -685,26 +686,27 @@ def summary(design, table, source, load_source):
         ("Miller capacitor", f"{sizes.cc_units} x cap_mim_m3_1 {sizes.cc_side_um:g} x "
                              f"{sizes.cc_side_um:g} um, {sizes.cc_f * 1e12:.3f} pF"),
     ]
-    lines = [f"# bgr_ota sizes from {source}, load from {load_source}", "",
-             "| Part | Size |", "|---|---|"]
-    lines += [f"| {part} | {size} |" for part, size in rows]
+    lines = [f"# bgr_ota sizes from {source}, load from {load_source}", ""]
+    lines += markdown_table(("Part", "Size"), rows)
 
-    lines += ["", "## Headroom (least spare of each check)", "",
-              "| Check | Where | Available | Needed |", "|---|---|---|---|"]
+    headroom = []
     for name in ("tail", "pair", "output low", "output high"):
         check = worst_check(design.checks, name)
-        lines.append(f"| {name} | {check.where} | {check.available_v:.3f} V | "
-                     f"{check.needed_v:.3f} V |")
+        headroom.append((name, check.where, f"{check.available_v:.3f} V",
+                         f"{check.needed_v:.3f} V"))
+    lines += ["", "## Headroom (least spare of each check)", ""]
+    lines += markdown_table(("Check", "Where", "Available", "Needed"), headroom)
 
-    lines += ["", "## Predicted open loop with the VG load", "",
-              "| Figure | Least | Where |", "|---|---|---|"]
+    loop = []
     for label, attribute, unit, scale in (("DC gain", "gain_db", "dB", 1),
                                           ("Unity-gain frequency", "ugf_hz", "kHz", 1e-3),
                                           ("Phase margin", "phase_margin_deg", "deg", 1)):
         stage, response = min(design.responses, key=lambda pair: getattr(pair[1], attribute))
-        lines.append(f"| {label} | {getattr(response, attribute) * scale:.1f} {unit} | "
+        loop.append((label, f"{getattr(response, attribute) * scale:.1f} {unit}",
                      f"{stage.point.corner}, {stage.point.temp_c:g} C, input "
-                     f"{stage.input_v:g} V |")
+                     f"{stage.input_v:g} V"))
+    lines += ["", "## Predicted open loop with the VG load", ""]
+    lines += markdown_table(("Figure", "Least", "Where"), loop)
     loads = [point.load_f for point in design.points]
     lines += ["", f"VG load {min(loads) * 1e12:.2f} to {max(loads) * 1e12:.2f} pF over the "
                   f"corners. Least DC gain from the {table['gain_budget_c']:g} C finite-gain "

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from walts import WaltsError, bgr, bgr_core, bgr_ota, card, crossings, predict, views
 from walts.bgr_core import SizingError
-from walts.files import write_all
+from walts.files import markdown_table, write_all
 from walts.layout import bgr_core_sizes_tcl, bgr_ota_sizes_tcl, bgr_sizes_tcl
 from walts.schematic import (bgr_core_schematic, bgr_core_symbol, bgr_ota_schematic,
                              bgr_ota_symbol, bgr_schematic, bgr_symbol)
@@ -63,27 +63,28 @@ def summary(table, sizes, source):
                    f"at V_ov = {table['mirror_vov_v']:g} V)"),
         ("Pull-up", f"W = {sizes.pullup_w_um:g} um, L = {sizes.pullup_l_um:g} um"),
     ]
-    lines = [f"# bgr_core sizes from {source}", "", "| Part | Size |", "|---|---|"]
-    lines += [f"| {part} | {size} |" for part, size in rows]
+    lines = [f"# bgr_core sizes from {source}", ""]
+    lines += markdown_table(("Part", "Size"), rows)
 
-    lines += ["", "## Ideal-law two-point error (25 and 85 C line)", "",
-              "| Corner | flat | card |", "|---|---|---|"]
     corners = []
     for _, corner in mix.errors:
         if corner not in corners:
             corners.append(corner)
+    law = []
     for corner in corners:
-        cells = []
+        cells = [corner]
         for view in ("flat", "card"):
             error = mix.errors.get((view, corner))
             cells.append(f"{error.error_c:.2f} C at {error.temp_c:g} C" if error else "")
-        lines.append(f"| {corner} | {cells[0]} | {cells[1]} |")
+        law.append(cells)
     for case in sorted({case for _, case in mix.ratio_errors}):
-        cells = []
+        cells = [f"tt, {mix.material} sheet {case}"]
         for view in ("flat", "card"):
             error = mix.ratio_errors[(view, case)]
             cells.append(f"{error.error_c:.2f} C at {error.temp_c:g} C")
-        lines.append(f"| tt, {mix.material} sheet {case} | {cells[0]} | {cells[1]} |")
+        law.append(cells)
+    lines += ["", "## Ideal-law two-point error (25 and 85 C line)", ""]
+    lines += markdown_table(("Corner", "flat", "card"), law)
     (view, corner), worst = mix.worst
     (ratio_view, case), ratio_worst = mix.ratio_worst
     lines += ["",

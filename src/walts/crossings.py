@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from walts import WaltsError, ngspice, views
+from walts.files import markdown_table
 from walts.predict import BGR_BENCH, bench_deck, read_bench, read_netlist
 
 ROWS = Path("signoff/tempsens.toml")
@@ -245,7 +246,7 @@ def _cell(result, bench, figure, style):
 def report(results):
     """Markdown table, one row per case and view, and the names of the rows that did not pass."""
     header = ["case", "view", "vdd", "temp"] + [figure for _, figure, _ in COLUMNS] + ["verdict"]
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    rows = []
     failed = []
     for result in results:
         case = result.case
@@ -253,8 +254,7 @@ def report(results):
         cells += [_cell(result, *column) for column in COLUMNS]
         reasons = result.failures + result.misses
         verdict = result.verdict if not reasons else f"{result.verdict}: {'; '.join(reasons)}"
-        cells.append(verdict.replace("|", "/"))
-        lines.append("| " + " | ".join(cells) + " |")
+        rows.append(cells + [verdict])
         if result.verdict != "pass":
             failed.append(f"{case.name} at {case.temp_c:g} C ({result.view})")
-    return "\n".join(lines), failed
+    return "\n".join(markdown_table(header, rows)), failed

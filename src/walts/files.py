@@ -28,3 +28,10 @@ def write_all(outputs):
             if os.path.exists(temporary):
                 os.unlink(temporary)
     return [path for _, path in staged]
+
+
+def markdown_table(header, rows):
+    """Lines of a Markdown table, with any | inside a cell written as /."""
+    def line(cells):
+        return "| " + " | ".join(str(cell).replace("|", "/") for cell in cells) + " |"
+    return [line(header), "|" + "---|" * len(header)] + [line(row) for row in rows]
