@@ -142,7 +142,6 @@ def test_missing_and_garbled_values_fail():
         assert f"FAIL: bgr: x: {words}" in table and failed == ["ss_1v7 at -40 C (card)"]
 
 
-
 def test_report_table_keeps_one_column_per_cell():
     assert markdown_table(("case", "verdict"), [("ss_1v7", "MISS: a | b")]) == [
         "| case | verdict |", "|---|---|", "| ss_1v7 | MISS: a / b |"]
