@@ -41,8 +41,9 @@ size-bgr: $(VENV)/installed build/extracted/bgr_core.spice size-ota build/xschem
 	$(WALTS) size spec/tempsens.toml --cell bgr --load build/extracted/bgr_core.spice \
 		--ota build/xschem/bgr_ota.spice
 
-build/extracted/bgr_core.spice: build/layout/bgr_core.gds build/xschem/bgr_core.spice
-	signoff extract signoff/tempsens.toml bgr_core
+# The extracted netlist of a cell, from the sign-off's own extraction.
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice
+	signoff extract signoff/tempsens.toml $*
 	@test -s $@
 
 # SCHEMATICS
