@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from walts import WaltsError
@@ -54,7 +55,9 @@ def run(deck, run_dir, name, extra_files=None):
         (run_dir / file_name).write_text(text)
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(deck)
-    print(f"ngspice   {name} in {run_dir}", flush=True)
+    # One write a line, so that the lines of runs in parallel threads do not run together.
+    sys.stdout.write(f"ngspice   {name} in {run_dir}\n")
+    sys.stdout.flush()
 
     result = subprocess.run([executable, "-b", deck_path.name], cwd=run_dir,
                             capture_output=True, text=True)

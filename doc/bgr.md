@@ -98,7 +98,7 @@ The fault `no_startup` (`tests/faults/no_startup.patch`) removes the start-up de
 
 ## Crossings
 
-The sign-off runs the two benches at the locked corners in the flat view only. We ran them once more on the extracted `bgr` at the crossings that the specification's ranges allow, in the flat and in the card view, with `make crossings WORKERS=4` (`walts crossings`).
+The sign-off runs the two benches at the locked corners in the flat view only. `make crossings` (`walts crossings`) runs them once more on the extracted `bgr` at the crossings that the specification's ranges allow, in the flat and in the card view. It is not part of `make test`.
 
 | Case | Transistors | Passives (R and C) | Supply | Temperatures |
 |---|---|---|---|---|
@@ -110,7 +110,7 @@ The sign-off runs the two benches at the locked corners in the flat view only. W
 | ss_rchigh_1v7 | ss | high | 1.7 V | -40 and 125 C |
 | ff_rclow_1v9 | ff | low | 1.9 V | -40 and 125 C |
 
-The locked table holds neither sf and fs nor the last two pairings. Each case runs both benches at its own temperature and supply, and the law sweep of `bgr.sp` sets its own temperatures. Every figure is judged against the `bgr_` rows of `signoff/tempsens.toml`, and a run that ngspice fails, or that prints no value for a figure, fails its row. The table is from `make crossings WORKERS=8` on the extracted `bgr` of commit 733987b (build/extracted/bgr.spice from `signoff extract`), with the crossings code of this change; its 48 ngspice runs took 821 s of CPU time.
+The locked table holds neither sf and fs nor the last two pairings. Each case runs both benches at its own temperature and supply, and the law sweep of `bgr.sp` sets its own temperatures. Every figure is judged against the `bgr_` rows of `signoff/tempsens.toml`, and a run that ngspice fails, or that prints no value for a figure, fails its row. The table is from `make crossings WORKERS=8` on a clean clone of commit b5d76ab after its `.ci/run`, on the extracted `bgr` that `signoff extract` wrote to build/extracted/bgr.spice; its 48 ngspice runs took 799 s of CPU time. A first run on the working tree of commit 733987b printed the same table in 821 s.
 
 | case | view | vdd | temp | iptat_ua | vctat_v | vptat_v | vr1_vctat_mv | phase_margin_deg | loop_ugf_hz | startup_us | wake_us | ipd_na | law_err2pt_c | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -140,6 +140,6 @@ The locked table holds neither sf and fs nor the last two pairings. Each case ru
 | ff_rclow_1v9 | card | 1.9 | 125 | 3.257 | 0.5199 | 0.7242 | 0.028 | 63.2 | 2.74e+05 | 8.47 | 8.16 | 0.355 | 2.02 | MISS: bgr_law (stretch) 2.0212 C > 2 |
 
 - No binding row is missed and the loop starts everywhere. The worst phase margin is 59.6 degrees (ff_rclow_1v9, card, -40 C), and the longest start 17.88 us after the supply ramp and 17.55 us on wake (ss_rchigh_1v7, card, 125 C), 2.1 us inside the row. Start-up grows with temperature and with high passives, where I_PTAT is lowest for the pull-up that the start-up must beat.
-- The law in the card view at ff_rclow_1v9 reads 2.02 C, just past the 2.0 C of the stretch row `bgr_law`, where the flat view of the same case reads 1.41 C. This crossing is in neither the locked table nor the card check's cases, and we list it as a miss.
+- The law in the card view at ff_rclow_1v9 reads 2.02 C, just past the 2.0 C of the stretch row `bgr_law`, where the flat view of the same case reads 1.41 C. This crossing is in neither the locked table nor the card check's cases, and it stays listed here as a miss.
 - V_PTAT reaches 0.916 V (ff_rchigh_1v9, card, 125 C) against 0.95 V. At -40 C it falls to 0.344 V in the card view at low passives, below the 0.45 V bottom of the comparator's reference range that the `cmp` issue names, so the comparator headroom check must take it.
 - A first run of this study on the benches of commit 93f44e0 fell back on transient operating points and false roots in the card view, and one run (sf_1v7, flat, -40 C) failed on a singular-matrix warning that names two nodes, which WALTS's ngspice rule now lets pass as it does the one-node form. The law walk and the nodesets above came from those runs.
