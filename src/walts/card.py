@@ -38,7 +38,7 @@ class Result:
 
 
 def locked_corners(root):
-    """Corners of the locked table as (name, Corner, vdd)."""
+    """Corners of the locked table as (Corner, vdd) pairs."""
     path = root / LIMITS
     try:
         table = tomllib.loads(path.read_text())

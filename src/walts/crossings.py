@@ -140,7 +140,8 @@ def figures(rows):
 
 
 def judge(result, rows):
-    """Misses of the rows by the values read. A figure that no run gave is a failure."""
+    """Misses of the rows by the values read. A figure that no run gave is skipped here: its
+    run or read_values has already written it down as a failure."""
     for row in rows:
         value = result.values.get((row.bench, row.figure))
         if value is None:
