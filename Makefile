@@ -13,8 +13,8 @@ XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q 
 WALTS := PYTHONPATH=src $(PYTHON) -m walts
 CELLS := bgr_core bgr_ota bgr
 
-.PHONY: all venv size size-core size-ota size-bgr check-size netlist layout guard-ring predict card \
-	crossings signoff test pytest clean
+.PHONY: all venv size $(CELLS:%=size-%) check-size netlist layout guard-ring predict card \
+	crossings benchmark signoff test pytest clean
 
 all: size netlist layout signoff
 
@@ -28,31 +28,24 @@ $(VENV)/installed: pyproject.toml
 	@touch $@
 
 # SIZING
-# The OTA is sized for the extracted bgr_core, whose mirror gate is its load, and the
-# start-up of bgr for the currents of both.
-size: size-core size-ota size-bgr
+# CELLS is the sizing order of walts.cells. Each size target also names the netlists of the
+# cells that its sizing reads (NEEDS in the cell's module): the OTA is sized for the extracted
+# bgr_core, whose mirror gate is its load, and the start-up of bgr for the currents of both.
+size: $(CELLS:%=size-%)
 
-SIZE_CORE := $(WALTS) size spec/tempsens.toml --cell bgr_core
-SIZE_OTA := $(WALTS) size spec/tempsens.toml --cell bgr_ota --load build/extracted/bgr_core.spice
-SIZE_BGR := $(WALTS) size spec/tempsens.toml --cell bgr --load build/extracted/bgr_core.spice \
-	--ota build/xschem/bgr_ota.spice
+SIZE := $(WALTS) size spec/tempsens.toml --cell
 
-size-core: $(VENV)/installed
-	$(SIZE_CORE)
+$(CELLS:%=size-%): size-%: $(VENV)/installed
+	$(SIZE) $*
 
-size-ota: $(VENV)/installed build/extracted/bgr_core.spice
-	$(SIZE_OTA)
-
-size-bgr: $(VENV)/installed build/extracted/bgr_core.spice size-ota build/xschem/bgr_ota.spice
-	$(SIZE_BGR)
+size-bgr_ota: size-bgr_core build/extracted/bgr_core.spice
+size-bgr: size-bgr_core build/extracted/bgr_core.spice size-bgr_ota build/xschem/bgr_ota.spice
 
 # The committed schematics, symbols and sizes files must be what sizing the committed table
 # writes. Every cell is checked before the target fails, and nothing is written.
 check-size: $(VENV)/installed build/extracted/bgr_core.spice build/xschem/bgr_ota.spice
 	@status=0; \
-	$(SIZE_CORE) --check || status=1; \
-	$(SIZE_OTA) --check || status=1; \
-	$(SIZE_BGR) --check || status=1; \
+	for cell in $(CELLS); do $(SIZE) $$cell --check || status=1; done; \
 	exit $$status
 
 # The extracted netlist of a cell, from the sign-off's own extraction.
@@ -87,7 +80,7 @@ guard-ring: build/layout/bgr_core.gds
 # PREDICTION CHECK
 # The bgr start-up is not sized again here: the check needs only its committed schematic, and
 # a core sized for a wrong current (the ln8_as_8 fault) can leave no start-up that releases.
-predict: size-core size-ota netlist
+predict: size-bgr_core size-bgr_ota netlist
 	$(WALTS) predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice \
 		--ota-netlist build/xschem/bgr_ota.spice --bgr-netlist build/xschem/bgr.spice
 
@@ -103,6 +96,18 @@ card: netlist
 # ngspice runs at once.
 crossings: $(VENV)/installed build/extracted/bgr.spice
 	$(WALTS) crossings --netlist build/extracted/bgr.spice $(if $(WORKERS),--workers $(WORKERS))
+
+# BENCHMARK
+# make size with no recorded ngspice run and no gm/ID table (cold), then again on the same
+# table (repeated). The layouts and the bgr_core extraction are built first, so both times
+# are the sizing alone. The output of each make size goes to build/walts/benchmark_*.log.
+benchmark: $(VENV)/installed build/extracted/bgr_core.spice build/xschem/bgr_ota.spice
+	rm -rf build/walts/size build/walts/gmid
+	@echo "make size on $$(nproc) CPUs, load average $$(cut -d' ' -f1-3 /proc/loadavg)"
+	@time -f 'cold make size: %e s elapsed, %U s user, %S s system' \
+		$(MAKE) --no-print-directory size > build/walts/benchmark_cold.log
+	@time -f 'repeated make size: %e s elapsed, %U s user, %S s system' \
+		$(MAKE) --no-print-directory size > build/walts/benchmark_repeated.log
 
 # SIGN-OFF
 signoff: netlist layout

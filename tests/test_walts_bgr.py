@@ -5,12 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from walts import WaltsError, bgr, bgr_ota, ngspice, views
-from walts.bgr_core import SizingError
+from walts import WaltsError, bgr, ngspice, views
 from walts.cli import main
-from walts.layout import bgr_sizes_tcl
-from walts.schematic import BGR_PORTS, bgr_schematic, bgr_symbol
-from walts.spec import BGR_KEYS, SpecError, load_table
+from walts.core_load import CoreLoad
+from walts.spec import BGR_KEYS, SizingError, SpecError, load_table
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "tempsens.toml"
@@ -137,7 +135,7 @@ def test_ota_without_a_bias_diode_is_refused():
 
 
 def core_load(ibias_w_um):
-    return bgr_ota.CoreLoad(4, 2.13, (), ((2.0, 12.0),) * 6, 4.0, 0.0, ibias_w_um)
+    return CoreLoad(4, 2.13, (), ((2.0, 12.0),) * 6, 4.0, 0.0, ibias_w_um)
 
 
 def test_ibias_share_of_the_core_load():
@@ -150,14 +148,16 @@ def test_core_without_an_ibias_branch_is_refused():
 
 
 def test_size_bgr_needs_both_netlists(tmp_path, capsys):
-    code = main(["--root", str(ROOT), "size", str(SPEC), "--cell", "bgr", "--load",
-                 str(tmp_path / "bgr_core.spice")])
+    core = ROOT / "tests" / "cases" / "bgr_core_extracted_case.spice"
+    code = main(["--root", str(tmp_path), "size", str(SPEC), "--cell", "bgr", "--netlist",
+                 f"bgr_core={core}"])
     assert code == 2
-    assert "needs --load" in capsys.readouterr().err
-    code = main(["--root", str(ROOT), "size", str(SPEC), "--cell", "bgr", "--load",
-                 str(tmp_path / "bgr_core.spice"), "--ota", str(tmp_path / "bgr_ota.spice")])
+    assert (f"{tmp_path / 'build' / 'xschem' / 'bgr_ota.spice'}: cannot read the netlisted "
+            "bgr_ota netlist, which walts size --cell bgr needs") in capsys.readouterr().err
+    code = main(["--root", str(tmp_path), "size", str(SPEC), "--cell", "bgr", "--netlist",
+                 f"bgr_ota={tmp_path / 'bgr_ota.spice'}"])
     assert code == 2
-    assert "cannot read the bgr_core netlist" in capsys.readouterr().err
+    assert "cannot read the extracted bgr_core netlist" in capsys.readouterr().err
 
 
 # TABLE
@@ -199,7 +199,7 @@ def labels(text):
 
 
 def test_schematic_nets_of_the_new_devices():
-    found = labels(bgr_schematic(sizes(weak_count=3, header_fingers=2), "spec/tempsens.toml"))
+    found = labels(bgr.schematic(sizes(weak_count=3, header_fingers=2), "spec/tempsens.toml"))
     assert found["MW_1"] == ["SW_1", "VSS", "VDDI", "VDDI"]
     assert found["MW_2"] == ["SW_2", "VSS", "SW_1", "VDDI"]
     assert found["MW_3"] == ["SUB", "VSS", "SW_2", "VDDI"]
@@ -212,18 +212,18 @@ def test_schematic_nets_of_the_new_devices():
 
 
 def test_one_weak_device_joins_the_supply_to_the_start_up_gate():
-    found = labels(bgr_schematic(sizes(weak_count=1), "spec/tempsens.toml"))
+    found = labels(bgr.schematic(sizes(weak_count=1), "spec/tempsens.toml"))
     assert found["MW_1"] == ["SUB", "VSS", "VDDI", "VDDI"] and "MW_2" not in found
 
 
 def test_symbol_has_every_port_once():
-    text = bgr_symbol("spec/tempsens.toml")
+    text = bgr.symbol("spec/tempsens.toml")
     pins = re.findall(r"^B 5 .*\{name=(\w+) dir=", text, re.MULTILINE)
-    assert pins == [name for name, _ in BGR_PORTS]
+    assert pins == [name for name, _ in bgr.PORTS]
 
 
 def test_sizes_file_for_the_generator():
-    text = bgr_sizes_tcl(sizes(), "spec/tempsens.toml")
+    text = bgr.sizes_tcl(sizes(), "spec/tempsens.toml")
     assert "set bgr(weak_count) 3\n" in text and "set bgr(header_fingers) 8\n" in text
     assert "set bgr(pull_l) 10\n" in text and "set bgr(copy_w) 4.75\n" in text
 

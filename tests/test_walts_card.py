@@ -154,15 +154,7 @@ def test_report_judges_the_closed_loop_apart(core_c, bgr_c, failed):
     assert found == failed
 
 
-# CORNERS AND CASES
-
-def test_locked_corners_of_the_committed_limits():
-    corners = card.locked_corners(ROOT)
-    assert len(corners) == 9
-    assert corners[0] == (views.Corner("tt_1v8", "tt"), 1.8)
-    assert (views.Corner("ss_rclow_1v7", "ss", "low"), 1.7) in corners
-    assert (views.Corner("ff_rchigh_1v9", "ff", "high"), 1.9) in corners
-
+# CASES
 
 def test_cases_add_the_resistor_corners_and_the_ratio_case():
     found = card.cases(ROOT)
@@ -183,39 +175,6 @@ def test_every_card_job_has_a_folder_of_its_own(tmp_path):
     jobs = [(case, view, cell) for cell in ("bgr_core", "bgr") for case in card.cases(ROOT)
             for view in views.VIEWS]
     assert len({card.run_folder(tmp_path, *job) for job in jobs}) == len(jobs) == 60
-
-
-def limits_root(tmp_path, text):
-    (tmp_path / "signoff").mkdir(exist_ok=True)
-    (tmp_path / card.LIMITS).write_text(text)
-    return tmp_path
-
-
-CORNER = '[[corner]]\nname = "tt_1v8"\nprocess = "tt"\nvdd = 1.8\n'
-
-
-@pytest.mark.parametrize("text, words", [
-    ('kind = "analog"\n', "no \\[\\[corner\\]\\] entries"),
-    ('[[corner]\nname = "tt"\n', "cannot read the corners"),
-    (CORNER.replace("vdd = 1.8\n", ""), "a corner has no vdd"),
-    (CORNER.replace('process = "tt"\n', ""), "a corner has no process"),
-    (CORNER + 'res = "low"\ncap = "high"\n', "res and cap differ"),
-])
-def test_locked_corners_refuse_a_bad_limits_file(tmp_path, text, words):
-    card.locked_corners(limits_root(tmp_path, CORNER))
-    with pytest.raises(WaltsError, match=words):
-        card.locked_corners(limits_root(tmp_path, text))
-
-
-def test_locked_corners_need_the_limits_file(tmp_path):
-    with pytest.raises(WaltsError, match="cannot read the corners"):
-        card.locked_corners(tmp_path)
-
-
-@pytest.mark.parametrize("vdd", ['"high"', "true"])
-def test_locked_corners_refuse_a_garbled_vdd(tmp_path, vdd):
-    with pytest.raises(WaltsError, match="vdd"):
-        card.locked_corners(limits_root(tmp_path, CORNER.replace("vdd = 1.8", f"vdd = {vdd}")))
 
 
 # COMMAND

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
 
 from walts import gmid, ngspice, views
 from walts.gmid import TableError
@@ -203,6 +205,56 @@ def test_vgs_at_below_the_table_fails(small):
 def test_vgs_at_the_bottom_of_the_table(small):
     bottom = small.lookup("pfet_01v8", "ss", -40, "id_w", 2.5, 0.0, 0.13)
     assert small.vgs_at("pfet_01v8", "ss", -40, 2.5, bottom, 0.13) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("density", [1e-12, 4e-9, 3e-7, 2e-5])
+def test_vgs_at_against_a_root_finder(swept, density):
+    # a second solution on the swept tables, between grid points of L and V_SB: brentq on
+    # the interpolated id_w, to 1e-12 V
+    def excess(vgs):
+        return math.log(swept.lookup("nfet_01v8_lvt", "tt", 27, "id_w", 1.5, vgs, 0.15) / density)
+
+    expected = brentq(excess, 0.0, 1.8, xtol=1e-12)
+    assert swept.vgs_at("nfet_01v8_lvt", "tt", 27, 1.5, density, 0.15) == \
+        pytest.approx(expected, abs=1e-9)
+
+
+# INTERPOLATION GRID
+
+def random_grid(seed, shape):
+    generator = np.random.default_rng(seed)
+    axes = [np.cumsum(generator.uniform(0.1, 1.0, size)) for size in shape]
+    return axes, generator.normal(size=shape)
+
+
+def grid_points(axes):
+    generator = np.random.default_rng(8)
+    points = [tuple(generator.uniform(axis[0], axis[-1]) for axis in axes) for _ in range(500)]
+    return points + [tuple(axis[0] for axis in axes), tuple(axis[-1] for axis in axes),
+                     tuple(axis[1] for axis in axes), tuple(axis[-2] for axis in axes)]
+
+
+def test_grid_gives_the_bits_of_scipy_in_three_dimensions():
+    axes, values = random_grid(7, (11, 8, 181))
+    grid = gmid.Grid(axes, values)
+    reference = RegularGridInterpolator(axes, values)
+    for point in grid_points(axes):
+        assert grid.at(point) == float(reference([point])[0]), point
+
+
+def test_grid_in_two_dimensions():
+    # scipy has a path of its own for two dimensions, which sums in another order
+    axes, values = random_grid(7, (5, 7))
+    grid = gmid.Grid(axes, values)
+    reference = RegularGridInterpolator(axes, values)
+    for point in grid_points(axes):
+        assert grid.at(point) == pytest.approx(float(reference([point])[0]), rel=1e-12, abs=1e-14)
+
+
+def test_grid_refuses_values_of_another_shape():
+    axes, values = random_grid(7, (3, 4))
+    with pytest.raises(TableError, match=r"shape \(4, 3\) on axes of 3, 4 points"):
+        gmid.Grid(axes, values.T)
 
 
 # TABLE CHECKS

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from walts import law
-from walts.bgr_core import thermal_voltage
+from walts.law import thermal_voltage
 from walts.law import LAW_TEMPS_C, CorePoint, LawError, LineError
 
 

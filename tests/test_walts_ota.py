@@ -10,16 +10,18 @@ from types import SimpleNamespace
 
 import pytest
 
-from walts import WaltsError, bgr_ota, gmid, law, netlist, ngspice, predict, views
-from walts.bgr_core import SizingError, thermal_voltage
-from walts.bgr_ota import Bias, Headroom, LawPoint, OtaSizes, Point, Stage
-from walts.cli import check_gain_row, main
-from walts.layout import bgr_ota_sizes_tcl
+from walts import (WaltsError, bgr_ota, core_load, gmid, law, netlist, ngspice, ota_gain,
+                   ota_headroom, ota_response, predict, views)
+from walts.bgr_ota import OtaSizes, check_gain_row
+from walts.cli import main
+from walts.core_load import Point
+from walts.law import thermal_voltage
+from walts.ota_gain import LawPoint
+from walts.ota_headroom import Bias, Headroom, Stage
 from walts.law import LawError
 from walts.netlist import NetlistError, parse_subcircuit, restore_top
 from walts.ngspice import SimulationError
-from walts.schematic import OTA_PORTS, bgr_ota_schematic, bgr_ota_symbol
-from walts.spec import BGR_OTA_KEYS, load_table
+from walts.spec import BGR_OTA_KEYS, SizingError, load_table
 
 from helpers import stand_in
 
@@ -35,21 +37,21 @@ STEP = 1 / 1024                 # exact in binary, so the limit cases sit exactl
 # check, arguments at the limit, and the sense in which each argument moves the spare
 HEADROOM = {
     # 0.5 - 0.25 = 0.25 available, 0.1875 + 0.0625 = 0.25 needed
-    "tail": (bgr_ota.tail_headroom,
+    "tail": (ota_headroom.tail_headroom,
              {"input_v": 0.5, "pair_vgs": 0.25, "tail_vdsat": 0.1875, "margin": 0.0625},
              {"input_v": 1, "pair_vgs": -1, "tail_vdsat": -1, "margin": -1}),
     # (1.75 - 0.75) - (0.75 - 0.25) = 0.5 available, 0.4375 + 0.0625 = 0.5 needed
-    "pair": (bgr_ota.pair_headroom,
+    "pair": (ota_headroom.pair_headroom,
              {"vdd": 1.75, "load_vsg": 0.75, "input_v": 0.75, "pair_vgs": 0.25,
               "pair_vdsat": 0.4375, "margin": 0.0625},
              {"vdd": 1, "load_vsg": -1, "input_v": -1, "pair_vgs": 1, "pair_vdsat": -1,
               "margin": -1}),
     # 0.25 available, 0.1875 + 0.0625 = 0.25 needed
-    "output low": (bgr_ota.output_low_headroom,
+    "output low": (ota_headroom.output_low_headroom,
                    {"vg_low": 0.25, "sink_vdsat": 0.1875, "margin": 0.0625},
                    {"vg_low": 1, "sink_vdsat": -1, "margin": -1}),
     # 1.75 - 1.5 = 0.25 available, 0.1875 + 0.0625 = 0.25 needed
-    "output high": (bgr_ota.output_high_headroom,
+    "output high": (ota_headroom.output_high_headroom,
                     {"vdd": 1.75, "vg_high": 1.5, "stage_vdsat": 0.1875, "margin": 0.0625},
                     {"vdd": 1, "vg_high": -1, "stage_vdsat": -1, "margin": -1}),
 }
@@ -86,16 +88,16 @@ def test_saturation_voltage_switches_at_four_thermal_voltages(temp_c, thermal_v)
     switch = 2 / (4 * thermal_v)
     strong = switch * (1 - 1e-3)
     weak = switch * (1 + 1e-3)
-    assert bgr_ota.saturation_voltage(strong, temp_c) == pytest.approx(2 / strong, rel=1e-9)
-    assert bgr_ota.saturation_voltage(weak, temp_c) == pytest.approx(4 * thermal_v, rel=1e-8)
-    assert bgr_ota.saturation_voltage(10.0, temp_c) == pytest.approx(0.2)
+    assert ota_headroom.saturation_voltage(strong, temp_c) == pytest.approx(2 / strong, rel=1e-9)
+    assert ota_headroom.saturation_voltage(weak, temp_c) == pytest.approx(4 * thermal_v, rel=1e-8)
+    assert ota_headroom.saturation_voltage(10.0, temp_c) == pytest.approx(0.2)
 
 
 def test_saturation_voltage_points_by_hand():
-    assert bgr_ota.saturation_voltage(24.0, -40.0) == pytest.approx(0.083333, abs=1e-6)
-    assert bgr_ota.saturation_voltage(26.0, -40.0) == pytest.approx(0.080365, abs=1e-6)
-    assert bgr_ota.saturation_voltage(14.0, 125.0) == pytest.approx(0.142857, abs=1e-6)
-    assert bgr_ota.saturation_voltage(15.0, 125.0) == pytest.approx(0.137240, abs=1e-6)
+    assert ota_headroom.saturation_voltage(24.0, -40.0) == pytest.approx(0.083333, abs=1e-6)
+    assert ota_headroom.saturation_voltage(26.0, -40.0) == pytest.approx(0.080365, abs=1e-6)
+    assert ota_headroom.saturation_voltage(14.0, 125.0) == pytest.approx(0.142857, abs=1e-6)
+    assert ota_headroom.saturation_voltage(15.0, 125.0) == pytest.approx(0.137240, abs=1e-6)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -104,8 +106,8 @@ def test_worst_check_takes_the_least_spare_of_its_name(reverse):
               Headroom("pair", "tt, 27 C", 0.10, 0.20), Headroom("tail", "tt, 27 C", 0.40, 0.20)]
     if reverse:
         checks.reverse()
-    assert bgr_ota.worst_check(checks, "tail").where == "ff, -40 C"
-    assert bgr_ota.worst_check(checks, "pair").where == "tt, 27 C"
+    assert ota_headroom.worst_check(checks, "tail").where == "ff, -40 C"
+    assert ota_headroom.worst_check(checks, "pair").where == "tt, 27 C"
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -114,15 +116,15 @@ def test_headroom_failure_names_the_check_with_the_least_spare(reverse):
               Headroom("output low", "tt, 27 C", 0.30, 0.20)]
     if reverse:
         checks.reverse()
-    error = bgr_ota.headroom_failure(checks)
+    error = ota_headroom.headroom_failure(checks)
     assert isinstance(error, SizingError) and error.key == "headroom_v"
     assert "passes the pair headroom at ff, -40 C (0.050 V for 0.200 V)" in str(error)
 
 
 # Every device has its own V_GS and gm/ID, so a check that reads the wrong device shows.
 class FlatTables:
-    VGS = {bgr_ota.PAIR: 0.25, bgr_ota.NMOS: 0.5, bgr_ota.PMOS: 0.75}
-    GM_ID = {bgr_ota.PAIR: 25.0, bgr_ota.NMOS: 12.5, bgr_ota.PMOS: 10.0}
+    VGS = {ota_headroom.PAIR: 0.25, ota_headroom.NMOS: 0.5, core_load.PMOS: 0.75}
+    GM_ID = {ota_headroom.PAIR: 25.0, ota_headroom.NMOS: 12.5, core_load.PMOS: 10.0}
 
     def __init__(self):
         self.densities = []
@@ -153,7 +155,7 @@ def test_headroom_checks_take_the_lowest_and_highest_input_of_each_temperature(r
               point("tt", -40.0, 0.80, 0.55)]
     if reverse:
         points.reverse()
-    checks = bgr_ota.headroom_checks(FlatTables(), points, SIZES, 0.05)
+    checks = ota_headroom.headroom_checks(FlatTables(), points, SIZES, 0.05)
     assert len(checks) == 4 * len(points)
     found = {(check.name, check.where): check for check in checks}
     vt = thermal_voltage(27.0)
@@ -174,21 +176,21 @@ def test_headroom_checks_take_the_lowest_and_highest_input_of_each_temperature(r
 # OPERATING POINTS AND VG LOAD
 
 def test_vg_capacitance_sums_the_fingers_and_the_wiring():
-    load = bgr_ota.CoreLoad(4, 2.13, (), ((2.0, 12.0), (2.0, 12.0), (3.0, 12.0)), 2.0, 5e-15)
+    load = core_load.CoreLoad(4, 2.13, (), ((2.0, 12.0), (2.0, 12.0), (3.0, 12.0)), 2.0, 5e-15)
     # (2 + 2 + 3) um x 12e-15 F/um + 5 fF
-    assert bgr_ota.vg_capacitance(FlatTables(), "tt", 27.0, load, 1.3) == \
+    assert core_load.vg_capacitance(FlatTables(), "tt", 27.0, load, 1.3) == \
         pytest.approx(7 * 12e-15 + 5e-15, rel=1e-12)
 
 
 def test_operating_points_read_vg_at_the_branch_density():
-    load = bgr_ota.CoreLoad(4, 2.0, (("res_high_po", 4.0),), ((2.0, 12.0),) * 8, 4.0, 0.0)
+    load = core_load.CoreLoad(4, 2.0, (("res_high_po", 4.0),), ((2.0, 12.0),) * 8, 4.0, 0.0)
     segments = {"res_high_po": (1000.0, 400.0), "res_xhigh_po": (6700.0, 6500.0)}
     core = {("tt", "typical"): [law.CorePoint(temp, 2e-6 * (1 + index), 0.7, segments)
-                                for index, temp in enumerate(bgr_ota.TEMPS_C)]}
+                                for index, temp in enumerate(core_load.TEMPS_C)]}
     tables = FlatTables()
-    found = bgr_ota.operating_points(tables, core, [(views.LOCKED[0], 1.8)], load,
+    found = core_load.operating_points(tables, core, [(views.LOCKED[0], 1.8)], load,
                                      {"low": 0.9})
-    assert [item.temp_c for item in found] == list(bgr_ota.TEMPS_C)
+    assert [item.temp_c for item in found] == list(core_load.TEMPS_C)
     assert all(item.vg_v == pytest.approx(1.8 - 0.75) for item in found)
     # 2, 4 and 6 uA through a branch of 4 um
     assert [density for *_, density in tables.densities] == \
@@ -202,19 +204,19 @@ def test_operating_points_read_vg_at_the_branch_density():
 
     core[("tt", "typical")].pop(1)
     with pytest.raises(WaltsError, match="no point at 27 C"):
-        bgr_ota.operating_points(tables, core, [(views.LOCKED[0], 1.8)], load)
+        core_load.operating_points(tables, core, [(views.LOCKED[0], 1.8)], load)
 
 
 # OPEN-LOOP RESPONSE
 
-FREQUENCIES = bgr_ota.FREQUENCIES_HZ
+FREQUENCIES = ota_response.FREQUENCIES_HZ
 S = 2j * math.pi * FREQUENCIES
 
 
 def test_one_pole_response():
     # A0 = 1e4 and a pole at p = 2 pi 100 rad/s: UGF = A0 p / (2 pi) = 1 MHz, phase margin 90 deg
     pole = 2 * math.pi * 100.0
-    response = bgr_ota.measure_response(FREQUENCIES, 1e4 / (1 + S / pole))
+    response = ota_response.measure_response(FREQUENCIES, 1e4 / (1 + S / pole))
     assert response.gain_db == pytest.approx(80.0, abs=1e-3)
     assert response.ugf_hz == pytest.approx(1e4 * pole / (2 * math.pi), rel=1e-3)
     assert response.phase_margin_deg == pytest.approx(90.0, abs=0.1)
@@ -230,7 +232,7 @@ def test_two_pole_response():
     margin = 180 - math.degrees(math.atan(x * 1e4)) - math.degrees(math.atan(x))
     assert margin == pytest.approx(51.835, abs=1e-3)
     gains = 1e4 / ((1 + S / (2 * math.pi * 100.0)) * (1 + S / (2 * math.pi * 1e6)))
-    response = bgr_ota.measure_response(FREQUENCIES, gains)
+    response = ota_response.measure_response(FREQUENCIES, gains)
     assert response.ugf_hz == pytest.approx(x * 1e6, rel=0.01)
     assert response.phase_margin_deg == pytest.approx(margin, abs=0.2)
 
@@ -242,7 +244,7 @@ def test_two_pole_response():
 ], ids=["inverting", "never_below_1", "dc_gain_below_1"])
 def test_response_that_cannot_be_measured_fails(gains, words):
     with pytest.raises(WaltsError, match=words):
-        bgr_ota.measure_response(FREQUENCIES, gains)
+        ota_response.measure_response(FREQUENCIES, gains)
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf])
@@ -250,7 +252,7 @@ def test_response_that_is_not_finite_fails(value):
     gains = 1e4 / (1 + S / (2 * math.pi * 100.0))
     gains[100] = value
     with pytest.raises(WaltsError, match="not finite"):
-        bgr_ota.measure_response(FREQUENCIES, gains)
+        ota_response.measure_response(FREQUENCIES, gains)
 
 
 def hand_stage(gm1=10e-6, gm6=400e-6):
@@ -272,69 +274,85 @@ def test_stage_response_against_hand_formula():
     # DC gain = gm1 gm6 / ((gds2 + gds4)(gds6 + gds7))
     #         = 10u x 400u / ((30n + 70n)(0.5u + 1.5u)) = 4e-9 / 2e-13 = 2e4, 86.02 dB
     # UGF = gm1 / (2 pi Cc) = 10u / (2 pi 2p) = 795.8 kHz
-    response = bgr_ota.stage_response(hand_stage(), RZ_OHM, CC_F)
+    response = ota_response.stage_response(hand_stage(), RZ_OHM, CC_F)
     assert response.gain_db == pytest.approx(20 * math.log10(2e4), abs=0.05)
     assert response.ugf_hz == pytest.approx(10e-6 / (2 * math.pi * CC_F), rel=0.02)
     assert response.phase_margin_deg > 85.0
 
 
 def test_stage_response_catches_a_halved_gm1_and_a_swapped_gm6():
-    response = bgr_ota.stage_response(hand_stage(gm1=5e-6), RZ_OHM, CC_F)
+    response = ota_response.stage_response(hand_stage(gm1=5e-6), RZ_OHM, CC_F)
     assert abs(response.gain_db - 20 * math.log10(2e4)) > 0.05
     assert abs(response.ugf_hz / (10e-6 / (2 * math.pi * CC_F)) - 1) > 0.02
     with pytest.raises(WaltsError, match="not positive"):
-        bgr_ota.stage_response(hand_stage(gm6=-400e-6), RZ_OHM, CC_F)
+        ota_response.stage_response(hand_stage(gm6=-400e-6), RZ_OHM, CC_F)
 
 
 # phase margin of a fake response: 50 deg + 10 deg a pF, less 1 deg a segment away from 5,
 # less the stage's own offset
 def fake_margin(stage, rz_ohm, cc_f):
     segments = round(rz_ohm / 1e3)
-    return bgr_ota.Response(80.0, 1e6, 50 + 10 * cc_f * 1e12 - abs(segments - 5) - stage)
+    return ota_response.Response(80.0, 1e6, 50 + 10 * cc_f * 1e12 - abs(segments - 5) - stage)
 
 
-def typical_passives(stage, segments, capacitance):
-    return fake_margin(stage, segments * 1e3, capacitance)
+def typical_passives(stages, segments, capacitance):
+    return [fake_margin(stage, segments * 1e3, capacitance) for stage in stages]
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_compensation_takes_the_least_capacitor_that_reaches_the_aim(monkeypatch, reverse):
-    monkeypatch.setattr(bgr_ota, "compensated", typical_passives)
+    monkeypatch.setattr(ota_response, "compensated_all", typical_passives)
     stages = [0.0, 3.0, 1.0]
     if reverse:
         stages.reverse()
     units = {10: 1e-12, 12: 1.6e-12}
     # 1, 1.6, 2 and 3 pF give at best 57, 63, 67 and 77 deg at the stage 3 deg down
-    found = bgr_ota.choose_compensation(stages, units, 1e3, 70.0)
+    found = ota_response.choose_compensation(stages, units, 1e3, 70.0)
     assert (found.cc_side_um, found.cc_units, found.rz_segments) == (10, 3, 5)
     assert found.cc_f == pytest.approx(3e-12) and found.rz_ohm == pytest.approx(5e3)
     assert found.worst[0] == 3.0
     assert found.worst[1].phase_margin_deg == pytest.approx(77.0)
-    assert bgr_ota.choose_compensation(stages, units, 1e3, 66.99).cc_f == pytest.approx(2e-12)
-    assert bgr_ota.choose_compensation(stages, units, 1e3, 67.01).cc_f == pytest.approx(3e-12)
+    assert ota_response.choose_compensation(stages, units, 1e3, 66.99).cc_f == pytest.approx(2e-12)
+    assert ota_response.choose_compensation(stages, units, 1e3, 67.01).cc_f == pytest.approx(3e-12)
 
 
 def test_compensation_that_cannot_reach_the_aim_names_it(monkeypatch):
-    monkeypatch.setattr(bgr_ota, "compensated", typical_passives)
+    monkeypatch.setattr(ota_response, "compensated_all", typical_passives)
     # 4 units of 1.6 pF give at best 50 + 64 - 3 = 111 deg
-    bgr_ota.choose_compensation([3.0], {10: 1e-12, 12: 1.6e-12}, 1e3, 110.99)
+    ota_response.choose_compensation([3.0], {10: 1e-12, 12: 1.6e-12}, 1e3, 110.99)
     with pytest.raises(SizingError, match="reaches 111.01 degrees") as error:
-        bgr_ota.choose_compensation([3.0], {10: 1e-12, 12: 1.6e-12}, 1e3, 111.01)
+        ota_response.choose_compensation([3.0], {10: 1e-12, 12: 1.6e-12}, 1e3, 111.01)
     assert error.value.key == "phase_margin_aim_deg"
 
 
 def test_compensation_takes_each_stage_at_its_own_passives(monkeypatch):
     seen = []
-    monkeypatch.setattr(bgr_ota, "stage_response",
-                        lambda stage, rz, cc: seen.append((rz, cc)) or bgr_ota.Response(80.0, 1e6, 60.0))
+    def responses(stages, rz, cc):
+        seen.append((rz, cc))
+        return [ota_response.Response(80.0, 1e6, 60.0)] * len(stages)
+
+    monkeypatch.setattr(ota_response, "stage_responses", responses)
     low = Point("ss_rclow_1v7", "ss", 1.7, 27.0, 2e-6, 0.7, 0.5, 0.4, 3e-12, 5000.0, 0.9)
-    bgr_ota.compensated(SimpleNamespace(point=low), 3, 2e-12)
-    assert seen == [(pytest.approx(15000.0), pytest.approx(1.8e-12))]
+    typical = Point("tt_1v8", "tt", 1.8, 27.0, 2e-6, 0.7, 0.5, 0.4, 3e-12, 4000.0, 1.0)
+    ota_response.compensated(SimpleNamespace(point=low), 3, 2e-12)
+    ota_response.compensated_all([SimpleNamespace(point=typical), SimpleNamespace(point=low)], 2,
+                                 1e-12)
+    assert seen == [(pytest.approx([15000.0]), pytest.approx([1.8e-12])),
+                    (pytest.approx([8000.0, 10000.0]), pytest.approx([1e-12, 0.9e-12]))]
+
+
+def test_stages_solved_together_read_as_each_alone():
+    stages = [hand_stage(), hand_stage(gm6=200e-6), hand_stage(gm1=20e-6)]
+    rz, cc = [RZ_OHM, 2 * RZ_OHM, RZ_OHM / 2], [CC_F, CC_F / 2, 3 * CC_F]
+    together = ota_response.stage_responses(stages, rz, cc)
+    alone = [ota_response.stage_response(*case) for case in zip(stages, rz, cc)]
+    assert together == alone
+    assert len({response.phase_margin_deg for response in together}) == 3
 
 
 def test_mim_unit_against_the_kit_formula(tmp_path):
     # flat view, tt: C = 2 fF/um^2 x (side + 0.15 um)^2, so 18 um gives 2e-15 x 18.15^2 = 0.65885 pF
-    found = bgr_ota.mim_capacitance((10, 18), tmp_path / "mim")
+    found = ota_response.mim_capacitance((10, 18), tmp_path / "mim")
     assert found[18] == pytest.approx(0.658845e-12, rel=0.005)
     assert found[10] == pytest.approx(2e-15 * 10.15 ** 2, rel=0.005)
 
@@ -350,14 +368,14 @@ class LinearTables:
 
 @pytest.mark.parametrize("gm_id, vgs", [(20.0, 1.0), (12.05, 1.795), (29.0, 0.1)])
 def test_density_at_gmid(gm_id, vgs):
-    density = bgr_ota.density_at_gmid(LinearTables(), bgr_ota.NMOS, 4.0, gm_id, "bias_gmid")
+    density = bgr_ota.density_at_gmid(LinearTables(), ota_headroom.NMOS, 4.0, gm_id, "bias_gmid")
     assert density == pytest.approx(1e-6 * math.exp(vgs), rel=1e-6)
 
 
 @pytest.mark.parametrize("gm_id, words", [(11.9, "below the gm/ID"), (29.99, "above the gm/ID")])
 def test_density_at_gmid_out_of_reach(gm_id, words):
     with pytest.raises(SizingError, match=words) as error:
-        bgr_ota.density_at_gmid(LinearTables(), bgr_ota.NMOS, 4.0, gm_id, "bias_gmid")
+        bgr_ota.density_at_gmid(LinearTables(), ota_headroom.NMOS, 4.0, gm_id, "bias_gmid")
     assert error.value.key == "bias_gmid"
 
 
@@ -419,45 +437,45 @@ def test_gain_error_against_hand_calculation():
     hand = abs(shifts[0] - chord) / slope
     assert read == pytest.approx(-20.0, abs=1e-9)
     assert hand == pytest.approx(1.1635e-3, rel=1e-3)
-    assert bgr_ota.gain_error_c(1e4, LAW_CASE, flat_vg, 1.8) == pytest.approx(hand, rel=0.02)
+    assert ota_gain.gain_error_c(1e4, LAW_CASE, flat_vg, 1.8) == pytest.approx(hand, rel=0.02)
 
 
 def test_gain_error_falls_as_one_over_gain():
-    first = bgr_ota.gain_error_c(1e4, LAW_CASE, flat_vg, 1.8)
-    assert bgr_ota.gain_error_c(2e4, LAW_CASE, flat_vg, 1.8) == pytest.approx(first / 2, rel=0.01)
+    first = ota_gain.gain_error_c(1e4, LAW_CASE, flat_vg, 1.8)
+    assert ota_gain.gain_error_c(2e4, LAW_CASE, flat_vg, 1.8) == pytest.approx(first / 2, rel=0.01)
 
 
 def test_gain_error_takes_the_farther_rest():
     # VG at 0.6 V sits 0.6 V from ground and 1.2 V from vdd, VG at 1.2 V the other way round
-    near = bgr_ota.gain_error_c(1e4, LAW_CASE, flat_vg, 1.8)
-    mirrored = bgr_ota.gain_error_c(1e4, LAW_CASE, lambda temp_c: 1.2, 1.8)
+    near = ota_gain.gain_error_c(1e4, LAW_CASE, flat_vg, 1.8)
+    mirrored = ota_gain.gain_error_c(1e4, LAW_CASE, lambda temp_c: 1.2, 1.8)
     assert mirrored == pytest.approx(near, rel=0.02)
-    assert bgr_ota.gain_error_c(1e4, LAW_CASE, flat_vg, 1.2) == pytest.approx(near / 2, rel=0.02)
+    assert ota_gain.gain_error_c(1e4, LAW_CASE, flat_vg, 1.2) == pytest.approx(near / 2, rel=0.02)
 
 
 def test_gain_error_refuses_missing_or_garbled_points():
     with pytest.raises(LawError, match="no reading at 85 C"):
-        bgr_ota.gain_error_c(1e4, LAW_CASE[:2], flat_vg, 1.8)
+        ota_gain.gain_error_c(1e4, LAW_CASE[:2], flat_vg, 1.8)
     with pytest.raises(LawError, match="reading at -40 C is nan"):
-        bgr_ota.gain_error_c(1e4, LAW_CASE, lambda temp_c: math.nan, 1.8)
+        ota_gain.gain_error_c(1e4, LAW_CASE, lambda temp_c: math.nan, 1.8)
 
 
-FLOOR = 10 ** (bgr_ota.GAIN_FLOOR_DB / 20)
+FLOOR = 10 ** (ota_gain.GAIN_FLOOR_DB / 20)
 
 
 def fake_error(monkeypatch):
-    monkeypatch.setattr(bgr_ota, "gain_error_c", lambda gain, scale, vg, vdd: scale / gain)
+    monkeypatch.setattr(ota_gain, "gain_error_c", lambda gain, scale, vg, vdd: scale / gain)
 
 
 # the error at the floor against a budget of 0.1 C, and the least gain
 @pytest.mark.parametrize("factor, least_db", [
-    (0.999, bgr_ota.GAIN_FLOOR_DB), (1.0, bgr_ota.GAIN_FLOOR_DB),
-    (1.001, bgr_ota.GAIN_FLOOR_DB + 20 * math.log10(1.001)),
-    (10.0, bgr_ota.GAIN_FLOOR_DB + 20.0), (0.01, bgr_ota.GAIN_FLOOR_DB),
+    (0.999, ota_gain.GAIN_FLOOR_DB), (1.0, ota_gain.GAIN_FLOOR_DB),
+    (1.001, ota_gain.GAIN_FLOOR_DB + 20 * math.log10(1.001)),
+    (10.0, ota_gain.GAIN_FLOOR_DB + 20.0), (0.01, ota_gain.GAIN_FLOOR_DB),
 ])
 def test_least_gain_scales_with_the_error(monkeypatch, factor, least_db):
     fake_error(monkeypatch)
-    least, error = bgr_ota.least_gain_db(0.1, [(0.1 * factor * FLOOR, None, 1.8)])
+    least, error = ota_gain.least_gain_db(0.1, [(0.1 * factor * FLOOR, None, 1.8)])
     assert error == pytest.approx(0.1 * factor, rel=1e-12)
     assert least == pytest.approx(least_db, abs=1e-9)
 
@@ -468,16 +486,16 @@ def test_least_gain_takes_the_worst_corner(monkeypatch, reverse):
     corners = [(0.2 * FLOOR, None, 1.8), (0.4 * FLOOR, None, 1.8), (0.3 * FLOOR, None, 1.8)]
     if reverse:
         corners.reverse()
-    least, error = bgr_ota.least_gain_db(0.1, corners)
+    least, error = ota_gain.least_gain_db(0.1, corners)
     assert error == pytest.approx(0.4)
-    assert least == pytest.approx(bgr_ota.GAIN_FLOOR_DB + 20 * math.log10(4.0))
+    assert least == pytest.approx(ota_gain.GAIN_FLOOR_DB + 20 * math.log10(4.0))
 
 
 def test_least_gain_meets_the_budget_on_the_hand_case():
-    least, error = bgr_ota.least_gain_db(1e-3, [(LAW_CASE, flat_vg, 1.8)])
+    least, error = ota_gain.least_gain_db(1e-3, [(LAW_CASE, flat_vg, 1.8)])
     assert error == pytest.approx(1.1635e-3 * 1e4 / FLOOR, rel=0.02)
-    assert least > bgr_ota.GAIN_FLOOR_DB
-    at_least = bgr_ota.gain_error_c(10 ** (least / 20), LAW_CASE, flat_vg, 1.8)
+    assert least > ota_gain.GAIN_FLOOR_DB
+    at_least = ota_gain.gain_error_c(10 ** (least / 20), LAW_CASE, flat_vg, 1.8)
     assert at_least == pytest.approx(1e-3, rel=0.01)
 
 
@@ -574,7 +592,7 @@ def test_bias_units_refuse_a_ratio_past_the_unit_limit(tail_ua, stage2_ua):
 # EXTRACTED CORE
 
 def test_read_core_of_the_extracted_case():
-    load = bgr_ota.read_core(CASE.read_text(), CASE)
+    load = core_load.read_core(CASE.read_text(), CASE)
     assert load.r1_segments == 4
     assert load.res_l_um == pytest.approx(2.13)
     assert load.rp_string == (("res_high_po", 2.13), ("res_xhigh_po", 2.13),
@@ -612,7 +630,7 @@ def test_garbled_capacitor_fails(old, new, words):
     with pytest.raises(NetlistError, match=words):
         parse_subcircuit(text, "bgr_core", CASE)
     with pytest.raises(NetlistError, match=words):
-        bgr_ota.read_core(text, CASE)
+        core_load.read_core(text, CASE)
 
 
 def test_infinite_capacitor_fails():
@@ -623,12 +641,12 @@ def test_infinite_capacitor_fails():
 
 def test_branch_is_read_from_the_vctat_fingers_alone():
     text = CASE.read_text().replace("X11 VCTAT VG VDDI", "X11 VR1 VG VDDI")
-    assert bgr_ota.read_core(text, CASE).branch_w_um == pytest.approx(2.0)
+    assert core_load.read_core(text, CASE).branch_w_um == pytest.approx(2.0)
 
 
 def test_ibias_branch_in_the_other_drain_order():
     text = CASE.read_text().replace("X18 VDDI VG IBIAS VDDI", "X18 IBIAS VG VDDI VDDI")
-    assert bgr_ota.read_core(text, CASE).ibias_w_um == pytest.approx(2.0)
+    assert core_load.read_core(text, CASE).ibias_w_um == pytest.approx(2.0)
 
 
 # replacements in the case, and the words of the error
@@ -654,7 +672,7 @@ def test_garbled_core_fails(replacements, words):
         assert old in text
         text = text.replace(old, new)
     with pytest.raises(WaltsError, match=words):
-        bgr_ota.read_core(text, CASE)
+        core_load.read_core(text, CASE)
 
 
 # one line of the case changed, and the file and line that the error must name
@@ -685,12 +703,12 @@ def test_garbled_core_line_is_named(old, new, words):
     assert old in text
     text = text.replace(old, new)
     with pytest.raises(WaltsError, match=re.escape(f"{CASE}{words}")):
-        bgr_ota.read_core(text, CASE)
+        core_load.read_core(text, CASE)
 
 
 def test_read_core_takes_multipliers_of_one():
     text = CASE.read_text().replace("w=2 l=12\nX16", "w=2 l=12 m=1 mult=1.0\nX16")
-    assert bgr_ota.read_core(text, CASE).vg_fingers == ((2.0, 12.0),) * 8
+    assert core_load.read_core(text, CASE).vg_fingers == ((2.0, 12.0),) * 8
 
 
 def test_string_walk_takes_segments_either_way_round():
@@ -832,18 +850,32 @@ def size_ota(root, *extra):
                  "--cell", "bgr_ota", *extra])
 
 
-def test_size_ota_needs_a_load(tmp_path, capsys):
+def test_size_ota_needs_the_extracted_core(tmp_path, capsys):
     root = project(tmp_path)
     assert size_ota(root) == 2
-    assert "needs --load" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert f"{root / 'build' / 'extracted' / 'bgr_core.spice'}: cannot read the extracted " \
+        "bgr_core netlist, which walts size --cell bgr_ota needs" in error
     assert sorted(path.name for path in root.iterdir()) == ["spec"]
+
+
+@pytest.mark.parametrize("option, words", [
+    ("bgr_ota=x.spice", "reads no netlist of bgr_ota"),
+    ("bgr_core", "give CELL=PATH"),
+    ("=x.spice", "give CELL=PATH"),
+    ("bgr_core=", "give CELL=PATH"),
+])
+def test_size_ota_refuses_a_wrong_netlist_option(tmp_path, capsys, option, words):
+    root = project(tmp_path)
+    assert size_ota(root, "--netlist", option) == 2
+    assert words in capsys.readouterr().err
 
 
 def test_size_ota_refuses_a_missing_load(tmp_path, capsys):
     root = project(tmp_path)
     missing = tmp_path / "bgr_core.spice"
-    assert size_ota(root, "--load", str(missing)) == 2
-    assert f"{missing}: cannot read the bgr_core netlist" in capsys.readouterr().err
+    assert size_ota(root, "--netlist", f"bgr_core={missing}") == 2
+    assert f"{missing}: cannot read the extracted bgr_core netlist" in capsys.readouterr().err
     assert sorted(path.name for path in root.iterdir()) == ["spec"]
 
 
@@ -851,7 +883,7 @@ def test_size_ota_refuses_a_garbled_load(tmp_path, capsys):
     root = project(tmp_path)
     garbled = tmp_path / "bgr_core.spice"
     garbled.write_text(CASE.read_text().replace("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI"))
-    assert size_ota(root, "--load", str(garbled)) == 2
+    assert size_ota(root, "--netlist", f"bgr_core={garbled}") == 2
     assert f"{garbled}:38: Cw2: a capacitor needs two nodes and a value" in capsys.readouterr().err
     assert sorted(path.name for path in root.iterdir()) == ["spec"]
 
@@ -878,7 +910,7 @@ def test_size_ota_refuses_an_odd_load_count_before_any_run(tmp_path, monkeypatch
     load = tmp_path / "bgr_core.spice"
     load.write_text(CASE.read_text())
     monkeypatch.setenv("PATH", str(stand_in(tmp_path, "echo 'stand-in ran' >&2\nexit 3\n")))
-    assert size_ota(root, "--load", str(load)) == 2
+    assert size_ota(root, "--netlist", f"bgr_core={load}") == 2
     error = capsys.readouterr().err
     line = next(number for number, entry in enumerate(table.read_text().splitlines(), start=1)
                 if entry.startswith("load_fingers"))
@@ -934,7 +966,7 @@ def test_gain_row_missing_or_garbled_fails(tmp_path, text, words):
 def test_committed_gain_row_holds_the_floor():
     rows = tomllib.loads((ROOT / "signoff" / "tempsens.toml").read_text())["spec"]
     assert [row["min"] for row in rows if row["name"] == "bgr_ota_gain"] == [70.0]
-    check_gain_row(ROOT / "signoff" / "tempsens.toml", bgr_ota.GAIN_FLOOR_DB)
+    check_gain_row(ROOT / "signoff" / "tempsens.toml", ota_gain.GAIN_FLOOR_DB)
 
 
 # SCHEMATIC, SYMBOL AND SIZES FILE
@@ -971,7 +1003,7 @@ def ota_netlist(tmp_path_factory):
     folder = tmp_path_factory.mktemp("xschem")
     (folder / "home" / ".xschem").mkdir(parents=True)
     schematic = folder / "bgr_ota.sch"
-    schematic.write_text(bgr_ota_schematic(SIZES, "spec/case.toml", bgr_ota.MODELS))
+    schematic.write_text(bgr_ota.schematic(bgr_ota.drawing(SIZES), "spec/case.toml"))
     result = subprocess.run(
         ["xschem", "--rcfile", "xschem/xschemrc", "--tcl", "set undo_type memory", "-n", "-s",
          "-q", "-x", "-o", str(folder), str(schematic)],
@@ -988,7 +1020,7 @@ def instance_prefix(name):
 
 
 def test_schematic_netlists_to_the_circuit(ota_netlist):
-    assert ota_netlist.ports == tuple(name for name, _ in OTA_PORTS)
+    assert ota_netlist.ports == tuple(name for name, _ in bgr_ota.PORTS)
     found = {}
     switches = []
     for instance in ota_netlist.instances:
@@ -1023,7 +1055,7 @@ def test_schematic_compensation(ota_netlist):
                              "RZ", 10, "bgr_ota")
     assert [length for _, length in string] == [2.13] * SIZES.rz_segments
     capacitors = [instance for instance in ota_netlist.instances
-                  if instance.model == bgr_ota.CC_MODEL]
+                  if instance.model == ota_response.CC_MODEL]
     assert len(capacitors) == SIZES.cc_units
     for instance in capacitors:
         assert instance.nodes == ("CZ", "OUT")
@@ -1031,10 +1063,10 @@ def test_schematic_compensation(ota_netlist):
 
 
 def test_symbol_pins():
-    text = bgr_ota_symbol("spec/case.toml")
+    text = bgr_ota.symbol("spec/case.toml")
     pins = {match.group(3): (float(match.group(1)), match.group(4)) for match in re.finditer(
         r"^B 5 (\S+) (\S+) \S+ \S+ \{name=(\w+) dir=(\w+)\}$", text, re.MULTILINE)}
-    assert pins == {name: (pins[name][0], direction) for name, direction in OTA_PORTS}
+    assert pins == {name: (pins[name][0], direction) for name, direction in bgr_ota.PORTS}
     assert {name for name, (x, _) in pins.items() if x > 0} == {"OUT"}
     assert "Generated by walts size from spec/case.toml" in text
 
@@ -1055,7 +1087,7 @@ def tcl_values(text):
 
 
 def test_sizes_file_of_the_hand_sizes():
-    text = bgr_ota_sizes_tcl(SIZES, "spec/case.toml", bgr_ota.MODELS)
+    text = bgr_ota.sizes_tcl(bgr_ota.drawing(SIZES), "spec/case.toml")
     assert text.startswith("# Generated by walts size from spec/case.toml")
     values = tcl_values(text)
     assert tuple(values) == SIZES_NAMES
@@ -1088,15 +1120,15 @@ def test_vg_load_against_an_ac_simulation(tmp_path):
     if not CORE_NETLIST.is_file():
         pytest.fail(f"{CORE_NETLIST} not found; make netlist (run by make pytest) writes it")
     text = restore_top(CORE_NETLIST.read_text())
-    load = bgr_ota.read_core(text, CORE_NETLIST)
+    load = core_load.read_core(text, CORE_NETLIST)
     assert load.wiring_f == 0.0
 
     tables = gmid.build(ROOT / "build" / "walts")
     core_table = tomllib.loads((ROOT / "spec" / "tempsens.toml").read_text())["bgr_core"]
     current = core_table["iptat_ua"] * 1e-6
     length = load.vg_fingers[0][1]
-    vsg = tables.vgs_at(bgr_ota.PMOS, "tt", 27.0, length, current / load.branch_w_um)
-    predicted = bgr_ota.vg_capacitance(tables, "tt", 27.0, load, vsg)
+    vsg = tables.vgs_at(core_load.PMOS, "tt", 27.0, length, current / load.branch_w_um)
+    predicted = core_load.vg_capacitance(tables, "tt", 27.0, load, vsg)
 
     deck = ["* VG load of bgr_core, loop cut, VG driven alone",
             *views.model_lines("flat", views.LOCKED[0]),

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from walts import WaltsError, bgr_core, devices, ngspice, predict, views
+from walts import WaltsError, devices, law, ngspice, predict, resistors, views
 from walts.devices import LinearFit
 from walts.netlist import parse_subcircuit, signatures
 
@@ -48,7 +48,7 @@ def test_vctat_figure_that_is_not_finite_fails(predicted, simulated):
 
 def test_factor_of_two_in_current_fails_both_figures():
     # V_CTAT moves by V_T ln 2 = 17.9 mV at 27 C when the current halves
-    shift = bgr_core.thermal_voltage(27.0) * 0.693147
+    shift = law.thermal_voltage(27.0) * 0.693147
     assert predict.iptat_figure(2.0, 1.0).passed is False
     assert predict.vctat_figure(0.700, 0.700 - shift).passed is False
 
@@ -109,7 +109,7 @@ def test_vctat_and_vptat_are_read_at_the_predicted_current(monkeypatch, tmp_path
         pnp = (((1e-6, 4e-6), (0.60, 0.64)),)
         return devices.CornerSweep(view, corner.name, temps_c, segments, pnp, length_um)
 
-    monkeypatch.setattr(bgr_core, "resistor_fit", lambda table, run_dir: LinearFit(3154.6, -2.8))
+    monkeypatch.setattr(resistors, "resistor_fit", lambda table, run_dir: LinearFit(3154.6, -2.8))
     monkeypatch.setattr(devices, "corner_sweep", segment_sweep)
     table = {"iptat_ua": 2.0, "temp_c": 27.0, "pnp_ratio": 8, "k_step_max": 0.25}
     string = [("res_xhigh_po", 2.13)] * 8 + [("res_high_po", 2.13)] * 140
@@ -187,7 +187,7 @@ def test_read_columns_refuses_bad_tables(tmp_path):
 
 # NETLIST SIZES
 
-def resistors(length=2.13, r1_segments=4):
+def r1_sizes(length=2.13, r1_segments=4):
     return predict.R1Sizes(r1_segments=r1_segments, res_l_um=length, r1_fit_ohm=26866.0)
 
 
@@ -196,13 +196,13 @@ def reference():
 
 
 def test_reference_netlist_holds_the_sizes():
-    assert bgr_core.r1_string(reference(), REFERENCE) == [2.13] * 4
-    predict.check_sizes(reference(), resistors(), 8, REFERENCE)
+    assert resistors.r1_string(reference(), REFERENCE) == [2.13] * 4
+    predict.check_sizes(reference(), r1_sizes(), 8, REFERENCE)
 
 
 @pytest.mark.parametrize("sizes, ratio", [
-    (resistors(length=2.12), 8), (resistors(length=2.14), 8),
-    (resistors(r1_segments=5), 8), (resistors(r1_segments=3), 8), (resistors(), 24),
+    (r1_sizes(length=2.12), 8), (r1_sizes(length=2.14), 8),
+    (r1_sizes(r1_segments=5), 8), (r1_sizes(r1_segments=3), 8), (r1_sizes(), 24),
 ])
 def test_stale_netlist_is_refused(sizes, ratio):
     with pytest.raises(WaltsError, match="table"):
@@ -219,7 +219,7 @@ def one_segment_changed(length):
 @pytest.mark.parametrize("length", ["2.12", "2.14", "4.26"])
 def test_one_r1_segment_of_another_length_is_refused(length):
     with pytest.raises(WaltsError, match="table"):
-        predict.check_sizes(one_segment_changed(length), resistors(), 8, "x")
+        predict.check_sizes(one_segment_changed(length), r1_sizes(), 8, "x")
 
 
 def q2_units_changed(count):
@@ -235,10 +235,10 @@ def q2_units_changed(count):
 def test_q2_unit_count_in_both_directions(count, passed):
     subcircuit = q2_units_changed(count)
     if passed:
-        predict.check_sizes(subcircuit, resistors(), 8, "x")
+        predict.check_sizes(subcircuit, r1_sizes(), 8, "x")
         return
     with pytest.raises(WaltsError, match=f"Q2 has {count} PNP units, the table asks for 8"):
-        predict.check_sizes(subcircuit, resistors(), 8, "x")
+        predict.check_sizes(subcircuit, r1_sizes(), 8, "x")
 
 
 def test_prediction_reader_refuses_a_multiplied_pnp(tmp_path):
@@ -275,7 +275,7 @@ def test_netlisted_schematic_matches_the_reference():
 def test_broken_r1_string_is_refused():
     text = REFERENCE.read_text().replace("R1_3 E2 VSS", "R1_3 E3 VSS")
     with pytest.raises(WaltsError, match="VR1 to E2"):
-        bgr_core.r1_string(parse_subcircuit(text, "bgr_core", "x"), "x")
+        resistors.r1_string(parse_subcircuit(text, "bgr_core", "x"), "x")
 
 
 def test_one_rp_segment_of_another_length_is_refused():
@@ -283,7 +283,7 @@ def test_one_rp_segment_of_another_length_is_refused():
     index = next(number for number, line in enumerate(lines) if line.startswith("XRP_7 "))
     lines[index] = lines[index].replace("L=2.13", "L=2.14")
     with pytest.raises(WaltsError, match="R_P holds segments"):
-        predict.check_sizes(parse_subcircuit("\n".join(lines), "bgr_core", "x"), resistors(), 8, "x")
+        predict.check_sizes(parse_subcircuit("\n".join(lines), "bgr_core", "x"), r1_sizes(), 8, "x")
 
 
 # R_P STRING
@@ -300,7 +300,7 @@ XR1_1 VR1 E2 VSS sky130_fd_pr__res_xhigh_po_0p69 L=2.13 mult=1 m=1
 
 
 def test_rp_string_walks_from_vptat_to_vss():
-    string = bgr_core.rp_string(parse_subcircuit(STRING, "bgr_core", "x"), "x")
+    string = resistors.rp_string(parse_subcircuit(STRING, "bgr_core", "x"), "x")
     assert string == [("res_xhigh_po", 2.13), ("res_high_po", 2.13), ("res_generic_nd", 4.26)]
 
 
@@ -316,7 +316,7 @@ def test_broken_rp_string_is_refused(old, new, words):
     assert old in STRING
     subcircuit = parse_subcircuit(STRING.replace(old, new), "bgr_core", "x")
     with pytest.raises(WaltsError, match=words):
-        bgr_core.rp_string(subcircuit, "x")
+        resistors.rp_string(subcircuit, "x")
 
 
 def chain(count, top="VPTAT", bottom="VSS"):
@@ -328,19 +328,19 @@ def chain(count, top="VPTAT", bottom="VSS"):
 
 
 def test_rp_string_of_the_most_segments():
-    assert len(bgr_core.rp_string(chain(bgr_core.MAX_RP_SEGMENTS), "x")) == bgr_core.MAX_RP_SEGMENTS
+    assert len(resistors.rp_string(chain(resistors.MAX_RP_SEGMENTS), "x")) == resistors.MAX_RP_SEGMENTS
 
 
 def test_rp_string_of_one_segment_too_many_is_refused():
     with pytest.raises(WaltsError, match="more than"):
-        bgr_core.rp_string(chain(bgr_core.MAX_RP_SEGMENTS + 1), "x")
+        resistors.rp_string(chain(resistors.MAX_RP_SEGMENTS + 1), "x")
 
 
 def test_r1_string_of_the_most_segments_and_one_more():
-    most = bgr_core.MAX_R1_SEGMENTS
-    assert len(bgr_core.r1_string(chain(most, "VR1", "E2"), "x")) == most
+    most = resistors.MAX_R1_SEGMENTS
+    assert len(resistors.r1_string(chain(most, "VR1", "E2"), "x")) == most
     with pytest.raises(WaltsError, match="more than"):
-        bgr_core.r1_string(chain(most + 1, "VR1", "E2"), "x")
+        resistors.r1_string(chain(most + 1, "VR1", "E2"), "x")
 
 
 def tcl_value(name):
@@ -352,9 +352,9 @@ def test_reference_rp_string_follows_the_layout_rows():
     rows = tuple(tuple(row.split()) for row in re.findall(r"\{([^{}]*)\}", tcl_value("res_rows")))
     words = tcl_value("res_models").strip("{}").split()
     models = dict(zip(words[::2], words[1::2]))
-    expected = [(bgr_core.MATERIALS[models[letter]], float(tcl_value("res_l")))
-                for _, _, letter in bgr_core.string_order(rows, "PS")]
-    assert bgr_core.rp_string(reference(), REFERENCE) == expected
+    expected = [(resistors.MATERIALS[models[letter]], float(tcl_value("res_l")))
+                for _, _, letter in resistors.string_order(rows, "PS")]
+    assert resistors.rp_string(reference(), REFERENCE) == expected
     assert len(expected) == int(tcl_value("rp_segments"))
 
 
@@ -367,14 +367,14 @@ def test_pnp_delta_vbe_case(tmp_path):
     output = ngspice.run(deck, tmp_path / "run", "pnp_delta_vbe")
     values = ngspice.printed_values(output, ["dvbe_mv", "beta1", "beta2"], "pnp_delta_vbe")
 
-    ideal_mv = bgr_core.delta_vbe(27.0, 8) * 1e3
+    ideal_mv = law.delta_vbe(27.0, 8) * 1e3
     assert ideal_mv == pytest.approx(53.785, abs=0.001)
     assert values["dvbe_mv"] == pytest.approx(54.45, abs=0.02)
     assert values["beta1"] == pytest.approx(14.4, abs=0.05)
     assert values["beta2"] == pytest.approx(13.6, abs=0.05)
 
     # base currents change the collector current ratio, which explains about 0.1 mV of the gap
-    gain_mv = bgr_core.thermal_voltage(27.0) * 1e3 * math.log(
+    gain_mv = law.thermal_voltage(27.0) * 1e3 * math.log(
         (1 + 1 / values["beta2"]) / (1 + 1 / values["beta1"]))
     assert gain_mv == pytest.approx(0.098, abs=0.005)
     assert values["dvbe_mv"] - ideal_mv - gain_mv > 0.5

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from walts import bgr_core, devices, law, views
-from walts.bgr_core import SizingError
+from walts import bgr_core, devices, law, resistors, views
+from walts.spec import SizingError
 from walts.cli import main
 from walts.devices import LinearFit
 from walts.law import LAW_TEMPS_C, LineError
@@ -27,11 +27,11 @@ def test_r1_against_hand_calculation():
     # V_T = k T / q at 300.15 K is 25.865 mV, times ln 8 = 2.0794 gives 53.785 mV
     hand = 1.380649e-23 * 300.15 / 1.602176634e-19 * 2.0794415 / 2e-6
     assert hand == pytest.approx(26893, abs=2)
-    assert bgr_core.r1_ohm(2e-6, 27.0, 8) == pytest.approx(hand, rel=1e-6)
+    assert law.r1_ohm(2e-6, 27.0, 8) == pytest.approx(hand, rel=1e-6)
 
 
 def test_iptat_inverts_r1():
-    assert bgr_core.iptat_a(bgr_core.r1_ohm(2e-6, 27.0, 8), 27.0, 8) == pytest.approx(2e-6)
+    assert law.iptat_a(law.r1_ohm(2e-6, 27.0, 8), 27.0, 8) == pytest.approx(2e-6)
 
 
 # SEGMENT GRID
@@ -40,13 +40,13 @@ def test_iptat_inverts_r1():
     (0.26, 4), (0.25, 4), (0.24, 5), (0.2, 5), (0.1999, 6), (1.0, 1),
 ])
 def test_r1_segment_count_at_the_k_step(step, count):
-    assert bgr_core.r1_segment_count(step) == count
+    assert resistors.r1_segment_count(step) == count
 
 
 def test_r1_segment_count_has_a_bound():
-    assert bgr_core.r1_segment_count(0.01) == 100
+    assert resistors.r1_segment_count(0.01) == 100
     with pytest.raises(SizingError, match="more than 100") as error:
-        bgr_core.r1_segment_count(0.0099)
+        resistors.r1_segment_count(0.0099)
     assert error.value.key == "k_step_max"
 
 
@@ -54,7 +54,7 @@ def test_r1_segment_count_has_a_bound():
 
 def test_rows_of_the_committed_string():
     unit = "SSSSSSSSSPSSSSSSSSSASSSSSSSSPSSSSSSSSS"
-    first, second = bgr_core.resistor_rows(4, {"P": 8, "S": 140})
+    first, second = resistors.resistor_rows(4, {"P": 8, "S": 140})
     assert "".join(first) == "D" + unit * 2 + "D"
     assert "".join(second) == "D" + (unit * 2)[::-1] + "D"
 
@@ -70,7 +70,7 @@ def units_of(rows, r1_segments):
     (4, {"S": 12, "P": 4}), (8, {"P": 40, "S": 16}), (2, {"P": 0, "S": 2}),
 ])
 def test_rows_are_point_symmetric_with_dummies_at_the_ends(r1_segments, counts):
-    rows = bgr_core.resistor_rows(r1_segments, counts)
+    rows = resistors.resistor_rows(r1_segments, counts)
     first, second = rows
     assert second == tuple(reversed(first))
     for row in rows:
@@ -87,9 +87,9 @@ def test_rows_are_point_symmetric_with_dummies_at_the_ends(r1_segments, counts):
 
 @pytest.mark.parametrize("counts", [{"P": 2, "S": 35}, {"S": 35, "P": 2}])
 def test_rarer_letter_is_spread_through_the_unit(counts):
-    unit = bgr_core.spread(38, counts)
+    unit = resistors.spread(38, counts)
     assert "".join(unit) == "SSSSSSSSSPSSSSSSSSSASSSSSSSSPSSSSSSSSS"
-    swapped = bgr_core.spread(38, {"P": counts["S"], "S": counts["P"]})
+    swapped = resistors.spread(38, {"P": counts["S"], "S": counts["P"]})
     assert "".join(swapped) == "PPPPPPPPPSPPPPPPPPPAPPPPPPPPSPPPPPPPPP"
 
 
@@ -100,21 +100,21 @@ def test_rarer_letter_is_spread_through_the_unit(counts):
 ])
 def test_rows_refuse_an_uneven_string(r1_segments, counts, words):
     with pytest.raises(SizingError, match=words) as error:
-        bgr_core.resistor_rows(r1_segments, counts)
+        resistors.resistor_rows(r1_segments, counts)
     assert error.value.key == "k_step_max"
 
 
 def test_string_order_runs_back_along_the_second_row():
     rows = (("D", "A", "P", "S", "D"), ("D", "P", "A", "S", "D"))
-    assert bgr_core.string_order(rows, "A") == [(0, 1, "A"), (1, 2, "A")]
-    assert bgr_core.string_order(rows, "PS") == [(0, 2, "P"), (0, 3, "S"), (1, 3, "S"), (1, 1, "P")]
-    assert bgr_core.string_order(rows, "D") == [(0, 0, "D"), (0, 4, "D"), (1, 4, "D"), (1, 0, "D")]
+    assert resistors.string_order(rows, "A") == [(0, 1, "A"), (1, 2, "A")]
+    assert resistors.string_order(rows, "PS") == [(0, 2, "P"), (0, 3, "S"), (1, 3, "S"), (1, 1, "P")]
+    assert resistors.string_order(rows, "D") == [(0, 0, "D"), (0, 4, "D"), (1, 4, "D"), (1, 0, "D")]
 
 
 def test_letters_of_the_materials():
-    assert bgr_core.letter_of("res_xhigh_po") == "P"
-    assert bgr_core.letter_of("res_high_po") == "S"
-    assert bgr_core.letter_of("res_generic_nd") == "S"
+    assert resistors.letter_of("res_xhigh_po") == "P"
+    assert resistors.letter_of("res_high_po") == "S"
+    assert resistors.letter_of("res_generic_nd") == "S"
 
 
 # MIRROR ROWS
@@ -165,11 +165,11 @@ def test_pnp_grid():
 def test_segment_length_rounding():
     table = {"iptat_ua": 2.0, "temp_c": 27.0, "pnp_ratio": 8, "k_step_max": 0.25}
     fit = LinearFit(3168.0, -108.0)     # a sweep at 1 V across a segment
-    assert bgr_core.size_r1(table, fit)[2] == pytest.approx(2.16)
+    assert resistors.size_r1(table, fit)[2] == pytest.approx(2.16)
     fit = LinearFit(3154.6, -2.8)       # a sweep at the core current
-    target, r1_segments, length = bgr_core.size_r1(table, fit)
+    target, r1_segments, length = resistors.size_r1(table, fit)
     assert (r1_segments, length) == (4, pytest.approx(2.13))
-    assert target == pytest.approx(bgr_core.r1_ohm(2e-6, 27.0, 8))
+    assert target == pytest.approx(law.r1_ohm(2e-6, 27.0, 8))
 
 
 TABLE = {"pnp_ratio": 8, "k_step_max": 0.25, "mirror_fingers": 4}
@@ -194,10 +194,10 @@ def test_check_table_refuses_before_any_sweep(key, value, words):
 def test_segment_length_must_be_positive(segment_ohm, length):
     fit = LinearFit(1000.0, 0.0)
     if length:
-        assert bgr_core.segment_length(segment_ohm, fit) == pytest.approx(length)
+        assert resistors.segment_length(segment_ohm, fit) == pytest.approx(length)
         return
     with pytest.raises(SizingError, match="not positive") as error:
-        bgr_core.segment_length(segment_ohm, fit)
+        resistors.segment_length(segment_ohm, fit)
     assert error.value.key == "iptat_ua"
 
 
@@ -247,7 +247,7 @@ def mix(worst, ratio, segments=148):
     ratio_errors = {("flat", "-16 %"): LineError(ratio - 0.3, 125.0),
                     ("card", "+16 %"): LineError(ratio, -40.0)}
     counts = {"res_xhigh_po": 8, "res_high_po": segments - 8}
-    return bgr_core.Mix("res_high_po", counts, 10.0, errors, ratio_errors, 0.9)
+    return resistors.Mix("res_high_po", counts, 10.0, errors, ratio_errors, 0.9)
 
 
 def test_mix_reports_its_worst_corner_and_ratio_case():
@@ -270,13 +270,13 @@ def test_pick_mix(first, second, winner, reverse):
     expected = candidates[winner]
     if reverse:
         candidates.reverse()
-    assert bgr_core.pick_mix(candidates) is expected
+    assert resistors.pick_mix(candidates) is expected
 
 
 def test_resistor_sizes_name_the_material_of_each_letter():
-    sizes = bgr_core.ResistorSizes(r1_ohm=26893.0, r1_segments=4, res_l_um=2.13,
+    sizes = resistors.ResistorSizes(r1_ohm=26893.0, r1_segments=4, res_l_um=2.13,
                                    fit=LinearFit(3154.6, -2.8), mix=mix(1.0, 2.0),
-                                   rows=bgr_core.resistor_rows(4, {"P": 8, "S": 140}))
+                                   rows=resistors.resistor_rows(4, {"P": 8, "S": 140}))
     assert sizes.letter_materials == {"A": "res_xhigh_po", "D": "res_xhigh_po",
                                       "P": "res_xhigh_po", "S": "res_high_po"}
     assert sizes.rp_segments == 148
@@ -286,7 +286,7 @@ def test_resistor_sizes_name_the_material_of_each_letter():
 def ideal_pnp(temp_c):
     """V_BE of an ideal diode on a log grid, 0.7 V at 2 uA and 27 C falling 2 mV/K."""
     currents = [10 ** (-10 + index * 0.05) for index in range(121)]
-    vbe = [0.7 - 2e-3 * (temp_c - 27) + bgr_core.thermal_voltage(temp_c) * math.log(current / 2e-6)
+    vbe = [0.7 - 2e-3 * (temp_c - 27) + law.thermal_voltage(temp_c) * math.log(current / 2e-6)
            for current in currents]
     return currents, vbe
 
@@ -319,19 +319,19 @@ def test_core_points_of_the_synthetic_sweep():
     hot = points[-1]
     r1 = 4 * 6600.0 * (1 + CARD_TC1 * 98)
     assert hot.temp_c == 125.0
-    assert hot.current_a == pytest.approx(bgr_core.delta_vbe(125.0, 8) / r1, rel=1e-9)
+    assert hot.current_a == pytest.approx(law.delta_vbe(125.0, 8) / r1, rel=1e-9)
     assert hot.segments["res_high_po"] == (1550.0, 1050.0)
 
 
 # The least V_PTAT of any string is that of 4 res_generic_nd segments, in the card sweep at
 # 125 C, where res_xhigh_po and so R1 is lowest: V_T ln 8 x 1200 / (6600 (1 - 1.47e-3 x 98)).
-LEAST_VPTAT_V = bgr_core.delta_vbe(125.0, 8) * 1200.0 / (6600.0 * (1 + CARD_TC1 * 98))
+LEAST_VPTAT_V = law.delta_vbe(125.0, 8) * 1200.0 / (6600.0 * (1 + CARD_TC1 * 98))
 SWEEPS = (corner_sweep("flat"), corner_sweep("card", xhigh_tc1=CARD_TC1))
 
 
 def test_choose_mix_takes_the_one_string_under_the_limit():
     table = {"temp_c": 27.0, "pnp_ratio": 8, "vptat_max_v": LEAST_VPTAT_V * (1 + 1e-9)}
-    chosen = bgr_core.choose_mix(SWEEPS, 4, table)
+    chosen = resistors.choose_mix(SWEEPS, 4, table)
     assert chosen.material == "res_generic_nd"
     assert chosen.counts == {"res_xhigh_po": 0, "res_generic_nd": 4}
     assert chosen.k_ratio == pytest.approx(1200.0 / 6600.0)
@@ -345,14 +345,14 @@ def test_choose_mix_takes_the_one_string_under_the_limit():
 def test_choose_mix_refuses_when_vptat_passes_the_limit_everywhere(limit_v):
     table = {"temp_c": 27.0, "pnp_ratio": 8, "vptat_max_v": limit_v}
     with pytest.raises(SizingError, match="V_PTAT") as error:
-        bgr_core.choose_mix(SWEEPS, 4, table)
+        resistors.choose_mix(SWEEPS, 4, table)
     assert error.value.key == "vptat_max_v"
 
 
 def test_choose_mix_needs_a_flat_tt_sweep():
     table = {"temp_c": 27.0, "pnp_ratio": 8, "vptat_max_v": 0.95}
     with pytest.raises(SizingError, match="flat tt") as error:
-        bgr_core.choose_mix(SWEEPS[1:], 4, table)
+        resistors.choose_mix(SWEEPS[1:], 4, table)
     assert error.value.key == "temp_c"
 
 
@@ -407,7 +407,7 @@ def test_size_twice_gives_the_committed_files(tmp_path, capsys):
     sweeps += [f"sweep_{view}_{corner.name}" for view, corner in views.view_corners()]
     for sweep in sweeps:
         assert re.search(rf"^ngspice +{sweep} in ", printed, re.MULTILINE)
-    summary = (tmp_path / "build" / "walts" / "size" / "summary.md").read_text()
+    summary = (tmp_path / "build" / "walts" / "size" / "bgr_core.md").read_text()
     assert "| R1 | 4 segments of res_xhigh_po, 26.866 kOhm |" in summary
     assert "| R_P | 8 res_xhigh_po, 140 res_high_po (148 segments), K = 9.967 |" in summary
     assert "| Second material | res_high_po |" in summary

@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
+from walts import WaltsError, spec, views
 from walts.cli import main
-from walts.spec import BGR_CORE_KEYS, BGR_OTA_KEYS, SpecError, load_table
+from walts.spec import BGR_CORE_KEYS, BGR_OTA_KEYS, SpecError, load_table, locked_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "tempsens.toml"
@@ -225,3 +226,46 @@ def test_ota_missing_key_and_unknown_key(tmp_path):
     path = write_spec(tmp_path, text.replace("pair_gmid = ", "pair_gm = "))
     with pytest.raises(SpecError, match=r"\[bgr_ota\] pair_gm: unknown key"):
         load_table(path, "bgr_ota", BGR_OTA_KEYS)
+
+
+# LOCKED CORNERS
+
+def test_locked_corners_of_the_committed_limits():
+    corners = locked_corners(ROOT)
+    assert len(corners) == 9
+    assert corners[0] == (views.Corner("tt_1v8", "tt"), 1.8)
+    assert (views.Corner("ss_rclow_1v7", "ss", "low"), 1.7) in corners
+    assert (views.Corner("ff_rchigh_1v9", "ff", "high"), 1.9) in corners
+
+
+def limits_root(tmp_path, text):
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / spec.LIMITS).write_text(text)
+    return tmp_path
+
+
+CORNER = '[[corner]]\nname = "tt_1v8"\nprocess = "tt"\nvdd = 1.8\n'
+
+
+@pytest.mark.parametrize("text, words", [
+    ('kind = "analog"\n', "no \\[\\[corner\\]\\] entries"),
+    ('[[corner]\nname = "tt"\n', "cannot read the corners"),
+    (CORNER.replace("vdd = 1.8\n", ""), "a corner has no vdd"),
+    (CORNER.replace('process = "tt"\n', ""), "a corner has no process"),
+    (CORNER + 'res = "low"\ncap = "high"\n', "res and cap differ"),
+])
+def test_locked_corners_refuse_a_bad_limits_file(tmp_path, text, words):
+    locked_corners(limits_root(tmp_path, CORNER))
+    with pytest.raises(WaltsError, match=words):
+        locked_corners(limits_root(tmp_path, text))
+
+
+def test_locked_corners_need_the_limits_file(tmp_path):
+    with pytest.raises(WaltsError, match="cannot read the corners"):
+        locked_corners(tmp_path)
+
+
+@pytest.mark.parametrize("vdd", ['"high"', "true"])
+def test_locked_corners_refuse_a_garbled_vdd(tmp_path, vdd):
+    with pytest.raises(WaltsError, match="vdd"):
+        locked_corners(limits_root(tmp_path, CORNER.replace("vdd = 1.8", f"vdd = {vdd}")))

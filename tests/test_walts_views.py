@@ -212,3 +212,68 @@ def test_bad_model_set_fails(tmp_path, spoil, words):
     spoil(tmp_path)
     with pytest.raises(SimulationError, match=words):
         views.models_digest(lines)
+
+
+# MODEL FILES OF A RUN FOLDER
+
+def run_folder(tmp_path):
+    """A run folder that still holds a file of the last run, and the files of the next."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "netlist.spice").write_text("* left by the last run\n")
+    given = {folder / "netlist.spice": ".include params.spice\n",
+             folder / "params.spice": ".param a=3\n"}
+    return folder, given
+
+
+def test_relative_names_are_read_from_the_given_files(tmp_path):
+    folder, given = run_folder(tmp_path)
+    loaded = views.loaded_files([".include netlist.spice"], folder, given)
+    assert loaded == [((folder / "netlist.spice", None), ".include params.spice\n"),
+                      ((folder / "params.spice", None), ".param a=3\n")]
+
+
+# ngspice looks for a relative name in the folder it runs in before the folder of the file
+# that holds the line.
+def test_run_folder_comes_before_the_loading_file(tmp_path):
+    lines = model_set(tmp_path)
+    folder, given = run_folder(tmp_path)
+    loaded = [(path.relative_to(tmp_path).as_posix(), section)
+              for (path, section), _ in views.loaded_files(lines, folder, given)]
+    assert loaded == [("lib.spice", "tt"), ("inner/devices.spice", None),
+                      ("run/params.spice", None)]
+    del given[folder / "params.spice"]
+    loaded = [path.name for (path, _), _ in views.loaded_files(lines, folder, given)]
+    assert loaded == ["lib.spice", "devices.spice", "params.spice"]
+
+
+def test_given_text_moves_the_digest(tmp_path):
+    folder, given = run_folder(tmp_path)
+    lines = [".include netlist.spice"]
+    before = views.models_digest(lines, folder, given)
+    given[folder / "params.spice"] = ".param a=4\n"
+    assert views.models_digest(lines, folder, given) != before
+
+
+def test_file_that_the_run_does_not_write_fails(tmp_path):
+    folder, given = run_folder(tmp_path)
+    del given[folder / "netlist.spice"]
+    with pytest.raises(SimulationError, match="netlist.spice: cannot read a model file: the run"):
+        views.loaded_files([".include netlist.spice"], folder, given)
+
+
+# ngspice reads the sections of a library beside its real path.
+def test_library_is_followed_beside_its_real_path(tmp_path):
+    model_set(tmp_path)
+    (tmp_path / "linked").mkdir()
+    (tmp_path / "linked" / "lib.spice").symlink_to(tmp_path / "lib.spice")
+    lines = [f".lib {tmp_path / 'linked' / 'lib.spice'} tt"]
+    loaded = [path for (path, _), _ in views.loaded_files(lines)]
+    assert loaded[1:] == [tmp_path / "inner" / "devices.spice", tmp_path / "inner" / "params.spice"]
+
+
+@pytest.mark.parametrize("line", [".incl params.spice", ".library lib.spice tt",
+                                  ".include 'a b.spice'", ".lib lib.spice tt $ typical"])
+def test_unparsed_load_line_fails(line):
+    with pytest.raises(SimulationError, match="model lines: unparsed load line"):
+        views.loaded_files([line])

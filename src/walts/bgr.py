@@ -1,12 +1,33 @@
 import math
 from dataclasses import dataclass
 
-from walts import WaltsError, bgr_core, ngspice, views
-from walts.bgr_core import SizingError
-from walts.bgr_ota import core_points
+from walts import WaltsError, bgr_core, bgr_ota, ngspice, resistors, views
+from walts.cells import Need, Sized
+from walts.core_load import core_points, read_core
 from walts.devices import NFET_MODEL, PFET_MODEL
 from walts.files import markdown_table
+from walts.layout import read_sizes_file, sizes_file
 from walts.netlist import parse_subcircuit, refuse_multipliers
+from walts.schematic import Sheet, cell_instance, chain, mos, number, pfet, symbol as box_symbol
+from walts.spec import SizingError
+
+NAME = "bgr"
+SECTIONS = ("bgr", "bgr_core")     # tables read, its own first
+NEEDS = (Need("bgr_core", "extracted"), Need("bgr_ota", "xschem"))
+
+PORTS = (                       # name, direction; the order is the subcircuit order
+    ("VDD", "inout"),
+    ("VSS", "inout"),
+    ("PWRUP", "in"),
+    ("VDDI", "out"),
+    ("VG", "inout"),
+    ("OTAOUT", "out"),
+    ("VCTAT", "out"),
+    ("VR1", "out"),
+    ("VPTAT", "out"),
+    ("ITA", "out"),
+    ("ITB", "out"),
+)
 
 TEMPS_C = (-40.0, 27.0, 125.0)
 HEADER_TEMP_C = 125.0
@@ -179,7 +200,7 @@ def size(table, core_table, load, ota_bias, corners, build_dir):
 
     # least copy current of the core's IBIAS branch
     share = ibias_share(load)
-    sweeps = bgr_core.corner_sweeps(core_table, load.res_l_um, run_dir / "corners",
+    sweeps = resistors.corner_sweeps(core_table, load.res_l_um, run_dir / "corners",
                                     [("flat", corner) for corner in views.LOCKED])
     points = core_points(sweeps, load, core_table["pnp_ratio"])
     copy_a, copy_where = math.inf, None
@@ -246,3 +267,93 @@ def summary(design, table, source, load_source):
               f"{design.release_margin:.2f} times the chosen pull-up "
               f"(at least {table['release_margin']:g})."]
     return "\n".join(lines) + "\n"
+
+
+# CELL
+
+def check(tables):
+    check_table(tables[NAME])
+
+
+def size_cell(job):
+    table = job.tables[NAME]
+    core_path, core_text = job.netlists["bgr_core"]
+    ota_path, ota_text = job.netlists["bgr_ota"]
+    design = size(table, job.tables["bgr_core"], read_core(core_text, core_path),
+                  read_ota_bias(ota_text, ota_path), job.corners(), job.build_dir)
+    return Sized(design, design.sizes,
+                 summary(design, table, job.source, job.relative(core_path)))
+
+
+# GENERATED FILES
+
+# cell, instance, {cell port: net}
+PARTS = (
+    (bgr_core, "XCORE", {port: port for port, _ in bgr_core.PORTS}),
+    (bgr_ota, "XOTA", {"VDDI": "VDDI", "VSS": "VSS", "PWRUP": "PWRUP", "IBIAS": "IBIAS",
+                       "INP": "VR1", "INN": "VCTAT", "OUT": "OTAOUT"}),
+)
+
+
+def schematic(sizes, source):
+    sheet = Sheet(source, PORTS)
+
+    # CORE AND AMPLIFIER
+    # OTAOUT and VG are joined by the level above, and by a probe in the testbench.
+    for index, (cell, name, nets) in enumerate(PARTS):
+        cell_instance(sheet, cell.NAME, cell.PORTS, name, 500 * index, -200, nets)
+
+    # POWER-DOWN HEADER AND PWRUP INVERTER
+    for index in range(sizes.header_fingers):
+        pfet(sheet, f"MH_{index + 1}", 200 * index, 200, sizes.header_w_um, sizes.header_l_um,
+             "VDDI", "PWRUPB", "VDD")
+    switches = (
+        (PFET_MODEL, "MIP", ("PWRUPB", "PWRUP", "VDD", "VDD")),
+        (NFET_MODEL, "MIN", ("PWRUPB", "PWRUP", "VSS", "VSS")),
+        (NFET_MODEL, "MNV", ("VDDI", "PWRUPB", "VSS", "VSS")),
+        (NFET_MODEL, "MNG", ("VG", "PWRUPB", "VSS", "VSS")),
+    )
+    for index, (model, name, nets) in enumerate(switches):
+        mos(sheet, model, name, 200 * index, 400, sizes.switch_w_um, sizes.switch_l_um, nets)
+
+    # START-UP
+    for index, (top, bottom) in enumerate(chain("VDDI", "SUB", "SW", sizes.weak_count)):
+        mos(sheet, PFET_MODEL, f"MW_{index + 1}", 200 * index, 600, sizes.weak_w_um,
+            sizes.weak_l_um, (bottom, "VSS", top, "VDDI"))
+    mos(sheet, NFET_MODEL, "MS", 0, 800, sizes.copy_w_um, sizes.copy_l_um,
+        ("SUB", "IBIAS", "VSS", "VSS"))
+    mos(sheet, NFET_MODEL, "MSU", 200, 800, sizes.pull_w_um, sizes.pull_l_um,
+        ("VG", "SUB", "VSS", "VSS"))
+
+    return sheet.render()
+
+
+def symbol(source):
+    return box_symbol(PORTS, source)
+
+
+# name in the sizes file, field of BgrSizes, whole number
+SIZES = (
+    ("header_w", "header_w_um", False), ("header_l", "header_l_um", False),
+    ("header_fingers", "header_fingers", True),
+    ("switch_w", "switch_w_um", False), ("switch_l", "switch_l_um", False),
+    ("weak_w", "weak_w_um", False), ("weak_l", "weak_l_um", False),
+    ("weak_count", "weak_count", True),
+    ("copy_w", "copy_w_um", False), ("copy_l", "copy_l_um", False),
+    ("pull_w", "pull_w_um", False), ("pull_l", "pull_l_um", False),
+)
+
+
+def sizes_tcl(sizes, source):
+    values = [("pmos_model", PFET_MODEL), ("nmos_model", NFET_MODEL)]
+    for name, field, whole in SIZES:
+        value = getattr(sizes, field)
+        values.append((name, str(value) if whole else number(value)))
+    return sizes_file(NAME, values, source)
+
+
+def read_sizes(text, path):
+    """(source table, BgrSizes) of a sizes file that sizes_tcl wrote."""
+    source, settings = read_sizes_file(text, NAME, path)
+    return source, BgrSizes(**{field: settings.whole(name) if whole else settings.number(name)
+                               for name, field, whole in SIZES})

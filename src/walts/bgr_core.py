@@ -1,87 +1,43 @@
 import math
 from dataclasses import dataclass
 
-from walts import WaltsError, devices, law, ngspice, views
-from walts.netlist import series_string
+from walts import devices, resistors
+from walts.cells import Sized
+from walts.devices import PFET_MODEL, PNP_MODEL, RES_W_UM, RESISTORS
+from walts.files import markdown_table
+from walts.layout import read_sizes_file, row, rows, sizes_file
+from walts.resistors import round_to, string_order
+from walts.schematic import Sheet, chain, number, pfet, pnp, resistor, symbol as box_symbol
+from walts.spec import SizingError
 
-BOLTZMANN = 1.380649e-23        # J/K
-CHARGE = 1.602176634e-19        # C
-ZERO_CELSIUS = 273.15           # K
+NAME = "bgr_core"
+SECTIONS = ("bgr_core",)     # tables read, its own first
+NEEDS = ()
 
-MAX_R1_SEGMENTS = 100
-MAX_RP_SEGMENTS = 400
+PORTS = (                       # name, direction; the order is the subcircuit order
+    ("VDDI", "inout"),
+    ("VSS", "inout"),
+    ("PWRUP", "in"),
+    ("VG", "in"),
+    ("VCTAT", "out"),
+    ("VR1", "out"),
+    ("VPTAT", "out"),
+    ("ITA", "out"),
+    ("ITB", "out"),
+    ("IBIAS", "out"),
+)
+
 MIN_MIRROR_W_UM = 0.5
-
-# R_P MIX
-R1_MATERIAL = "res_xhigh_po"
-SECOND_MATERIALS = ("res_high_po", "res_generic_nd")
-LETTERS = {"res_xhigh_po": "P", "second": "S"}
-RATIO_SPREAD = 0.16             # sheet of the second material against res_xhigh_po (R18)
-MIX_TOLERANCE_C = 0.2           # mixes this close at the corners are told apart by the ratio case
 
 # Mirror branches in the pairs that are interleaved; the second row swaps each pair.
 MIRROR_PAIRS = (("VCTAT", "VR1"), ("ITA", "ITB"), ("VPTAT", "IBIAS"))
-
-
-class SizingError(WaltsError):
-    """A table value that the sizing cannot serve; key names the table entry to change."""
-
-    def __init__(self, message, key):
-        super().__init__(message)
-        self.key = key
-
-
-@dataclass(frozen=True)
-class Mix:
-    material: str               # second R_P material
-    counts: dict                # material -> R_P segments
-    k_ratio: float              # R_P / R1, flat view, tt, at the sizing temperature
-    errors: dict                # (view, corner) -> law.LineError
-    ratio_errors: dict          # (view, "+16 %" or "-16 %") -> law.LineError, tt
-    vptat_max_v: float          # over every view, corner and temperature
-
-    @property
-    def worst(self):
-        return law.worst_of(self.errors)
-
-    @property
-    def ratio_worst(self):
-        return law.worst_of(self.ratio_errors)
-
-    @property
-    def segments(self):
-        return sum(self.counts.values())
-
-
-@dataclass(frozen=True)
-class ResistorSizes:
-    r1_ohm: float               # target from the table
-    r1_segments: int
-    res_l_um: float
-    fit: devices.LinearFit
-    mix: Mix
-    rows: tuple
-
-    @property
-    def r1_fit_ohm(self):
-        return self.r1_segments * self.fit.at(self.res_l_um)
-
-    @property
-    def rp_segments(self):
-        return self.mix.segments
-
-    @property
-    def letter_materials(self):
-        """Material of each letter of the rows; dummies are res_xhigh_po."""
-        materials = {"A": R1_MATERIAL, "D": R1_MATERIAL}
-        for material in self.mix.counts:
-            materials[letter_of(material)] = material
-        return materials
+MIRROR_NAMES = {"VCTAT": "MA", "VR1": "MB", "ITA": "MTA", "ITB": "MTB",
+                "VPTAT": "MP", "IBIAS": "MBIAS", "DUMMY": "MD"}
 
 
 @dataclass(frozen=True)
 class BgrCoreSizes:
-    resistors: ResistorSizes
+    resistors: resistors.ResistorSizes
     pnp_grid: tuple
     mirror_w_um: float          # one finger
     mirror_l_um: float
@@ -92,93 +48,24 @@ class BgrCoreSizes:
     pullup_l_um: float
 
 
-# BANDGAP EQUATIONS
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + ZERO_CELSIUS) / CHARGE
-
-
-def delta_vbe(temp_c, pnp_ratio):
-    return thermal_voltage(temp_c) * math.log(pnp_ratio)
-
-
-def r1_ohm(iptat_a, temp_c, pnp_ratio):
-    return delta_vbe(temp_c, pnp_ratio) / iptat_a
-
-
-def iptat_a(r1, temp_c, pnp_ratio):
-    return delta_vbe(temp_c, pnp_ratio) / r1
-
-
-# SEGMENT GRID
-
-def r1_segment_count(k_step_max):
-    """Least number of R1 segments for which one R_P segment moves K by k_step_max or less."""
-    for count in range(1, MAX_R1_SEGMENTS + 1):
-        if 1 / count <= k_step_max:
-            return count
-    raise SizingError(f"{k_step_max:g} needs more than {MAX_R1_SEGMENTS} R1 segments", "k_step_max")
+@dataclass(frozen=True)
+class Drawing:
+    """What the schematic, the symbol and the layout sizes hold."""
+    pnp_grid: tuple
+    res_materials: dict         # letter of the resistor rows -> material
+    res_l_um: float
+    r1_segments: int
+    rp_segments: int
+    res_rows: tuple
+    mirror_w_um: float
+    mirror_l_um: float
+    mirror_fingers: int
+    mirror_rows: tuple
+    pullup_w_um: float
+    pullup_l_um: float
 
 
-def round_to(value, step):
-    return math.floor(value / step + 0.5) * step
-
-
-def letter_of(material):
-    return LETTERS[R1_MATERIAL] if material == R1_MATERIAL else LETTERS["second"]
-
-
-def spread(unit_length, letters):
-    """One R_P unit: an R1 segment (A) in the middle and the R_P letters interleaved evenly."""
-    slots = [None] * unit_length
-    slots[unit_length // 2] = "A"
-    free = [index for index, letter in enumerate(slots) if letter is None]
-    counts = dict(letters)
-    # the rarer material takes evenly spaced slots, the commoner one fills the rest
-    order = sorted(counts, key=lambda letter: (counts[letter], letter))
-    for letter in order[:-1]:
-        count = counts[letter]
-        picked = [free[int((index + 0.5) * len(free) / count)] for index in range(count)]
-        for index in picked:
-            slots[index] = letter
-        free = [index for index in free if index not in picked]
-    for index in free:
-        slots[index] = order[-1]
-    return slots
-
-
-def resistor_rows(r1_segments, counts):
-    """Two rows of segments, each with a dummy (D) at both ends.
-
-    The string is r1_segments units, each an R1 segment (A) among an equal share of every
-    R_P material (P for res_xhigh_po, S for the second material). The second half of the
-    string is the first half reversed, so the rows are point-symmetric and every kind of
-    segment has its centroid in the middle of the array."""
-    if r1_segments % 2:
-        raise SizingError(f"{r1_segments} R1 segments do not split into two rows of equal units",
-                          "k_step_max")
-    for letter, count in counts.items():
-        if count % r1_segments:
-            raise SizingError(f"{count} {letter} segments do not share out over "
-                              f"{r1_segments} units", "k_step_max")
-    share = {letter: count // r1_segments for letter, count in counts.items() if count}
-    unit_length = 1 + sum(share.values())
-    half = []
-    for _ in range(r1_segments // 2):
-        half += spread(unit_length, share)
-    string = half + half[::-1]
-    row_length = len(string) // 2
-    return (("D", *string[:row_length], "D"), ("D", *string[row_length:], "D"))
-
-
-def string_order(rows, letters):
-    """Segments of the given letters in the order that the layout chains them: along the
-    first row from the left, back along the second from the right."""
-    first, second = rows
-    visits = [(0, slot) for slot in range(len(first))]
-    visits += [(1, slot) for slot in reversed(range(len(second)))]
-    return [(row, slot, rows[row][slot]) for row, slot in visits if rows[row][slot] in letters]
-
+# SIZES
 
 def pnp_grid(pnp_ratio):
     """Common-centroid square of units with Q1 in the centre."""
@@ -192,21 +79,6 @@ def pnp_grid(pnp_ratio):
 
 
 # SIZING
-
-def size_r1(table, fit):
-    """R1 target, segment count and segment length from the flat view at tt."""
-    target = r1_ohm(table["iptat_ua"] * 1e-6, table["temp_c"], table["pnp_ratio"])
-    r1_segments = r1_segment_count(table["k_step_max"])
-    return target, r1_segments, segment_length(target / r1_segments, fit)
-
-
-def segment_length(segment_ohm, fit):
-    length = round(round_to((segment_ohm - fit.offset) / fit.slope, 0.01), 2)
-    if length <= 0:
-        raise SizingError(f"gives a segment length of {length:g} um, which is not positive",
-                          "iptat_ua")
-    return length
-
 
 def mirror_width(current_a, density_a_per_um, fingers):
     """Width of one finger, so that the fingers of a branch carry current_a together."""
@@ -239,112 +111,15 @@ def mirror_rows(fingers):
 def check_table(table):
     """Checks that need no sweep, so that bad input fails before any ngspice run."""
     pnp_grid(table["pnp_ratio"])
-    r1_segments = r1_segment_count(table["k_step_max"])
+    r1_segments = resistors.r1_segment_count(table["k_step_max"])
     if r1_segments % 2:
         raise SizingError(f"gives {r1_segments} R1 segments, which do not split into two rows "
                           "(an even count is needed)", "k_step_max")
     mirror_rows(table["mirror_fingers"])
 
 
-def resistor_fit(table, run_dir):
-    return devices.resistor_fit(table["temp_c"], table["iptat_ua"] * 1e-6, run_dir)
-
-
-# R_P MIX OVER BOTH VIEWS
-
-def corner_sweeps(table, length_um, build_dir, pairs=None):
-    """Device sweeps of every view and corner, one ngspice run each, on a pool of workers."""
-    temps = tuple(sorted(set(law.LAW_TEMPS_C) | {table["temp_c"]}))
-    pairs = pairs or views.view_corners()
-
-    def folder(pair):
-        view, corner = pair
-        return build_dir / f"{view}_{corner.name}"
-
-    def one(pair):
-        view, corner = pair
-        return devices.corner_sweep(view, corner, temps, length_um, table["iptat_ua"] * 1e-6,
-                                    folder(pair))
-
-    return ngspice.run_pool("sweeps", pairs, one, folder)
-
-
-def evaluate_mix(points, counts, material, vptat_limit):
-    """Errors of one R_P string at every view and corner and in the ratio case; None when
-    V_PTAT passes vptat_limit anywhere."""
-    errors = {}
-    highest = 0.0
-    for key, corner_points in points.items():
-        result = law.string_result(corner_points, counts)
-        if result.vptat_max_v > vptat_limit:
-            return None
-        errors[key] = result.error
-        highest = max(highest, result.vptat_max_v)
-    ratio_errors = {}
-    for key, corner_points in points.items():
-        view, corner = key
-        if corner != "tt":
-            continue
-        for sign in (1, -1):
-            factors = {material: 1 + sign * RATIO_SPREAD}
-            result = law.string_result(corner_points, counts, factors)
-            ratio_errors[(view, f"{sign * RATIO_SPREAD * 100:+g} %")] = result.error
-    return errors, ratio_errors, highest
-
-
-def choose_mix(sweeps, r1_segments, table):
-    """The second material, the mix and K with the least worst law error over both views and
-    every corner. Among mixes within MIX_TOLERANCE_C of the best, the one with the least error
-    in the ratio case wins, then the one with fewer segments."""
-    points = {(sweep.view, sweep.corner): law.core_points(sweep, r1_segments, table["pnp_ratio"])
-              for sweep in sweeps}
-    typical = [sweep for sweep in sweeps if (sweep.view, sweep.corner) == ("flat", "tt")]
-    if not typical:
-        raise SizingError("no flat tt sweep to set K at", "temp_c")
-    sizing_point = typical[0].temps_c.index(table["temp_c"])
-    r1 = r1_segments * typical[0].resistance(R1_MATERIAL, sizing_point)
-
-    candidates = []
-    for material in SECOND_MATERIALS:
-        # strings of res_xhigh_po alone are tried with the first material only
-        start = 0 if material == SECOND_MATERIALS[0] else r1_segments
-        for second in range(start, MAX_RP_SEGMENTS + 1, r1_segments):
-            for first in range(0, MAX_RP_SEGMENTS + 1 - second, r1_segments):
-                if first + second == 0:
-                    continue
-                counts = {R1_MATERIAL: first, material: second}
-                found = evaluate_mix(points, counts, material, table["vptat_max_v"])
-                if found is None:
-                    break           # more segments only raise V_PTAT
-                errors, ratio_errors, highest = found
-                rp = (first * typical[0].resistance(R1_MATERIAL, sizing_point)
-                      + second * typical[0].resistance(material, sizing_point))
-                candidates.append(Mix(material, counts, rp / r1, errors, ratio_errors, highest))
-    if not candidates:
-        raise SizingError(f"leaves no R_P string with V_PTAT at or below "
-                          f"{table['vptat_max_v']:g} V", "vptat_max_v")
-    return pick_mix(candidates)
-
-
-def pick_mix(candidates):
-    best = min(mix.worst[1].error_c for mix in candidates)
-    close = [mix for mix in candidates if mix.worst[1].error_c <= best + MIX_TOLERANCE_C]
-    return min(close, key=lambda mix: (mix.ratio_worst[1].error_c, mix.segments))
-
-
-def size_resistors(table, fit, build_dir):
-    target, r1_segments, length = size_r1(table, fit)
-    sweeps = corner_sweeps(table, length, build_dir / "corners")
-    mix = choose_mix(sweeps, r1_segments, table)
-    letters = {letter_of(material): count for material, count in mix.counts.items()}
-    return ResistorSizes(
-        r1_ohm=target,
-        r1_segments=r1_segments,
-        res_l_um=length,
-        fit=fit,
-        mix=mix,
-        rows=resistor_rows(r1_segments, letters),
-    )
+def check(tables):
+    check_table(tables[NAME])
 
 
 def size(table, build_dir):
@@ -352,8 +127,8 @@ def size(table, build_dir):
     check_table(table)
     grid = pnp_grid(table["pnp_ratio"])
 
-    fit = resistor_fit(table, build_dir / "res_segment")
-    resistors = size_resistors(table, fit, build_dir)
+    fit = resistors.resistor_fit(table, build_dir / "res_segment")
+    strings = resistors.size_resistors(table, fit, build_dir)
 
     vsg, density = devices.pfet_sweep(table["temp_c"], table["mirror_l_um"],
                                       build_dir / "pfet_mirror")
@@ -365,7 +140,7 @@ def size(table, build_dir):
     mirror_w = mirror_width(table["iptat_ua"] * 1e-6, mirror_density, fingers)
 
     return BgrCoreSizes(
-        resistors=resistors,
+        resistors=strings,
         pnp_grid=grid,
         mirror_w_um=mirror_w,
         mirror_l_um=table["mirror_l_um"],
@@ -377,20 +152,166 @@ def size(table, build_dir):
     )
 
 
-# NETLIST STRINGS
-
-def r1_string(subcircuit, source):
-    """Segment lengths of the resistor string from VR1 to E2, in order."""
-    string = series_string(subcircuit, {devices.RES_MODEL}, "VR1", "E2", "R1", MAX_R1_SEGMENTS,
-                           source)
-    return [length for _, length in string]
 
 
-MATERIALS = {model: material for material, (model, _) in devices.RESISTORS.items()}
+def size_cell(job):
+    table = job.tables[NAME]
+    sizes = size(table, job.build_dir / "size" / NAME)
+    return Sized(sizes, drawing(sizes), summary(table, sizes, job.source))
 
 
-def rp_string(subcircuit, source):
-    """(material, length) of each segment of R_P from VPTAT to VSS, in order."""
-    string = series_string(subcircuit, MATERIALS, "VPTAT", "VSS", "R_P", MAX_RP_SEGMENTS,
-                           source)
-    return [(MATERIALS[instance.model], length) for instance, length in string]
+# GENERATED FILES
+
+def drawing(sizes):
+    strings = sizes.resistors
+    return Drawing(
+        pnp_grid=sizes.pnp_grid, res_materials=strings.letter_materials,
+        res_l_um=strings.res_l_um, r1_segments=strings.r1_segments,
+        rp_segments=strings.rp_segments, res_rows=strings.rows,
+        mirror_w_um=sizes.mirror_w_um, mirror_l_um=sizes.mirror_l_um,
+        mirror_fingers=sizes.mirror_fingers, mirror_rows=sizes.mirror_rows,
+        pullup_w_um=sizes.pullup_w_um, pullup_l_um=sizes.pullup_l_um)
+
+
+def schematic(drawing, source):
+    sheet = Sheet(source, PORTS)
+
+    # PNP PAIR
+    q2_units = drawing.pnp_grid.count("Q2")
+    pnp(sheet, "Q1", 0, -200, "VCTAT")
+    for index in range(q2_units):
+        pnp(sheet, f"Q2_{index + 1}", 160 * (index + 1), -200, "E2")
+
+    # RESISTOR STRINGS
+    # Both strings are chained in the order of the layout, so that the materials of R_P
+    # follow each other in the same order in both.
+    materials = drawing.res_materials
+    segments = []
+    for prefix, letters, top, bottom in (("R1", "A", "VR1", "E2"), ("RP", "PS", "VPTAT", "VSS")):
+        order = string_order(drawing.res_rows, letters)
+        for index, ((net_top, net_bottom), (_, _, letter)) in enumerate(
+                zip(chain(top, bottom, prefix, len(order)), order, strict=True)):
+            segments.append((f"{prefix}_{index + 1}", materials[letter], net_top, net_bottom))
+    dummies = sum(line.count("D") for line in drawing.res_rows)
+    for index in range(dummies):
+        segments.append((f"RD_{index + 1}", materials["D"], "VSS", "VSS"))
+    for index, (name, material, top, bottom) in enumerate(segments):
+        line, column = divmod(index, 20)
+        resistor(sheet, name, material, 140 * column, 100 + 160 * line, drawing.res_l_um,
+                 top, bottom)
+
+    # MIRROR AND PULL-UP
+    # One instance per finger, numbered along the rows of the layout.
+    mirror_y = 100 + 160 * ((len(segments) + 19) // 20) + 60
+    counts = {}
+    slot = 0
+    for line in drawing.mirror_rows:
+        for net in line:
+            counts[net] = counts.get(net, 0) + 1
+            name = f"{MIRROR_NAMES[net]}_{counts[net]}"
+            drain, gate = (("VDDI", "VDDI") if net == "DUMMY" else (net, "VG"))
+            pfet(sheet, name, 200 * (slot % 16), mirror_y + 200 * (slot // 16),
+                 drawing.mirror_w_um, drawing.mirror_l_um, drain, gate, "VDDI")
+            slot += 1
+    pfet(sheet, "MPU", 200 * (slot % 16), mirror_y + 200 * (slot // 16), drawing.pullup_w_um,
+         drawing.pullup_l_um, "VG", "PWRUP", "VDDI")
+
+    return sheet.render()
+
+
+def symbol(source):
+    return box_symbol(PORTS, source)
+
+
+def sizes_tcl(drawing, source):
+    models = drawing.res_materials
+    res_models = " ".join(f"{letter} {RESISTORS[models[letter]][0]}" for letter in sorted(models))
+    values = (
+        ("pnp_model", PNP_MODEL),
+        ("pnp_grid", row(drawing.pnp_grid)),
+        ("res_models", "{" + res_models + "}"),
+        ("res_w", number(RES_W_UM)),
+        ("res_l", number(drawing.res_l_um)),
+        ("r1_segments", str(drawing.r1_segments)),
+        ("rp_segments", str(drawing.rp_segments)),
+        ("res_rows", rows(drawing.res_rows)),
+        ("mirror_model", PFET_MODEL),
+        ("mirror_w", number(drawing.mirror_w_um)),
+        ("mirror_l", number(drawing.mirror_l_um)),
+        ("mirror_fingers", str(drawing.mirror_fingers)),
+        ("mirror_rows", rows(drawing.mirror_rows)),
+        ("pullup_w", number(drawing.pullup_w_um)),
+        ("pullup_l", number(drawing.pullup_l_um)),
+    )
+    return sizes_file(NAME, values, source)
+
+
+def read_sizes(text, path):
+    """(source table, Drawing) of a sizes file that sizes_tcl wrote."""
+    source, settings = read_sizes_file(text, NAME, path)
+    models = settings.words("res_models")
+    if len(models) % 2:
+        raise settings.error("res_models", "is not a list of letters and models")
+    materials = {}
+    for letter, model in zip(models[::2], models[1::2]):
+        if model not in resistors.MATERIALS:
+            raise settings.error("res_models", f"names {model}, which is no kit resistor")
+        materials[letter] = resistors.MATERIALS[model]
+    return source, Drawing(
+        pnp_grid=tuple(settings.words("pnp_grid")), res_materials=materials,
+        res_l_um=settings.number("res_l"), r1_segments=settings.whole("r1_segments"),
+        rp_segments=settings.whole("rp_segments"), res_rows=settings.rows("res_rows"),
+        mirror_w_um=settings.number("mirror_w"), mirror_l_um=settings.number("mirror_l"),
+        mirror_fingers=settings.whole("mirror_fingers"), mirror_rows=settings.rows("mirror_rows"),
+        pullup_w_um=settings.number("pullup_w"), pullup_l_um=settings.number("pullup_l"))
+
+
+# SUMMARY
+
+def summary(table, sizes, source):
+    strings = sizes.resistors
+    mix = strings.mix
+    counts = ", ".join(f"{count} {material}" for material, count in mix.counts.items())
+    parts = [
+        ("R1 target", f"{strings.r1_ohm / 1e3:.3f} kOhm for {table['iptat_ua']:g} uA at "
+                      f"{table['temp_c']:g} C"),
+        ("Segment", f"R = {strings.fit.slope:.1f} ohm/um * L {strings.fit.offset:+.1f} ohm, "
+                    f"L = {strings.res_l_um:.2f} um, W = 0.69 um"),
+        ("R1", f"{strings.r1_segments} segments of res_xhigh_po, "
+               f"{strings.r1_fit_ohm / 1e3:.3f} kOhm"),
+        ("R_P", f"{counts} ({strings.rp_segments} segments), K = {mix.k_ratio:.3f}"),
+        ("Second material", mix.material),
+        ("Mirror", f"{sizes.mirror_fingers} fingers per branch, W = {sizes.mirror_w_um:g} um, "
+                   f"L = {sizes.mirror_l_um:g} um ({sizes.mirror_density_ua_per_um:.3f} uA/um "
+                   f"at V_ov = {table['mirror_vov_v']:g} V)"),
+        ("Pull-up", f"W = {sizes.pullup_w_um:g} um, L = {sizes.pullup_l_um:g} um"),
+    ]
+    lines = [f"# bgr_core sizes from {source}", ""]
+    lines += markdown_table(("Part", "Size"), parts)
+
+    corners = []
+    for _, corner in mix.errors:
+        if corner not in corners:
+            corners.append(corner)
+    law = []
+    for corner in corners:
+        cells = [corner]
+        for view in ("flat", "card"):
+            error = mix.errors.get((view, corner))
+            cells.append(f"{error.error_c:.2f} C at {error.temp_c:g} C" if error else "")
+        law.append(cells)
+    for case in sorted({case for _, case in mix.ratio_errors}):
+        cells = [f"tt, {mix.material} sheet {case}"]
+        for view in ("flat", "card"):
+            error = mix.ratio_errors[(view, case)]
+            cells.append(f"{error.error_c:.2f} C at {error.temp_c:g} C")
+        law.append(cells)
+    lines += ["", "## Ideal-law two-point error (25 and 85 C line)", ""]
+    lines += markdown_table(("Corner", "flat", "card"), law)
+    (view, corner), worst = mix.worst
+    (ratio_view, case), ratio_worst = mix.ratio_worst
+    lines += ["",
+              f"Worst at the corners: {worst.error_c:.2f} C ({view}, {corner}, {worst.temp_c:g} C). "
+              f"Ratio case: {ratio_worst.error_c:.2f} C ({ratio_view}, sheet {case}). "
+              f"Highest V_PTAT: {mix.vptat_max_v:.3f} V (limit {table['vptat_max_v']:g} V)."]
+    return "\n".join(lines) + "\n"

@@ -1,14 +1,14 @@
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from walts import WaltsError, law, ngspice, views
-from walts.bgr_core import RATIO_SPREAD
 from walts.devices import RESISTORS, RES_MODEL
 from walts.predict import BENCH, BGR_BENCH, bench_deck, read_pair
+from walts.resistors import RATIO_SPREAD
+from walts.spec import locked_corners
 
-LIMITS = Path("signoff/tempsens.limits.toml")
+BUILD_DIR = Path("build/walts/card")
 ERROR_LIMIT_C = 5.0             # the err2pt row
 AGREEMENT_C = 0.01              # bench arithmetic against walts.law on the printed points
 SWEEP_TEMP_C = 27.0             # the bench's own operating points; the sweep sets its own
@@ -33,31 +33,6 @@ class Result:
     temp_c: float               # where the error is largest
     vptat_max_v: float
     cell: str = "bgr_core"      # bgr_core with the bench amplifier, or bgr closed by its OTA
-
-
-def locked_corners(root):
-    """Corners of the locked table as (Corner, vdd) pairs."""
-    path = root / LIMITS
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise WaltsError(f"{path}: cannot read the corners: {error}") from None
-    corners = []
-    for entry in table.get("corner", []):
-        try:
-            passives = entry.get("res", "typical")
-            if entry.get("cap", passives) != passives:
-                raise WaltsError(f"{path}: corner {entry['name']}: res and cap differ")
-            corner = views.Corner(entry["name"], entry["process"], passives)
-            vdd = entry["vdd"]
-            if isinstance(vdd, bool) or not isinstance(vdd, (int, float)):
-                raise WaltsError(f"{path}: corner {entry['name']}: vdd = {vdd!r} is not a number")
-            corners.append((corner, float(vdd)))
-        except KeyError as error:
-            raise WaltsError(f"{path}: a corner has no {error.args[0]}") from None
-    if not corners:
-        raise WaltsError(f"{path}: no [[corner]] entries")
-    return corners
 
 
 def cases(root):
@@ -179,3 +154,26 @@ def report(results):
             lines.append(f"{name:<20} {vdd:>4g} {cells[0]:>17} {cells[1]:>17} {highest:>9.3f} V  "
                          f"{verdict}")
     return "\n".join(lines), failed
+
+
+# COMMAND
+
+HELP = "ideal-law error of the bench in both model views"
+
+
+def add_arguments(parser):
+    parser.add_argument("--netlist", required=True, help="netlisted bgr_core schematic")
+    parser.add_argument("--bgr-netlist", help="netlisted bgr schematic, for the closed loop")
+
+
+def command(arguments):
+    root = Path(arguments.root)
+    results = run(root, Path(arguments.netlist), root / BUILD_DIR, arguments.bgr_netlist)
+    text, failed = report(results)
+    print(text)
+    if failed:
+        print(f"card check failed: an ideal-law error above {ERROR_LIMIT_C:g} C at "
+              f"{', '.join(failed)}")
+        return 1
+    print(f"card check passed: every ideal-law error is at most {ERROR_LIMIT_C:g} C")
+    return 0

@@ -9,6 +9,7 @@ from walts.files import markdown_table
 from walts.predict import BGR_BENCH, bench_deck, read_bench, read_netlist
 
 ROWS = Path("signoff/tempsens.toml")
+BUILD_DIR = Path("build/walts/crossings")
 BENCHES = {"bgr": BGR_BENCH, "bgr_startup": Path("benches/bgr_startup.sp")}
 ROW_PREFIX = "bgr_"
 
@@ -262,3 +263,29 @@ def report(results):
         if result.verdict != "pass":
             failed.append(f"{case.name} at {case.temp_c:g} C ({result.view})")
     return "\n".join(markdown_table(header, rows)), failed
+
+
+# COMMAND
+
+HELP = "bgr benches at the crossings in both model views"
+
+
+def add_arguments(parser):
+    parser.add_argument("--netlist", required=True, help="bgr netlist, extracted or netlisted")
+    parser.add_argument("--workers", type=int, help="ngspice runs at once (default: every CPU)")
+
+
+def command(arguments):
+    root = Path(arguments.root)
+    if arguments.workers is not None and arguments.workers < 1:
+        raise WaltsError(f"--workers {arguments.workers}: at least one ngspice run is needed")
+    results, cpu_s = run(root, Path(arguments.netlist), root / BUILD_DIR, arguments.workers)
+    text, failed = report(results)
+    print(text)
+    print(f"ngspice CPU time: {cpu_s:.0f} s")
+    if failed:
+        print(f"crossings failed: {len(failed)} of {len(results)} rows miss or fail "
+              f"({', '.join(failed)})")
+        return 1
+    print(f"crossings passed: {len(results)} rows")
+    return 0

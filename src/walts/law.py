@@ -3,12 +3,34 @@ from dataclasses import dataclass
 
 from walts import WaltsError
 
+BOLTZMANN = 1.380649e-23        # J/K
+CHARGE = 1.602176634e-19        # C
+ZERO_CELSIUS = 273.15           # K
+
 LAW_TEMPS_C = (-40.0, -15.0, 0.0, 25.0, 40.0, 60.0, 85.0, 105.0, 125.0)
 LINE_TEMPS_C = (25.0, 85.0)
 
 
 class LawError(WaltsError):
     pass
+
+
+# BANDGAP EQUATIONS
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + ZERO_CELSIUS) / CHARGE
+
+
+def delta_vbe(temp_c, pnp_ratio):
+    return thermal_voltage(temp_c) * math.log(pnp_ratio)
+
+
+def r1_ohm(iptat_a, temp_c, pnp_ratio):
+    return delta_vbe(temp_c, pnp_ratio) / iptat_a
+
+
+def iptat_a(r1, temp_c, pnp_ratio):
+    return delta_vbe(temp_c, pnp_ratio) / r1
 
 
 @dataclass(frozen=True)

@@ -1,3 +1,5 @@
+import hashlib
+import json
 import math
 import os
 import re
@@ -84,17 +86,29 @@ def run_pool(label, jobs, function, folder, pool_size=None):
 
 
 def run(deck, run_dir, name, extra_files=None):
-    """Run one deck in batch mode in an emptied run folder and return its output."""
+    """Run one deck in batch mode in an emptied run folder and return its output.
+
+    The output of the last run in the folder is returned without a run when its record
+    holds the same key and every file of the folder is as the run left it."""
     executable = shutil.which("ngspice")
     if executable is None:
         raise SimulationError("ngspice not found on PATH")
 
     run_dir = Path(run_dir)
+    extra_files = dict(extra_files or {})
+    key = run_key(executable, deck, run_dir, name, extra_files)
+    output, reason = _stored_output(run_dir, name, key, extra_files)
+    if output is not None:
+        say(f"reused    {name} in {run_dir}")
+        return output
+    if reason:
+        say(f"rerun     {name} in {run_dir}: {reason}")
+
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
-    for file_name, text in (extra_files or {}).items():
+    for file_name, text in extra_files.items():
         (run_dir / file_name).write_text(text)
     deck_path = run_dir / f"{name}.sp"
     deck_path.write_text(deck)
@@ -103,7 +117,7 @@ def run(deck, run_dir, name, extra_files=None):
     result = subprocess.run([executable, "-b", deck_path.name], cwd=run_dir,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
-    (run_dir / f"{name}.out").write_text(output)
+    (run_dir / f"{name}.out").write_text(output, encoding="utf-8")
 
     if result.returncode != 0:
         raise SimulationError(
@@ -111,7 +125,134 @@ def run(deck, run_dir, name, extra_files=None):
     failure = _first_failure(output, default=None)
     if failure:
         raise SimulationError(f"ngspice reported a failure on {deck_path}: {failure}")
+
+    # A load edited during the run leaves the folder without a record.
+    if run_key(executable, deck, run_dir, name, extra_files) == key:
+        _write_record(run_dir, key)
     return output
+
+
+# RUN CACHE
+# Every run folder holds the record of its last good run, with the key of its inputs and
+# the SHA-256 of each file that the run left.
+
+RUN_FORMAT = "walts-run-1"
+RECORD = "run.json"
+DIGEST = re.compile(r"^[0-9a-f]{64}$")
+
+EXECUTABLES = {}
+EXECUTABLE_LOCK = threading.Lock()
+
+
+def executable_digest(executable):
+    """Real path and SHA-256 of an ngspice executable, read once a process."""
+    path = os.path.realpath(executable)
+    with EXECUTABLE_LOCK:
+        if path not in EXECUTABLES:
+            EXECUTABLES[path] = _file_digest(path)
+        return [path, EXECUTABLES[path]]
+
+
+def run_key(executable, deck, run_dir, name, extra_files):
+    """SHA-256 of everything that a run reads: ngspice, its start-up file, the deck, the
+    extra files and every file that the deck loads with .lib and .include."""
+    from walts import views     # views imports this module
+
+    folder = Path(os.path.abspath(run_dir))
+    written = {folder / ".spiceinit": SPICEINIT}
+    written.update((folder / file_name, text) for file_name, text in extra_files.items())
+    written[folder / f"{name}.sp"] = deck
+    parts = {
+        "format": RUN_FORMAT,
+        "ngspice": executable_digest(executable),
+        "spiceinit": SPICEINIT,
+        "name": name,
+        "deck": deck,
+        "extra_files": list(extra_files.items()),
+        "loads": views.models_digest(deck.splitlines(), folder, written),
+    }
+    return hashlib.sha256(json.dumps(parts, sort_keys=True).encode()).hexdigest()
+
+
+def _file_digest(path):
+    with open(path, "rb") as stream:
+        return hashlib.file_digest(stream, "sha256").hexdigest()
+
+
+def _stored_output(run_dir, name, key, extra_files):
+    """Output of the recorded run in run_dir, or None with the reason when there is one."""
+    try:
+        text = (run_dir / RECORD).read_text(encoding="utf-8")
+    except (FileNotFoundError, NotADirectoryError):
+        return None, None
+    except (OSError, UnicodeDecodeError):
+        return None, f"{RECORD} cannot be read"
+    try:
+        record = json.loads(text)
+    except ValueError:
+        return None, f"{RECORD} is not JSON"
+    if not _well_formed(record):
+        return None, f"{RECORD} is garbled"
+    if record["key"] != key:
+        return None, None
+
+    listed = record["files"]
+    out_name = f"{name}.out"
+    for needed in (".spiceinit", *extra_files, f"{name}.sp", out_name):
+        if needed not in listed:
+            return None, f"{RECORD} does not list {needed}"
+    with os.scandir(run_dir) as entries:
+        for entry in entries:
+            if not entry.is_file(follow_symlinks=False):
+                return None, f"{entry.name} is not a plain file"
+            if entry.name != RECORD and entry.name not in listed:
+                return None, f"{entry.name} was not left by the run"
+
+    output = None
+    for file_name, digest in listed.items():
+        try:
+            data = (run_dir / file_name).read_bytes()
+        except FileNotFoundError:
+            return None, f"{file_name} missing since the run"
+        except OSError:
+            return None, f"{file_name} cannot be read"
+        if hashlib.sha256(data).hexdigest() != digest:
+            return None, f"{file_name} changed since the run"
+        if file_name == out_name:
+            output = data
+    try:
+        return output.decode("utf-8"), None
+    except UnicodeDecodeError:
+        return None, f"{out_name} cannot be read"
+
+
+def _well_formed(record):
+    if not isinstance(record, dict) or not isinstance(record.get("key"), str):
+        return False
+    files = record.get("files")
+    if not isinstance(files, dict):
+        return False
+    for file_name, digest in files.items():
+        if file_name in ("", ".", "..", RECORD) or "/" in file_name or "\0" in file_name:
+            return False
+        if not isinstance(digest, str) or not DIGEST.match(digest):
+            return False
+    return True
+
+
+def _write_record(run_dir, key):
+    """Record the key and the digest of every file of a good run, written whole or not at all."""
+    files = {}
+    with os.scandir(run_dir) as entries:
+        for entry in entries:
+            # a run that leaves a folder, a link or a file of the record's name is not kept
+            if entry.name == RECORD or not entry.is_file(follow_symlinks=False):
+                return
+            files[entry.name] = _file_digest(entry.path)
+    temporary = run_dir / f"{RECORD}.part"
+    temporary.write_text(json.dumps({"key": key, "files": files}, indent=1, sort_keys=True) + "\n",
+                         encoding="utf-8")
+    os.replace(temporary, run_dir / RECORD)
 
 
 def printed_values(output, names, source):

@@ -4,9 +4,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from walts import WaltsError, bgr_core, devices, law, ngspice, views
+from walts import WaltsError, cells, devices, law, ngspice, resistors, views
 from walts.bgr_ota import FIGURES, INPUT_LEVELS_V
 from walts.netlist import read_subcircuit, refuse_multipliers, restore_top
+from walts.spec import named
 
 BENCH = Path("benches/bgr_core.sp")
 SUPPLY_V = 1.8
@@ -18,6 +19,7 @@ VCTAT_ABS_TOL_V = 0.010         # a factor of 2 in current moves V_CTAT by about
 OTA_GAIN_TOL_DB = 4.0           # a factor of 2 in gain is 6 dB
 OTA_BENCH = Path("benches/bgr_ota.sp")
 BGR_BENCH = Path("benches/bgr.sp")
+BUILD_DIR = Path("build/walts/predict")
 
 
 @dataclass(frozen=True)
@@ -101,10 +103,10 @@ class R1Sizes:
 def predicted_figures(table, build_dir, rp_string):
     """I_PTAT = V_T ln(N) / R1, and from one device sweep at the flat view, tt: V_CTAT of a PNP
     unit at that current, and V_PTAT of the netlist's R_P string at that current."""
-    fit = bgr_core.resistor_fit(table, build_dir / "res_segment")
-    _, r1_segments, length = bgr_core.size_r1(table, fit)
+    fit = resistors.resistor_fit(table, build_dir / "res_segment")
+    _, r1_segments, length = resistors.size_r1(table, fit)
     r1 = R1Sizes(r1_segments, length, r1_segments * fit.at(length))
-    iptat = bgr_core.iptat_a(r1.r1_fit_ohm, table["temp_c"], table["pnp_ratio"])
+    iptat = law.iptat_a(r1.r1_fit_ohm, table["temp_c"], table["pnp_ratio"])
 
     sweep = devices.corner_sweep("flat", views.LOCKED[0], (table["temp_c"],), length,
                                  table["iptat_ua"] * 1e-6, build_dir / "devices")
@@ -139,20 +141,20 @@ def bench_deck(bench_text, netlist_name, temp_c, models=None, vdd=SUPPLY_V, note
     return "\n".join(deck) + "\n"
 
 
-def check_sizes(subcircuit, resistors, pnp_ratio, source):
+def check_sizes(subcircuit, r1, pnp_ratio, source):
     """The netlist must hold the sizes that the prediction is made for."""
-    lengths = bgr_core.r1_string(subcircuit, source)
-    if len(lengths) != resistors.r1_segments or any(
-            abs(length - resistors.res_l_um) > 0.001 for length in lengths):
+    lengths = resistors.r1_string(subcircuit, source)
+    if len(lengths) != r1.r1_segments or any(
+            abs(length - r1.res_l_um) > 0.001 for length in lengths):
         found = ", ".join(f"{length:g}" for length in lengths)
         raise WaltsError(
             f"{source}: R1 is {len(lengths)} segments of L = {found} um, the table sizes "
-            f"{resistors.r1_segments} of {resistors.res_l_um:g} um (run walts size, then "
+            f"{r1.r1_segments} of {r1.res_l_um:g} um (run walts size, then "
             "make netlist)")
-    rp = bgr_core.rp_string(subcircuit, source)
-    if any(abs(length - resistors.res_l_um) > 0.001 for _, length in rp):
+    rp = resistors.rp_string(subcircuit, source)
+    if any(abs(length - r1.res_l_um) > 0.001 for _, length in rp):
         raise WaltsError(f"{source}: R_P holds segments whose length is not the R1 segment's "
-                         f"{resistors.res_l_um:g} um (run walts size, then make netlist)")
+                         f"{r1.res_l_um:g} um (run walts size, then make netlist)")
     units = sum(1 for instance in subcircuit.instances
                 if instance.model == devices.PNP_MODEL and instance.nodes[-1] == "E2")
     if units != pnp_ratio:
@@ -213,9 +215,9 @@ def report(figures):
 
 def run(table, root, netlist_path, build_dir, ota_path=None, bgr_path=None):
     subcircuit, netlist_text, bench_text = read_inputs(root, netlist_path)
-    string = bgr_core.rp_string(subcircuit, netlist_path)
-    resistors, iptat_ua, vctat_v, vptat_v = predicted_figures(table, build_dir, string)
-    check_sizes(subcircuit, resistors, table["pnp_ratio"], netlist_path)
+    string = resistors.rp_string(subcircuit, netlist_path)
+    r1, iptat_ua, vctat_v, vptat_v = predicted_figures(table, build_dir, string)
+    check_sizes(subcircuit, r1, table["pnp_ratio"], netlist_path)
     simulated_iptat, simulated_vctat, simulated_vptat = simulated_figures(
         netlist_text, bench_text, table["temp_c"], build_dir / "bench")
     figures = [iptat_figure(iptat_ua, simulated_iptat), vctat_figure(vctat_v, simulated_vctat),
@@ -227,8 +229,7 @@ def run(table, root, netlist_path, build_dir, ota_path=None, bgr_path=None):
                                                                 build_dir),
                                     "bgr_iptat_ua"))
     header = (f"bgr_core at {devices.CORNER}, {SUPPLY_V:g} V, {table['temp_c']:g} C: "
-              f"R1 = {resistors.r1_segments} x {resistors.res_l_um:.2f} um = "
-              f"{resistors.r1_fit_ohm / 1e3:.3f} kOhm")
+              f"R1 = {r1.r1_segments} x {r1.res_l_um:.2f} um = {r1.r1_fit_ohm / 1e3:.3f} kOhm")
     return figures, header + "\n" + report(figures)
 
 
@@ -282,3 +283,31 @@ def closed_loop_iptat(root, bgr_path, temp_c, build_dir):
     deck = bench_deck(bench_text, "bgr.spice", temp_c)
     output = ngspice.run(deck, run_dir, "bgr", extra_files={"bgr.spice": bgr_text})
     return ngspice.printed_values(output, ["iptat_ua"], run_dir / "bgr.out")["iptat_ua"]
+
+
+# COMMAND
+
+HELP = "predicted against simulated figures"
+
+
+def add_arguments(parser):
+    parser.add_argument("spec", help="specification table, e.g. spec/tempsens.toml")
+    parser.add_argument("--netlist", required=True, help="netlisted bgr_core schematic")
+    parser.add_argument("--ota-netlist", help="netlisted bgr_ota schematic, for the OTA DC gain")
+    parser.add_argument("--bgr-netlist", help="netlisted bgr schematic, for the closed-loop I_PTAT")
+
+
+def command(arguments):
+    root = Path(arguments.root)
+    spec_path = Path(arguments.spec)
+    table = cells.read_tables(cells.module("bgr_core"), spec_path)["bgr_core"]
+    with named(spec_path, "bgr_core"):
+        figures, text = run(table, root, Path(arguments.netlist), root / BUILD_DIR,
+                            arguments.ota_netlist, arguments.bgr_netlist)
+    print(text)
+    failed = [figure.name for figure in figures if not figure.passed]
+    if failed:
+        print(f"prediction check failed: {', '.join(failed)}")
+        return 1
+    print("prediction check passed")
+    return 0

@@ -1,14 +1,36 @@
 import math
 import re
 import tomllib
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
 from walts import WaltsError
+from walts.views import Corner
 
 
 class SpecError(WaltsError):
     pass
+
+
+class SizingError(WaltsError):
+    """A table value that the sizing cannot serve; key names the entry to change."""
+
+    def __init__(self, message, key):
+        super().__init__(message)
+        self.key = key
+
+
+@contextmanager
+def named(path, section):
+    """Turns a SizingError into an error that names the file, the line and the key."""
+    try:
+        yield
+    except SizingError as error:
+        raise SpecError(f"{where(path, section, error.key)} {error}") from None
+
+
+LIMITS = Path("signoff/tempsens.limits.toml")
 
 
 @dataclass(frozen=True)
@@ -82,7 +104,15 @@ BGR_KEYS = {
                                                        "no valid ss model)"),
 }
 
+SECTIONS = {"bgr_core": BGR_CORE_KEYS, "bgr_ota": BGR_OTA_KEYS, "bgr": BGR_KEYS}
+
 TYPE_NAMES = {float: "a number", int: "a whole number"}
+
+
+def section_keys(section):
+    if section not in SECTIONS:
+        raise SpecError(f"no table [{section}] in the specification")
+    return SECTIONS[section]
 
 
 def load_table(path, section, keys=BGR_CORE_KEYS):
@@ -167,3 +197,30 @@ def _key_line(text, section, key):
         elif current == section and re.match(rf"\s*{re.escape(key)}\s*=", line):
             return number
     return "?"
+
+
+# LOCKED CORNERS
+
+def locked_corners(root):
+    """Corners of the locked table as (Corner, vdd) pairs."""
+    path = root / LIMITS
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise WaltsError(f"{path}: cannot read the corners: {error}") from None
+    corners = []
+    for entry in table.get("corner", []):
+        try:
+            passives = entry.get("res", "typical")
+            if entry.get("cap", passives) != passives:
+                raise WaltsError(f"{path}: corner {entry['name']}: res and cap differ")
+            corner = Corner(entry["name"], entry["process"], passives)
+            vdd = entry["vdd"]
+            if isinstance(vdd, bool) or not isinstance(vdd, (int, float)):
+                raise WaltsError(f"{path}: corner {entry['name']}: vdd = {vdd!r} is not a number")
+            corners.append((corner, float(vdd)))
+        except KeyError as error:
+            raise WaltsError(f"{path}: a corner has no {error.args[0]}") from None
+    if not corners:
+        raise WaltsError(f"{path}: no [[corner]] entries")
+    return corners

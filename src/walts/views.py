@@ -110,6 +110,8 @@ def model_lines(view, corner):
 # A cached result is keyed by the content of every file that its model lines load.
 
 LOAD_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?\s*$", re.IGNORECASE)
+# ngspice reads every line that begins so as a load, .incl and .library as well
+LOAD_START = re.compile(r"^\s*\.(inc|lib)", re.IGNORECASE)
 
 
 def _section(text, name, path):
@@ -127,44 +129,101 @@ def _section(text, name, path):
     raise SimulationError(f"{path}: no section {name}")
 
 
-def loaded_files(lines):
-    """Every file that the .lib and .include lines load, in the order they are first read,
-    with the sections of each library that are used."""
-    found = {}
-
-    def visit(statements, folder):
-        for line in statements:
-            match = LOAD_LINE.match(line)
-            if not match:
-                continue
+def _statements(lines, source):
+    """(kind, name, section) of every load among lines."""
+    found = []
+    for line in lines:
+        match = LOAD_LINE.match(line)
+        if match and (match.group(1).lower() == "lib" or not match.group(3)):
             kind, name, section = match.groups()
-            path = Path(name.strip('"\''))
-            if not path.is_absolute():
-                path = folder / path
-            if kind.lower() == "lib" and section is None:
-                continue        # the start of a section, not a load
+        elif LOAD_START.match(line):
+            raise SimulationError(f"{source}: unparsed load line {line.strip()!r}")
+        else:
+            continue
+        if kind.lower() == "lib" and section is None:
+            continue        # the start of a section, not a load
+        found.append((kind, name, section))
+    return found
+
+
+# The loads of a kit file are parsed once a process, keyed by its content and section.
+PARSED = {}
+
+
+def _loads(text, section, path):
+    """Load statements of a file, or of one section of a library file."""
+    key = (hashlib.sha256(text.encode("utf-8", "surrogateescape")).digest(),
+           section.lower() if section else None)
+    if key not in PARSED:
+        lines = _section(text, section, path) if section else text.splitlines()
+        PARSED[key] = _statements(lines, path)
+    return PARSED[key]
+
+
+def _real(path):
+    return Path(os.path.realpath(path))
+
+
+def loaded_files(lines, folder=None, given=None):
+    """Every file that the .lib and .include lines load, in the order they are first read,
+    with the sections of each library that are used.
+
+    A relative name is found beside the file that loads it, and a name in lines themselves
+    in the current folder. With folder, names are found as ngspice finds them when it runs in
+    folder: in folder first, then beside the loading file. given maps a path to the text that
+    is read in place of the file, and the files in folder are those of given alone, because a
+    run writes its folder afresh."""
+    found = {}
+    texts = {_real(path): text for path, text in (given or {}).items()}
+    run_folder = _real(folder) if folder is not None else None
+
+    def locate(name, beside):
+        path = Path(name)
+        if path.is_absolute():
+            return path
+        if folder is not None and _real(Path(folder) / path) in texts:
+            return Path(folder) / path
+        return beside / path
+
+    def read(path):
+        real = _real(path)
+        if real in texts:
+            return texts[real]
+        if run_folder is not None and real.is_relative_to(run_folder):
+            raise SimulationError(f"{path}: cannot read a model file: the run does not "
+                                  f"write it")
+        try:
+            return path.read_bytes().decode("utf-8", "surrogateescape")
+        except OSError as error:
+            raise SimulationError(f"{path}: cannot read a model file: "
+                                  f"{error.strerror}") from None
+
+    def visit(statements, beside, source):
+        for kind, name, section in statements:
+            path = locate(name.strip('"\''), beside)
             key = (path, section.lower() if section else None)
             if key in found:
                 continue
-            try:
-                text = path.read_text(errors="replace")
-            except OSError as error:
-                raise SimulationError(f"{path}: cannot read a model file: "
-                                      f"{error.strerror}") from None
+            text = read(path)
             found[key] = text
-            body = _section(text, section, path) if section else text.splitlines()
-            visit(body, path.parent)
 
-    visit(lines, Path.cwd())
+            # ngspice reads a library beside its real path, an included file beside its name
+            if section:
+                visit(_loads(text, section, path), _real(path).parent, path)
+            else:
+                visit(_loads(text, None, path), path.parent, path)
+
+    visit(_statements(lines, "model lines"), Path(folder) if folder is not None else Path.cwd(),
+          "model lines")
     return list(found.items())
 
 
-def models_digest(lines):
+def models_digest(lines, folder=None, given=None):
     """SHA-256 of the model lines and of every file that they load."""
     digest = hashlib.sha256()
     for line in lines:
-        digest.update(line.encode() + b"\n")
-    for (path, section), text in loaded_files(lines):
-        digest.update(f"{path} {section}\n".encode())
-        digest.update(hashlib.sha256(text.encode()).digest())
+        digest.update(line.encode("utf-8", "surrogateescape") + b"\n")
+    for (path, section), text in loaded_files(lines, folder, given):
+        digest.update(f"{path} {section}\n".encode("utf-8", "surrogateescape"))
+        digest.update(hashlib.sha256(text.encode("utf-8", "surrogateescape")).digest())
     return digest.hexdigest()

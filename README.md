@@ -57,8 +57,9 @@ The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem
 |---|---|---|
 | `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off | about 5.5 min |
 | `make test` | netlists every schematic, builds every layout, checks that sizing changes no committed file, runs pytest, the prediction check and the card check, then `signoff run signoff/tempsens.toml` | about 16 min |
-| `make size` | `walts size` of `bgr_core`, its layout and extraction (`signoff extract`), then `walts size` of `bgr_ota` for that extracted load, then `walts size` of the `bgr` header and start-up | about 1.4 min |
-| `make check-size` | runs `walts size --check` of every cell on the committed table, which writes no generated file and fails when sizing would change one | about 1.6 min |
+| `make size` | `walts size` of every cell in sizing order: `bgr_core`, its layout and extraction (`signoff extract`), then `bgr_ota` for that extracted load, then the `bgr` header and start-up | about 1.6 min cold, 8 s repeated (`make benchmark`) |
+| `make benchmark` | a cold and a repeated `make size`, timed | about 1.8 min |
+| `make check-size` | runs `walts size --check` of every cell on the committed table, which writes no generated file and fails when sizing would change one | about 1.6 min cold, 8 s with the run records of a `make size` |
 | `make predict` | sizes the core and the OTA, netlists and compares WALTS's predicted I_PTAT, V_CTAT, V_PTAT and OTA DC gain with ngspice at tt, 1.8 V and 27 C, and the predicted I_PTAT with the closed loop of `bgr` | about 1.9 min |
 | `make card` | runs the `bgr_core` and `bgr` benches on the netlisted schematics in both model views at every locked corner, at the card set's resistor corners and in the ratio case, and fails when an ideal-law error passes 5 C | about 1.8 min |
 | `make crossings` | runs the `bgr` and `bgr_startup` benches on the extracted `bgr` at the crossings of process, passives, supply and temperature in both model views, outside `make test` (`doc/bgr.md`); `WORKERS=4` caps the ngspice runs at once | about 2.1 min on 8 workers |
@@ -76,7 +77,7 @@ The times are wall-clock times on this machine with the layouts and netlists alr
 
 ## Views
 
-Generated files land in `build/`, which is never committed, with one exception. `walts size spec/tempsens.toml` rewrites `xschem/bgr_core.sch`, `xschem/bgr_core.sym` and `layout/bgr_core_sizes.tcl`, and `walts size spec/tempsens.toml --cell bgr_ota --load build/extracted/bgr_core.spice` rewrites `xschem/bgr_ota.sch`, `xschem/bgr_ota.sym` and `layout/bgr_ota_sizes.tcl`, and `walts size spec/tempsens.toml --cell bgr --load build/extracted/bgr_core.spice --ota build/xschem/bgr_ota.spice` rewrites `xschem/bgr.sch`, `xschem/bgr.sym` and `layout/bgr_sizes.tcl`. These are committed, and each says that `walts size` generated it. A second run on the same table changes none of them, and `make check-size`, part of `make test`, fails when sizing the committed table would change one.
+Generated files land in `build/`, which is never committed, with one exception. `walts size spec/tempsens.toml --cell CELL` rewrites `xschem/CELL.sch`, `xschem/CELL.sym` and `layout/CELL_sizes.tcl` of `bgr_core`, `bgr_ota` or `bgr`. These are committed, and each says that `walts size` generated it. A second run on the same table changes none of them, and `make check-size`, part of `make test`, fails when sizing the committed table would change one.
 
 | View | How to open it, from the project root |
 |---|---|
@@ -87,11 +88,32 @@ Generated files land in `build/`, which is never committed, with one exception. 
 
 ## WALTS
 
-`walts size spec/tempsens.toml` sizes `bgr_core` and prints its sizes, which it also writes to `build/walts/size/summary.md`. Sizing chooses the R_P mix from ngspice sweeps in both model views (`libs.tech/combined` and `libs.tech/ngspice`) at every corner, and the summary gives the ideal-law error of each. `walts predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice` is the prediction check, which fails when I_PTAT or V_PTAT is more than 10 % or V_CTAT more than 10 mV away from the simulation. `walts card --netlist build/xschem/bgr_core.spice` is the card check behind `make card`. Each runs its sweeps on a pool of workers, one ngspice thread each, and prints a whole line as each ngspice run starts and another, with the count of runs done and to do (`card 7/60` and the run folder), as each ends. Every run has a folder of its own, and a list of runs in which two share a folder is refused before any starts.
+Every cell of WALTS is one module in `src/walts/`, named after the cell and kept beside its schematic, its generator in `layout/`, its bench in `benches/` and its rows in `signoff/tempsens.toml`. The module names the tables of `spec/tempsens.toml` that it reads (its own first) and the netlists of other cells that it needs, and it holds the sizing, the writers of the schematic, the symbol and the sizes file, and a reader of that sizes file. `walts.cells.CELLS` lists the cells in sizing order, and both `walts size spec/tempsens.toml --cell CELL` and `make size` go through it (the Makefile's `CELLS` holds the same list, and a test compares the two). `cli.py`, `schematic.py` and `layout.py` hold only the command line, the xschem sheet with the kit's device symbols, and the sizes-file format, and name no cell. A new cell is therefore a module, an entry in both lists and the size target's prerequisites.
 
-`walts size spec/tempsens.toml --cell bgr_ota --load build/extracted/bgr_core.spice` sizes the OTA for the mirror gate of the extracted `bgr_core` and writes its summary to `build/walts/size/bgr_ota.md`. It reads gm/ID tables of four MOSFETs at tt, ss and ff and at -40, 27 and 125 C from `build/walts/gmid/`, or sweeps them there when the cache is missing or when the sweep settings, a sweep deck or a model file that a corner's deck loads has changed. It accepts a size only when the headroom of the input pair's tail and drain and of the output at the lowest and highest VG holds at every locked corner, and it fails when the sign-off row `bgr_ota_gain` holds less gain than the error budget asks for. With `--ota-netlist build/xschem/bgr_ota.spice`, `walts predict` also compares the OTA's predicted DC gain at both input levels with the `bgr_ota` bench on the schematics, within 4 dB, and with `--bgr-netlist build/xschem/bgr.spice` the predicted I_PTAT with the closed loop of the `bgr` bench, within 10 %.
+| Cell | Tables | Netlists it needs | Parts of the sizing |
+|---|---|---|---|
+| `bgr_core` | `[bgr_core]` | none | `resistors.py` (R1 segments, the R_P mix over both views, the resistor rows), the mirror in `bgr_core.py` |
+| `bgr_ota` | `[bgr_ota]`, `[bgr_core]` | `build/extracted/bgr_core.spice` | `core_load.py` (the extracted core as the OTA's load), `ota_headroom.py`, `ota_response.py` (loop response and compensation), `ota_gain.py` (least DC gain) |
+| `bgr` | `[bgr]`, `[bgr_core]` | `build/extracted/bgr_core.spice`, `build/xschem/bgr_ota.spice` | header and start-up in `bgr.py` |
 
-`walts size spec/tempsens.toml --cell bgr --load build/extracted/bgr_core.spice --ota build/xschem/bgr_ota.spice` sizes the header of `bgr` for the `[bgr]` table's drop at the budget's active current, and the start-up chain so that the least copy of the core current beats its highest current by the table's margin at every locked corner and temperature. It writes its summary to `build/walts/size/bgr.md`. `walts crossings --netlist build/extracted/bgr.spice` runs the study behind `make crossings`.
+`walts size --netlist CELL=PATH` reads a needed netlist from another path. Each sizing prints its sizes and writes them to `build/walts/size/CELL.md`.
+
+`bgr_core` chooses the R_P mix from ngspice sweeps in both model views (`libs.tech/combined` and `libs.tech/ngspice`) at every corner, and the summary gives the ideal-law error of each. `bgr_ota` is sized for the mirror gate of the extracted `bgr_core`. It reads gm/ID tables of four MOSFETs at tt, ss and ff and at -40, 27 and 125 C from `build/walts/gmid/`, or sweeps them there when the cache is missing or when the sweep settings, a sweep deck or a model file that a corner's deck loads has changed. It accepts a size only when the headroom of the input pair's tail and drain and of the output at the lowest and highest VG holds at every locked corner, and it fails when the sign-off row `bgr_ota_gain` holds less gain than the error budget asks for. `bgr` is sized for the `[bgr]` table's header drop at the budget's active current, and its start-up chain so that the least copy of the core current beats its highest current by the table's margin at every locked corner and temperature.
+
+`walts predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice` is the prediction check, which fails when I_PTAT or V_PTAT is more than 10 % or V_CTAT more than 10 mV away from the simulation. With `--ota-netlist build/xschem/bgr_ota.spice` it also compares the OTA's predicted DC gain at both input levels with the `bgr_ota` bench on the schematics, within 4 dB, and with `--bgr-netlist build/xschem/bgr.spice` the predicted I_PTAT with the closed loop of the `bgr` bench, within 10 %. `walts card --netlist build/xschem/bgr_core.spice` is the card check behind `make card`, and `walts crossings --netlist build/extracted/bgr.spice` the study behind `make crossings`.
+
+Each command runs its sweeps on a pool of workers, one ngspice thread each, and prints a whole line as each ngspice run starts and another, with the count of runs done and to do (`card 7/60` and the run folder), as each ends. Every run has a folder of its own, and a list of runs in which two share a folder is refused before any starts.
+
+### Run cache
+
+Every ngspice run keeps its result in its own run folder, together with a record (`run.json`) that holds the key of the run and the SHA-256 of every file that the run left there. The key is a SHA-256 over the ngspice executable, the `.spiceinit`, the run name, the deck, the extra files and the content of every file that the deck loads through `.lib` and `.include`, nested loads included. A run whose key is unchanged and whose folder is exactly as the run left it is not repeated, and its line reads `reused` in place of `ngspice`, so a second `make size` on an unchanged table runs no deck. A folder with an edited, missing or added file, or with a damaged record, is run again after a `rerun` line that gives the reason, and a failed run writes no record. Files that ngspice reads by other means (its spinit script, code models and shared libraries) are not in the key, so the run folders under `build/` must be deleted after ngspice is reinstalled.
+
+`make benchmark` deletes the run folders and the gm/ID tables of the sizing, runs `make size` (cold) and then runs it again (repeated), with the layouts and the `bgr_core` extraction already built. The run of this change on 8 CPUs (load average 0.69) gave:
+
+| `make size` | Wall time | CPU time |
+|---|---|---|
+| cold, gm/ID tables swept | 97.3 s | 355.5 s user, 12.9 s system |
+| repeated, no ngspice run | 8.2 s | 9.6 s user, 2.5 s system |
 
 A missing or garbled table, or a value outside the range that the sizing can serve, stops either command with an error that names the file, the line and the key, before any simulation runs, and then nothing is written. A garbled netlist or swept gm/ID table stops them with an error that names the file and the line, and so does an instance with `m` or `mult` other than 1, because the readers count instances. A missing ngspice, a failed ngspice run or a wrong kit under `PDK_ROOT` stops them too.
 

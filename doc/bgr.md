@@ -47,7 +47,7 @@ MSU is 10 um long on purpose. A 1/1 um pull took VG to 0 V, the surge drove the 
 
 ## Sizing
 
-`make size` runs `walts size spec/tempsens.toml --cell bgr --load build/extracted/bgr_core.spice --ota build/xschem/bgr_ota.spice` after the OTA is sized. It writes `xschem/bgr.sch`, `xschem/bgr.sym` and `layout/bgr_sizes.tcl`, and its summary into `build/walts/size/bgr.md`. The `[bgr]` table of `spec/tempsens.toml` holds the budget's active current, the header drop and the device sizes.
+`make size` runs `walts size spec/tempsens.toml --cell bgr` after the OTA is sized. It reads the extracted `bgr_core` from `build/extracted/bgr_core.spice` and the netlisted `bgr_ota` from `build/xschem/bgr_ota.spice`. It writes `xschem/bgr.sch`, `xschem/bgr.sym` and `layout/bgr_sizes.tcl`, and its summary into `build/walts/size/bgr.md`. The `[bgr]` table of `spec/tempsens.toml` holds the budget's active current, the header drop and the device sizes.
 
 - The header is sized for 50 mV of drop at 73 uA, the budget's active current at `ss_rclow_1v7` and 125 C with the comparators' bias diodes counted (design review R24), at ss, 125 C and the lowest ss supply (1.7 V). One 5/1 um finger carries 10.33 uA at 50 mV there, so WALTS takes 8 fingers and predicts 44.2 mV. A pytest runs the 8 fingers at 73 uA in ngspice and holds the drop within 10 % of the prediction.
 - The start-up pull-up is the fewest L = 20 um devices in series whose highest current, over every locked corner at -40, 27 and 125 C, the least copy current beats by the table's release margin of 2. The least copy current is half the IBIAS branch at the lowest I_PTAT of the locked corners (685 nA, `ff_rchigh_1v9`, -40 C), from the core sweep of the extracted `bgr_core`. Three devices carry at most 318 nA (ff, -40 C, 1.9 V), a margin of 2.15, and two would carry 480 nA.

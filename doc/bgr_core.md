@@ -10,7 +10,7 @@ All figures on this page come from the `.ci/run` of the change that wrote it, on
 
 ## Sizes
 
-`walts size spec/tempsens.toml` writes the sizes into `xschem/bgr_core.sch` and `layout/bgr_core_sizes.tcl`, and its summary into `build/walts/size/summary.md`.
+`walts size spec/tempsens.toml --cell bgr_core` writes the sizes into `xschem/bgr_core.sch` and `layout/bgr_core_sizes.tcl`, and its summary into `build/walts/size/bgr_core.md`.
 
 | Part | Size |
 |---|---|

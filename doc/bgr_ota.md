@@ -34,7 +34,7 @@ M6 runs at the current density of M3 and M4, so X sits at the diode voltage of t
 
 ## Sizing
 
-`make size` runs `walts size spec/tempsens.toml --cell bgr_core`, builds the `bgr_core` layout, extracts it with `signoff extract signoff/tempsens.toml bgr_core` and then runs `walts size spec/tempsens.toml --cell bgr_ota --load build/extracted/bgr_core.spice`. The second command writes `xschem/bgr_ota.sch`, `xschem/bgr_ota.sym` and `layout/bgr_ota_sizes.tcl`, and its summary into `build/walts/size/bgr_ota.md` and `bgr_ota.json`. The `[bgr_ota]` table of `spec/tempsens.toml` holds the currents, lengths, gm/ID targets, the headroom margin, the phase-margin aim and the finite-gain budget.
+`make size` runs `walts size spec/tempsens.toml --cell bgr_core`, builds the `bgr_core` layout, extracts it with `signoff extract signoff/tempsens.toml bgr_core` and then runs `walts size spec/tempsens.toml --cell bgr_ota`, which reads that extracted netlist. The second command writes `xschem/bgr_ota.sch`, `xschem/bgr_ota.sym` and `layout/bgr_ota_sizes.tcl`, and its summary into `build/walts/size/bgr_ota.md` and `bgr_ota.json`. The `[bgr_ota]` table of `spec/tempsens.toml` holds the currents, lengths, gm/ID targets, the headroom margin, the phase-margin aim and the finite-gain budget.
 
 ### gm/ID tables
 
@@ -80,7 +80,7 @@ The least DC gain comes from the error budget. VR1 sits (VG - VG0) / A away from
 
 Against the extracted cells in `signoff run`, the predicted DC gain is 0.4 to 6.3 dB high. It is furthest off at ss_rclow_1v7, -40 C and 0.84 V (86.1 dB against 79.7 dB), where the output sink runs at V_DS = 0.33 V and the tables give its g_ds at 0.9 V. The predicted phase margin is 1.0 to 7.3 degrees high.
 
-`walts size --cell bgr_ota` took 50.9 s with the gm/ID tables swept anew and 33.6 s with them read from the cache (8 cores, wall clock, after this run). `walts size --cell bgr_core` takes about 42 s.
+In the cold `make size` of `make benchmark` in the README (8 cores, wall clock), `walts size --cell bgr_ota` took 34.4 s with the gm/ID tables swept anew and `bgr_core` took 42.6 s. In the repeated `make size` of the same run, with every ngspice run reused and the tables read from the cache, they took 3.3 s and 2.7 s.
 
 ### Prediction check
 
