@@ -28,18 +28,20 @@ $(VENV)/installed: pyproject.toml
 	@touch $@
 
 # SIZING
-# CELLS is the sizing order of walts.cells. Each size target also names the netlists of the
-# cells that its sizing reads (NEEDS in the cell's module): the OTA is sized for the extracted
-# bgr_core, whose mirror gate is its load, and the start-up of bgr for the currents of both.
-size: $(CELLS:%=size-%)
+# CELLS is the sizing order of walts.cells, and make size sizes one cell after the other in
+# it. Each size target names the netlists of other cells that its sizing reads (NEEDS in the
+# cell's module): the OTA is sized for the extracted bgr_core, whose mirror gate is its load,
+# and the start-up of bgr for the currents of both.
+size: $(VENV)/installed
+	@for cell in $(CELLS); do $(MAKE) --no-print-directory size-$$cell || exit 1; done
 
 SIZE := $(WALTS) size spec/tempsens.toml --cell
 
 $(CELLS:%=size-%): size-%: $(VENV)/installed
 	$(SIZE) $*
 
-size-bgr_ota: size-bgr_core build/extracted/bgr_core.spice
-size-bgr: size-bgr_core build/extracted/bgr_core.spice size-bgr_ota build/xschem/bgr_ota.spice
+size-bgr_ota: build/extracted/bgr_core.spice
+size-bgr: build/extracted/bgr_core.spice build/xschem/bgr_ota.spice
 
 # The committed schematics, symbols and sizes files must be what sizing the committed table
 # writes. Every cell is checked before the target fails, and nothing is written.

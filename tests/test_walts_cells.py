@@ -75,11 +75,12 @@ def makefile_rule(target):
 def test_makefile_sizes_the_cells_of_the_flow_in_order():
     text = (ROOT / "Makefile").read_text()
     assert re.search(r"^CELLS := (.+)$", text, re.MULTILINE).group(1).split() == list(cells.CELLS)
+    assert re.search(r"^size:.*\n\t.*for cell in \$\(CELLS\); do \$\(MAKE\).* size-\$\$cell", text,
+                     re.MULTILINE)
     for cell in cells.modules():
         prerequisites = makefile_rule(f"size-{cell.NAME}") if cell.NEEDS else []
         for need in cell.NEEDS:
             assert f"build/{need.view}/{need.cell}.spice" in prerequisites, cell.NAME
-            assert f"size-{need.cell}" in prerequisites, cell.NAME
 
 
 # SIZES FILES

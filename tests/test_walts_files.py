@@ -1,9 +1,14 @@
+import subprocess
+import tomllib
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from walts.cli import _finish
 from walts.files import stale_files, write_all
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def generated(tmp_path):
@@ -67,3 +72,17 @@ def test_size_without_check_writes(tmp_path, capsys):
     assert _finish(arguments, outputs, "# cell sizes\n", tmp_path / "summary.md") == 0
     assert f"written   {path}" in capsys.readouterr().out.splitlines()
     assert path.read_text() == "set cell(w) 4\n"
+
+
+# FAULT PATCHES
+
+FAULTS = tomllib.loads((ROOT / "signoff" / "tempsens.toml").read_text())["fault"]
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[entry["name"] for entry in FAULTS])
+def test_fault_patch_applies_to_the_tree(fault):
+    path = ROOT / fault["patch"]
+    assert path.read_text().startswith("Deliberate test bug")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-i", str(path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
