@@ -56,7 +56,7 @@ The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off | about 5.5 min |
-| `make test` | netlists every schematic, builds every layout, checks that sizing changes no committed file, runs pytest, the prediction check and the card check, then `signoff run signoff/tempsens.toml` | about 16 min |
+| `make test` | netlists every schematic, builds every layout, checks that sizing changes no committed file, runs pytest, the prediction check and the card check, then `signoff run signoff/tempsens.toml` | about 9 min |
 | `make size` | `walts size` of every cell in sizing order: `bgr_core`, its layout and extraction (`signoff extract`), then `bgr_ota` for that extracted load, then the `bgr` header and start-up | about 1.6 min cold, 8 s repeated (`make benchmark`) |
 | `make benchmark` | a cold and a repeated `make size`, timed | about 1.8 min |
 | `make check-size` | runs `walts size --check` of every cell on the committed table, which writes no generated file and fails when sizing would change one | about 1.6 min cold, 8 s with the run records of a `make size` |
@@ -65,7 +65,7 @@ The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem
 | `make crossings` | runs the `bgr` and `bgr_startup` benches on the extracted `bgr` at the crossings of process, passives, supply and temperature in both model views, outside `make test` (`doc/bgr.md`); `WORKERS=4` caps the ngspice runs at once | about 2.1 min on 8 workers |
 | `make guard-ring` | checks with KLayout that the PNP array of `bgr_core` lies inside a closed p+ tap ring on VSS | a few seconds |
 
-The times are wall-clock times on this machine with the layouts and netlists already built, except that of `make test`, which is the whole `.ci/run` of this change on a clean clone, apt and the Python environment included.
+The times are wall-clock times on this machine with the layouts and netlists already built, except that of `make test`, which is the whole `.ci/run` of commit 9719e28 on a clean clone (8 min 38 s), apt and the Python environment included.
 
 `signoff` is the project's sign-off. Only `SIGNOFF PASS` on the last line of `signoff run signoff/tempsens.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is today's verdict: the five binding rows of the specification wait for the oscillator and power benches. The project's own rows of `bgr_core`, `bgr_ota` and `bgr` in `signoff/tempsens.toml` are binding too, so a change that loses one fails. The sign-off loads the kit's combined models, in which `res_xhigh_po` has no temperature coefficient, so it cannot judge the design in the view of the kit's model card. `make card` stands in for that, and `signoff/pending` holds a row for it whose reason starts with 'tool:'. A run leaves its results in `build/signoff/tempsens/`:
 
