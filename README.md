@@ -57,9 +57,9 @@ The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem
 |---|---|---|
 | `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off | about 5.5 min |
 | `make test` | netlists every schematic, builds every layout, checks that sizing changes no committed file, runs pytest, the prediction check and the card check, then `signoff run signoff/tempsens.toml` | about 9 min |
-| `make size` | `walts size` of every cell in sizing order: `bgr_core`, its layout and extraction (`signoff extract`), then `bgr_ota` for that extracted load, then the `bgr` header and start-up | about 1.6 min cold, 8 s repeated (`make benchmark`) |
-| `make benchmark` | a cold and a repeated `make size`, timed | about 1.8 min |
-| `make check-size` | runs `walts size --check` of every cell on the committed table, which writes no generated file and fails when sizing would change one | about 1.6 min cold, 8 s with the run records of a `make size` |
+| `make size` | `walts size` of every cell in sizing order: `bgr_core`, its layout and extraction (`signoff extract`), then `bgr_ota` for that extracted load, then the `bgr` header and start-up | about 1.3 min cold, 7 s repeated (`make benchmark`) |
+| `make benchmark` | a cold and a repeated `make size`, timed | about 1.4 min |
+| `make check-size` | runs `walts size --check` of every cell on the committed table, which writes no generated file and fails when sizing would change one | about 1.3 min cold, 8 s with the run records of a `make size` |
 | `make predict` | sizes the core and the OTA, netlists and compares WALTS's predicted I_PTAT, V_CTAT, V_PTAT and OTA DC gain with ngspice at tt, 1.8 V and 27 C, and the predicted I_PTAT with the closed loop of `bgr` | about 1.9 min |
 | `make card` | runs the `bgr_core` and `bgr` benches on the netlisted schematics in both model views at every locked corner, at the card set's resistor corners and in the ratio case, and fails when an ideal-law error passes 5 C | about 1.8 min |
 | `make crossings` | runs the `bgr` and `bgr_startup` benches on the extracted `bgr` at the crossings of process, passives, supply and temperature in both model views, outside `make test` (`doc/bgr.md`); `WORKERS=4` caps the ngspice runs at once | about 2.1 min on 8 workers |
@@ -108,12 +108,12 @@ Each command runs its sweeps on a pool of workers, one ngspice thread each, and 
 
 Every ngspice run keeps its result in its own run folder, together with a record (`run.json`) that holds the key of the run and the SHA-256 of every file that the run left there. The key is a SHA-256 over the ngspice executable, the `.spiceinit`, the run name, the deck, the extra files and the content of every file that the deck loads through `.lib` and `.include`, nested loads included. A run whose key is unchanged and whose folder is exactly as the run left it is not repeated, and its line reads `reused` in place of `ngspice`, so a second `make size` on an unchanged table runs no deck. A folder with an edited, missing or added file, or with a damaged record, is run again after a `rerun` line that gives the reason, and a failed run writes no record. Files that ngspice reads by other means (its spinit script, code models and shared libraries) are not in the key, so the run folders under `build/` must be deleted after ngspice is reinstalled.
 
-`make benchmark` deletes the run folders and the gm/ID tables of the sizing, runs `make size` (cold) and then runs it again (repeated), with the layouts and the `bgr_core` extraction already built. The run of this change on 8 CPUs (load average 0.69) gave:
+`make benchmark` deletes the run folders and the gm/ID tables of the sizing, runs `make size` (cold) and then runs it again (repeated), with the layouts and the `bgr_core` extraction already built. `make benchmark` on commit ceef551 (8 CPUs, load average 1.16 at the start) gave:
 
 | `make size` | Wall time | CPU time |
 |---|---|---|
-| cold, gm/ID tables swept | 97.3 s | 355.5 s user, 12.9 s system |
-| repeated, no ngspice run | 8.2 s | 9.6 s user, 2.5 s system |
+| cold, gm/ID tables swept, 51 ngspice runs | 75.2 s | 290.4 s user, 10.8 s system |
+| repeated, no ngspice run | 7.2 s | 8.7 s user, 2.1 s system |
 
 A missing or garbled table, or a value outside the range that the sizing can serve, stops either command with an error that names the file, the line and the key, before any simulation runs, and then nothing is written. A garbled netlist or swept gm/ID table stops them with an error that names the file and the line, and so does an instance with `m` or `mult` other than 1, because the readers count instances. A missing ngspice, a failed ngspice run or a wrong kit under `PDK_ROOT` stops them too.
 

@@ -80,7 +80,7 @@ The least DC gain comes from the error budget. VR1 sits (VG - VG0) / A away from
 
 Against the extracted cells in `signoff run`, the predicted DC gain is 0.4 to 6.3 dB high. It is furthest off at ss_rclow_1v7, -40 C and 0.84 V (86.1 dB against 79.7 dB), where the output sink runs at V_DS = 0.33 V and the tables give its g_ds at 0.9 V. The predicted phase margin is 1.0 to 7.3 degrees high.
 
-In the cold `make size` of `make benchmark` in the README (8 cores, wall clock), `walts size --cell bgr_ota` took 34.4 s with the gm/ID tables swept anew and `bgr_core` took 42.6 s. In the repeated `make size` of the same run, with every ngspice run reused and the tables read from the cache, they took 3.3 s and 2.7 s.
+In the cold `make size` of `make benchmark` on commit ceef551 (8 cores, wall clock, README), `walts size --cell bgr_ota` took 26.9 s with the gm/ID tables swept anew and `bgr_core` took 32.2 s. In the repeated `make size` of the same run, with every ngspice run reused and the tables read from the cache, they took 3.1 s and 2.0 s.
 
 ### Prediction check
 
