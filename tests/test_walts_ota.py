@@ -19,7 +19,7 @@ from walts.law import thermal_voltage
 from walts.ota_gain import LawPoint
 from walts.ota_headroom import Bias, Headroom, Stage
 from walts.law import LawError
-from walts.netlist import NetlistError, parse_subcircuit, restore_top
+from walts.netlist import parse_subcircuit, restore_top
 from walts.ngspice import SimulationError
 from walts.spec import BGR_OTA_KEYS, SizingError, load_table
 
@@ -613,32 +613,6 @@ def test_case_capacitors_are_parsed():
     assert len(subcircuit.instances) == 21
 
 
-GARBLED_CAPACITORS = [
-    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI", "two nodes and a value"),
-    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI 2.25e-15 m=2", "two nodes and a value"),
-    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI 2.25p", "2.25p is not a number"),
-    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI -2.25e-15", "negative"),
-    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI nan", "value nan"),
-]
-
-
-@pytest.mark.parametrize("old, new, words", GARBLED_CAPACITORS,
-                         ids=["three_tokens", "five_tokens", "suffix", "negative", "nan"])
-def test_garbled_capacitor_fails(old, new, words):
-    text = CASE.read_text().replace(old, new)
-    assert text != CASE.read_text()
-    with pytest.raises(NetlistError, match=words):
-        parse_subcircuit(text, "bgr_core", CASE)
-    with pytest.raises(NetlistError, match=words):
-        core_load.read_core(text, CASE)
-
-
-def test_infinite_capacitor_fails():
-    text = CASE.read_text().replace("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI inf")
-    with pytest.raises(NetlistError):
-        parse_subcircuit(text, "bgr_core", CASE)
-
-
 def test_branch_is_read_from_the_vctat_fingers_alone():
     text = CASE.read_text().replace("X11 VCTAT VG VDDI", "X11 VR1 VG VDDI")
     assert core_load.read_core(text, CASE).branch_w_um == pytest.approx(2.0)
@@ -691,13 +665,23 @@ GARBLED_LINES = [
      "X4 net_12_4_1_2 net_14_6_1_2 VSS sky130_fd_pr__res_xhigh_po_0p69 l=2.13 m=0.5",
      ":11: X4: m=0.5, where one instance"),
     ("w=2 l=12\nX16", "w=2 l=12 m=two\nX16", ":26: X15: m=two, where one instance"),
+    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI", ":38: Cw2: a capacitor needs two nodes and a value"),
+    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI 2.25e-15 m=2",
+     ":38: Cw2: a capacitor needs two nodes and a value"),
+    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI 2.25p", ":38: Cw2: value 2.25p is not a number"),
+    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI -2.25e-15",
+     ":38: Cw2: value -2.25e-15 is negative or not finite"),
+    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI nan", ":38: Cw2: value nan is negative or not finite"),
+    ("Cw2 VG VDDI 2.25e-15", "Cw2 VG VDDI inf", ":38: Cw2: value inf is negative or not finite"),
 ]
 
 
 @pytest.mark.parametrize("old, new, words", GARBLED_LINES,
                          ids=["two_node_fet", "one_node_resistor", "stray_quote", "quote_line",
                               "continuation_first", "truncated", "finger_m", "finger_mult",
-                         "pnp_mult", "segment_m", "garbled_m"])
+                              "pnp_mult", "segment_m", "garbled_m", "capacitor_three_tokens",
+                              "capacitor_five_tokens", "capacitor_suffix", "capacitor_negative",
+                              "capacitor_nan", "capacitor_inf"])
 def test_garbled_core_line_is_named(old, new, words):
     text = CASE.read_text()
     assert old in text

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from walts import WaltsError, views
-from walts.spec import load_table, locked_corners, named, section_keys
+from walts.spec import load_table, locked_corners, named
 
 # Sizing order: a cell comes after every cell whose netlist it needs.
 CELLS = ("bgr_core", "bgr_ota", "bgr")
@@ -82,8 +82,7 @@ def generated(cell, drawing, source):
 
 def read_tables(cell, spec_path):
     """Every table that the cell reads, each checked by the cell that owns it before any run."""
-    tables = {section: load_table(spec_path, section, section_keys(section))
-              for section in cell.SECTIONS}
+    tables = {section: load_table(spec_path, section) for section in cell.SECTIONS}
     for section in reversed(cell.SECTIONS):
         with named(spec_path, section):
             module(section).check(tables)

@@ -109,14 +109,13 @@ SECTIONS = {"bgr_core": BGR_CORE_KEYS, "bgr_ota": BGR_OTA_KEYS, "bgr": BGR_KEYS}
 TYPE_NAMES = {float: "a number", int: "a whole number"}
 
 
-def section_keys(section):
-    if section not in SECTIONS:
-        raise SpecError(f"no table [{section}] in the specification")
-    return SECTIONS[section]
-
-
-def load_table(path, section, keys=BGR_CORE_KEYS):
-    """Read one table of the specification file and check its keys."""
+def load_table(path, section, keys=None):
+    """Read one table of the specification file and check its keys, those of SECTIONS
+    unless keys are given."""
+    if keys is None:
+        if section not in SECTIONS:
+            raise SpecError(f"no table [{section}] in the specification")
+        keys = SECTIONS[section]
     path = Path(path)
     text = _read(path)
     try:

@@ -198,8 +198,8 @@ def loaded_files(lines, folder=None, given=None):
             raise SimulationError(f"{path}: cannot read a model file: "
                                   f"{error.strerror}") from None
 
-    def visit(statements, beside, source):
-        for kind, name, section in statements:
+    def visit(statements, beside):
+        for _, name, section in statements:
             path = locate(name.strip('"\''), beside)
             key = (path, section.lower() if section else None)
             if key in found:
@@ -208,13 +208,9 @@ def loaded_files(lines, folder=None, given=None):
             found[key] = text
 
             # ngspice reads a library beside its real path, an included file beside its name
-            if section:
-                visit(_loads(text, section, path), _real(path).parent, path)
-            else:
-                visit(_loads(text, None, path), path.parent, path)
+            visit(_loads(text, section, path), _real(path).parent if section else path.parent)
 
-    visit(_statements(lines, "model lines"), Path(folder) if folder is not None else Path.cwd(),
-          "model lines")
+    visit(_statements(lines, "model lines"), Path(folder) if folder is not None else Path.cwd())
     return list(found.items())
 
 
