@@ -14,7 +14,7 @@ WALTS := PYTHONPATH=src $(PYTHON) -m walts
 CELLS := bgr_core bgr_ota bgr
 
 .PHONY: all venv size $(CELLS:%=size-%) check-size netlist layout guard-ring predict card \
-	crossings benchmark signoff test pytest clean
+	crossings ota-corners benchmark signoff test pytest clean
 
 all: size netlist layout signoff
 
@@ -99,15 +99,25 @@ card: netlist
 crossings: $(VENV)/installed build/extracted/bgr.spice
 	$(WALTS) crossings --netlist build/extracted/bgr.spice $(if $(WORKERS),--workers $(WORKERS))
 
+# OTA PREDICTIONS AT EVERY CORNER
+# The DC gain and phase margin that WALTS predicts for bgr_ota beside its bench on the
+# extracted cells, at every locked corner and temperature. Not part of make test. WORKERS caps
+# the number of ngspice runs at once.
+ota-corners: size-bgr_ota build/extracted/bgr_core.spice build/extracted/bgr_ota.spice
+	$(WALTS) ota-corners --core-netlist build/extracted/bgr_core.spice \
+		--ota-netlist build/extracted/bgr_ota.spice $(if $(WORKERS),--workers $(WORKERS))
+
 # BENCHMARK
 # make size with no recorded ngspice run and no gm/ID table (cold), then again on the same
 # table (repeated). The layouts and the bgr_core extraction are built first, so both times
-# are the sizing alone. The output of each make size goes to build/walts/benchmark_*.log.
+# are the sizing alone. The output of each make size goes to build/walts/benchmark_*.log, and
+# the line of the cold table sweep, which the bgr_ota sizing runs, is printed from it.
 benchmark: $(VENV)/installed build/extracted/bgr_core.spice build/xschem/bgr_ota.spice
 	rm -rf build/walts/size build/walts/gmid
 	@echo "make size on $$(nproc) CPUs, load average $$(cut -d' ' -f1-3 /proc/loadavg)"
 	@time -f 'cold make size: %e s elapsed, %U s user, %S s system' \
 		$(MAKE) --no-print-directory size > build/walts/benchmark_cold.log
+	@grep "tables swept" build/walts/benchmark_cold.log
 	@time -f 'repeated make size: %e s elapsed, %U s user, %S s system' \
 		$(MAKE) --no-print-directory size > build/walts/benchmark_repeated.log
 

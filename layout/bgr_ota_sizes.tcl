@@ -2,13 +2,13 @@
 set bgr_ota(pair_model) sky130_fd_pr__nfet_01v8_lvt
 set bgr_ota(pair_w) 4
 set bgr_ota(pair_l) 1
-set bgr_ota(pair_row) {DUMMY M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 DUMMY}
+set bgr_ota(pair_row) {DUMMY M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 DUMMY}
 set bgr_ota(nmos_model) sky130_fd_pr__nfet_01v8
 set bgr_ota(bias_w) 4.75
 set bgr_ota(bias_l) 4
 set bgr_ota(bias_row) {DUMMY M7 MB MT MB M7 DUMMY}
 set bgr_ota(pmos_model) sky130_fd_pr__pfet_01v8
-set bgr_ota(load_w) 5.77
+set bgr_ota(load_w) 5.83
 set bgr_ota(load_l) 4
 set bgr_ota(load_row) {DUMMY M6 M6 M6 M6 M3 M4 M4 M3 M6 M6 M6 M6 DUMMY}
 set bgr_ota(switch_w) 1

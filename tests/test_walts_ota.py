@@ -125,16 +125,24 @@ def test_headroom_failure_names_the_check_with_the_least_spare(reverse):
 class FlatTables:
     VGS = {ota_headroom.PAIR: 0.25, ota_headroom.NMOS: 0.5, core_load.PMOS: 0.75}
     GM_ID = {ota_headroom.PAIR: 25.0, ota_headroom.NMOS: 12.5, core_load.PMOS: 10.0}
+    vds_range = (0.1, 1.8)
+    vsb_range = (0.0, 0.8)
 
     def __init__(self):
         self.densities = []
+        self.drains = []
 
-    def vgs_at(self, device, corner, temp_c, l_um, density, vsb=0.0):
+    def vgs_at(self, device, corner, temp_c, l_um, density, vds, vsb=0.0):
         self.densities.append((device, corner, temp_c, l_um, density))
+        self.drains.append((device, vds))
         return self.VGS[device]
 
-    def lookup(self, device, corner, temp_c, variable, l_um, vgs, vsb=0.0):
-        return {"gm_id": self.GM_ID[device], "gds_w": 1e-9, "cgg_w": 1e-15 * l_um}[variable]
+    def diode_vgs(self, device, corner, temp_c, l_um, density, vsb=0.0):
+        return self.vgs_at(device, corner, temp_c, l_um, density, self.VGS[device], vsb)
+
+    def lookup(self, device, corner, temp_c, variable, l_um, vgs, vds, vsb=0.0):
+        return {"gm_id": self.GM_ID[device], "gds_w": 1e-9, "cgg_w": 1e-15 * l_um,
+                "cdg_w": -0.3e-15 * l_um}[variable]
 
 
 SIZES = OtaSizes(
@@ -178,7 +186,7 @@ def test_headroom_checks_take_the_lowest_and_highest_input_of_each_temperature(r
 def test_vg_capacitance_sums_the_fingers_and_the_wiring():
     load = core_load.CoreLoad(4, 2.13, (), ((2.0, 12.0), (2.0, 12.0), (3.0, 12.0)), 2.0, 5e-15)
     # (2 + 2 + 3) um x 12e-15 F/um + 5 fF
-    assert core_load.vg_capacitance(FlatTables(), "tt", 27.0, load, 1.3) == \
+    assert core_load.vg_capacitance(FlatTables(), "tt", 27.0, load, 1.3, 1.1) == \
         pytest.approx(7 * 12e-15 + 5e-15, rel=1e-12)
 
 
@@ -255,15 +263,16 @@ def test_response_that_is_not_finite_fails(value):
         ota_response.measure_response(FREQUENCIES, gains)
 
 
-def hand_stage(gm1=10e-6, gm6=400e-6):
+def hand_stage(gm1=10e-6, gm6=400e-6, cdg1=0.0, cdg6=0.0):
     """Two stages whose second pole (near 250 MHz) and mirror pole (80 MHz) are far out."""
     return Stage(Point("tt", "tt", 1.8, 27.0, 2e-6, 0.70, 0.5, 0.5, 0.2e-12), 0.49, 1e-6, 2e-6,
-                 pair=Bias(0.4, gm1, 3e-8, 1e-14, 20.0),
+                 pair=Bias(0.4, 0.6, gm1, 3e-8, 1e-14, cdg1, 20.0),
                  tail_node_v=0.1,
-                 tail=Bias(0.5, 10e-6, 1e-8, 1e-14, 10.0),
-                 load=Bias(1.0, 10e-6, 7e-8, 10e-15, 10.0),
-                 output=Bias(1.0, gm6, 0.5e-6, 50e-15, 10.0),
-                 sink=Bias(0.5, 10e-6, 1.5e-6, 1e-14, 10.0))
+                 diode=Bias(0.5, 0.5, 10e-6, 1e-8, 1e-14, 0.0, 10.0),
+                 load=Bias(1.0, 1.0, 10e-6, 1e-8, 10e-15, 0.0, 10.0),
+                 mirror=Bias(1.0, 1.0, 10e-6, 7e-8, 10e-15, 0.0, 10.0),
+                 output=Bias(1.0, 1.3, gm6, 0.5e-6, 50e-15, cdg6, 10.0),
+                 sink=Bias(0.5, 0.5, 10e-6, 1.5e-6, 1e-14, 0.0, 10.0))
 
 
 CC_F = 2e-12
@@ -278,6 +287,41 @@ def test_stage_response_against_hand_formula():
     assert response.gain_db == pytest.approx(20 * math.log10(2e4), abs=0.05)
     assert response.ugf_hz == pytest.approx(10e-6 / (2 * math.pi * CC_F), rel=0.02)
     assert response.phase_margin_deg > 85.0
+
+
+def test_pair_transcapacitance_is_a_right_half_plane_zero():
+    # (gm1 + s cdg1) / 2 (1 + M) with cdg1 < 0 puts a zero at gm1 / (2 pi |cdg1|) in the right
+    # half plane: it takes atan(f / zero) off the margin at the unity-gain frequency f, 5.7
+    # degrees at 796 kHz for a zero at 8 MHz.
+    plain = ota_response.stage_response(hand_stage(), RZ_OHM, CC_F)
+    stage = hand_stage(cdg1=-10e-6 / (2 * math.pi * 8e6))
+    response = ota_response.stage_response(stage, RZ_OHM, CC_F)
+    expected = math.degrees(math.atan(response.ugf_hz / 8e6))
+    assert plain.phase_margin_deg - response.phase_margin_deg == pytest.approx(expected, abs=0.2)
+    assert response.gain_db == pytest.approx(plain.gain_db, abs=1e-6)
+
+
+def bench_like_stage(cdg6):
+    """Near the OTA at tt, 1.8 V, 27 C and 0.49 V in: M6 at 32.4 uS with 0.78 pF on X, 3.2 pF
+    of VG load and the mirror pole near 3.3 MHz."""
+    return Stage(Point("tt", "tt", 1.8, 27.0, 2e-6, 0.70, 0.5, 0.5, 3.18e-12), 0.49, 1e-6, 2e-6,
+                 pair=Bias(0.35, 0.6, 14.1e-6, 1.9e-7, 0.27e-12, 0.0, 27.9),
+                 tail_node_v=0.14,
+                 diode=Bias(0.6, 0.6, 36e-6, 1e-7, 0.2e-12, 0.0, 18.0),
+                 load=Bias(1.05, 1.05, 8.1e-6, 3.8e-9, 0.194e-12, 0.0, 16.0),
+                 mirror=Bias(1.05, 1.05, 8.1e-6, 3.8e-9, 0.194e-12, 0.0, 16.0),
+                 output=Bias(1.05, 1.33, 32.4e-6, 1.3e-8, 0.777e-12, cdg6, 16.0),
+                 sink=Bias(0.61, 0.47, 36.4e-6, 1.44e-7, 0.198e-12, 0.0, 18.0))
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_output_transcapacitance_moves_the_margin_by_its_sign(sign):
+    # M6's cdg feeds X forward to OUT beside the Miller branch. At -0.247 pF, as ngspice reads
+    # it there, it took about 3 degrees off the margin in the study of the bench; the opposite
+    # sign must add about as much.
+    plain = ota_response.stage_response(bench_like_stage(0.0), 94e3, 3.5e-12)
+    response = ota_response.stage_response(bench_like_stage(sign * 0.247e-12), 94e3, 3.5e-12)
+    assert 1.0 < sign * (response.phase_margin_deg - plain.phase_margin_deg) < 5.0
 
 
 def test_stage_response_catches_a_halved_gm1_and_a_swapped_gm6():
@@ -360,19 +404,20 @@ def test_mim_unit_against_the_kit_formula(tmp_path):
 # SIZING STEPS
 
 class LinearTables:
-    """gm/ID = 30 - 10 V_GS and id_w = 1e-6 exp(V_GS)."""
+    """gm/ID = 30 - 10 V_GS and id_w = 1e-6 exp(V_GS), read with the drain at the gate."""
 
-    def lookup(self, device, corner, temp_c, variable, l_um, vgs, vsb=0.0):
+    def lookup(self, device, corner, temp_c, variable, l_um, vgs, vds, vsb=0.0):
+        assert vds == vgs
         return {"gm_id": 30 - 10 * vgs, "id_w": 1e-6 * math.exp(vgs)}[variable]
 
 
-@pytest.mark.parametrize("gm_id, vgs", [(20.0, 1.0), (12.05, 1.795), (29.0, 0.1)])
+@pytest.mark.parametrize("gm_id, vgs", [(20.0, 1.0), (12.05, 1.795), (28.9, 0.11)])
 def test_density_at_gmid(gm_id, vgs):
     density = bgr_ota.density_at_gmid(LinearTables(), ota_headroom.NMOS, 4.0, gm_id, "bias_gmid")
     assert density == pytest.approx(1e-6 * math.exp(vgs), rel=1e-6)
 
 
-@pytest.mark.parametrize("gm_id, words", [(11.9, "below the gm/ID"), (29.99, "above the gm/ID")])
+@pytest.mark.parametrize("gm_id, words", [(11.9, "below the gm/ID"), (29.01, "above the gm/ID")])
 def test_density_at_gmid_out_of_reach(gm_id, words):
     with pytest.raises(SizingError, match=words) as error:
         bgr_ota.density_at_gmid(LinearTables(), ota_headroom.NMOS, 4.0, gm_id, "bias_gmid")
@@ -1111,8 +1156,10 @@ def test_vg_load_against_an_ac_simulation(tmp_path):
     core_table = tomllib.loads((ROOT / "spec" / "tempsens.toml").read_text())["bgr_core"]
     current = core_table["iptat_ua"] * 1e-6
     length = load.vg_fingers[0][1]
-    vsg = tables.vgs_at(core_load.PMOS, "tt", 27.0, length, current / load.branch_w_um)
-    predicted = core_load.vg_capacitance(tables, "tt", 27.0, load, vsg)
+    # the mirror's drains sit at VCTAT and the held outputs, about 1.1 V below the supply
+    vsd = SUPPLY_V - HELD_V["vctat"]
+    vsg = tables.vgs_at(core_load.PMOS, "tt", 27.0, length, current / load.branch_w_um, vsd)
+    predicted = core_load.vg_capacitance(tables, "tt", 27.0, load, vsg, vsd)
 
     deck = ["* VG load of bgr_core, loop cut, VG driven alone",
             *views.model_lines("flat", views.LOCKED[0]),
@@ -1140,3 +1187,50 @@ def test_vg_load_against_an_ac_simulation(tmp_path):
     # the mirror must be on, or the comparison says nothing about C_gg in saturation
     assert 1.0 < values["ita_ua"] < 4.0
     assert predicted == pytest.approx(simulated, rel=VG_LOAD_LIMIT)
+
+
+# INPUT PAIR AND STAGE BIAS
+
+class BodyTables(FlatTables):
+    """The pair's V_GS rises by 0.3 V a volt of V_SB."""
+
+    def vgs_at(self, device, corner, temp_c, l_um, density, vds, vsb=0.0):
+        base = super().vgs_at(device, corner, temp_c, l_um, density, vds, vsb)
+        return base + 0.3 * vsb if device == ota_headroom.PAIR else base
+
+
+def test_pair_source_solves_the_body_effect():
+    # V_S = 0.49 - (0.25 + 0.3 V_S), so V_S = 0.24 / 1.3
+    tables = BodyTables()
+    bias, vsb = ota_headroom.pair_bias(tables, point("tt", 27.0, 0.7, 0.5), SIZES, 0.49, 0.5e-6, 1.0)
+    assert vsb == pytest.approx(0.24 / 1.3, abs=1e-8)
+    assert bias.vgs == pytest.approx(0.25 + 0.3 * 0.24 / 1.3, abs=1e-8)
+    assert bias.vds == pytest.approx(1.0 - 0.24 / 1.3, abs=1e-8)
+
+
+def test_pair_out_of_saturation_is_read_at_the_least_drain():
+    # the drain 0.05 V above the tail node: read at the table's 0.1 V, and held as such
+    tables = FlatTables()
+    bias, vsb = ota_headroom.pair_bias(tables, point("tt", 27.0, 0.7, 0.5), SIZES, 0.84, 0.5e-6,
+                                       0.64)
+    assert vsb == pytest.approx(0.59, abs=1e-8)
+    assert bias.vds == 0.1
+
+
+def test_pair_source_above_the_table_fails():
+    with pytest.raises(SizingError, match="above 0.8 V, the top of the table's V_SB") as error:
+        ota_headroom.pair_bias(FlatTables(), point("tt", 27.0, 0.7, 0.5), SIZES, 1.2, 0.5e-6, 1.5)
+    assert error.value.key == "pair_gmid"
+
+
+def test_stage_bias_reads_each_device_at_its_own_drain():
+    tables = FlatTables()
+    stage = ota_headroom.stage_bias(tables, point("tt", 27.0, 0.7, 0.45, vdd=1.7), SIZES, 0.49)
+    # M6 from the supply to VG, M7 at VG, M4 at M6's V_SG (X sits there), diodes at their V_GS
+    assert stage.output.vds == pytest.approx(1.7 - 0.45)
+    assert stage.sink.vds == pytest.approx(0.45)
+    assert stage.mirror.vds == pytest.approx(0.75)
+    assert stage.load.vds == pytest.approx(0.75) and stage.diode.vds == pytest.approx(0.5)
+    # the pair's drain on X = 1.7 - 0.75, its source at 0.49 - 0.25
+    assert stage.pair.vds == pytest.approx(0.95 - 0.24)
+    assert stage.tail_node_v == pytest.approx(0.24)

@@ -137,17 +137,20 @@ class OtaDesign:
 
 
 def density_at_gmid(tables, device, length, gm_id, key, temp_c=27.0):
-    """Current density at tt where gm/ID falls to gm_id, searched down from full drive."""
+    """Current density at tt where gm/ID falls to gm_id, searched down from full drive.
+
+    The drain is read at the gate, as in a diode. Every device that is sized here runs in
+    saturation, where gm/ID hardly follows V_DS."""
     previous = None
-    for vgs in numpy.arange(1.8, 0.0, -0.005):
-        value = tables.lookup(device, "tt", temp_c, "gm_id", length, vgs)
+    for vgs in numpy.arange(1.8, 0.1, -0.005):
+        value = tables.lookup(device, "tt", temp_c, "gm_id", length, vgs, vgs)
         if value >= gm_id:
             if previous is None:
                 raise SizingError(f"{gm_id:g} /V is below the gm/ID of {device} at full drive",
                                   key)
             weight = (gm_id - previous[1]) / (value - previous[1])
             at = previous[0] + weight * (vgs - previous[0])
-            return tables.lookup(device, "tt", temp_c, "id_w", length, at)
+            return tables.lookup(device, "tt", temp_c, "id_w", length, at, at)
         previous = (vgs, value)
     raise SizingError(f"{gm_id:g} /V is above the gm/ID that {device} reaches", key)
 
@@ -242,6 +245,12 @@ def size(table, core_table, load, corners, build_dir):
 
     stages = [ota_headroom.stage_bias(tables, point, sized(fingers), level)
               for point in points for level in INPUT_LEVELS_V]
+    for stage in stages:
+        drain_v = stage.point.vdd - stage.output.vgs - stage.tail_node_v
+        if drain_v < tables.vds_range[0]:
+            raise SizingError(f"the input pair has {drain_v:.3f} V across it at "
+                              f"{stage.point.corner}, {stage.point.temp_c:g} C and "
+                              f"{stage.input_v:g} V in, out of saturation", "pair_gmid")
     compensation = ota_response.choose_compensation(stages, mim, segment_ohm, table["phase_margin_aim_deg"])
     sizes = sized(fingers, compensation)
     responses = tuple((stage, ota_response.compensated(stage, sizes.rz_segments, sizes.cc_f))
@@ -315,6 +324,10 @@ def figures(design):
         "typical": [{"input_v": stage.input_v, "gain_db": response.gain_db,
                      "ugf_hz": response.ugf_hz, "phase_margin_deg": response.phase_margin_deg}
                     for stage, response in tt],
+        "points": [{"corner": stage.point.corner, "temp_c": stage.point.temp_c,
+                    "input_v": stage.input_v, "gain_db": response.gain_db,
+                    "ugf_hz": response.ugf_hz, "phase_margin_deg": response.phase_margin_deg}
+                   for stage, response in design.responses],
     }
 
 

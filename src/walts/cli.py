@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from walts import WaltsError, card, cells, crossings, predict
+from walts import WaltsError, card, cells, crossings, ota_corners, predict
 from walts.files import stale_files, write_all
 from walts.spec import named
 
@@ -77,7 +77,8 @@ def parser():
                       help="write no generated file, and fail if the sizing would change one")
     size.set_defaults(handler=command_size)
 
-    for name, module in (("predict", predict), ("card", card), ("crossings", crossings)):
+    for name, module in (("predict", predict), ("card", card), ("crossings", crossings),
+                         ("ota-corners", ota_corners)):
         command = commands.add_parser(name, help=module.HELP)
         module.add_arguments(command)
         command.set_defaults(handler=module.command)

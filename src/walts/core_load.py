@@ -84,8 +84,10 @@ def sweep_key(corner):
     return (corner.process, corner.passives)
 
 
-def vg_capacitance(tables, process, temp_c, load, vsg):
-    gates = sum(width * tables.lookup(PMOS, process, temp_c, "cgg_w", length, vsg)
+def vg_capacitance(tables, process, temp_c, load, vsg, vsd):
+    """The mirror gates at the V_SD of the VCTAT branch, which C_gg barely follows in
+    saturation, and the wiring."""
+    gates = sum(width * tables.lookup(PMOS, process, temp_c, "cgg_w", length, vsg, vsd)
                 for width, length in load.vg_fingers)
     return gates + load.wiring_f
 
@@ -119,10 +121,13 @@ def operating_points(tables, points_by_corner, corners, load, mim_scales=None):
             if temp not in core:
                 raise WaltsError(f"the core sweep of {corner.name} has no point at {temp:g} C")
             current = core[temp].current_a
-            vsg = tables.vgs_at(PMOS, corner.process, temp, length, current / load.branch_w_um)
+            vsd = vdd - core[temp].vctat_v
+            vsg = tables.vgs_at(PMOS, corner.process, temp, length, current / load.branch_w_um,
+                                vsd)
             found.append(Point(corner.name, corner.process, vdd, temp, current,
                                core[temp].vctat_v, vptat(core[temp], load.rp_string, load.res_l_um),
-                               vdd - vsg, vg_capacitance(tables, corner.process, temp, load, vsg),
+                               vdd - vsg,
+                               vg_capacitance(tables, corner.process, temp, load, vsg, vsd),
                                core[temp].segments[resistors.R1_MATERIAL][0],
                                mim_scales.get(corner.passives, 1.0)))
     return found

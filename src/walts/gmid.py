@@ -1,11 +1,12 @@
 import bisect
 import dataclasses
 import hashlib
-import itertools
 import json
 import math
 import os
+import resource
 import tempfile
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,18 +20,24 @@ DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 FINGER_W_UM = 4.0
 VIEW = "flat"                   # the sign-off's model set
 
-VARIABLES = ("gm_id", "id_w", "gm_w", "gds_w", "cgg_w")
+VARIABLES = ("gm_id", "id_w", "gm_w", "gds_w", "cgg_w", "cdg_w")
 LOG_VARIABLES = ("id_w", "gm_w", "gds_w", "cgg_w")
-QUANTITIES = ("id", "gm", "gds", "cgg")     # per instance, as swept
+QUANTITIES = ("id", "gm", "gds", "cgg", "cdg")     # per instance, as swept
 
-# ngspice 45 has no cggb for BSIM4v5, and its cgg holds the intrinsic part only. The overlap
-# capacitances cgso and cgdo are added, which matches the gate's AC admittance within 1 %.
+# Each quantity is a signed sum of instance parameters. ngspice 45 has no cggb for BSIM4v5,
+# and its cgg holds the intrinsic part only, so the overlap capacitances cgso and cgdo are
+# added, which matches the gate's AC admittance within 1 %. cdg is the drain-gate
+# transcapacitance: the drain current of a device in saturation is (gm + s cdg) v_gs, with
+# cdg negative, which gives the right-half-plane zero gm / |cdg|. The overlap cgdo is
+# subtracted from it, so that cdg is what an AC run of one device reads.
 INSTANCE_VECTORS = {
-    "id": ("id",),
-    "gm": ("gm",),
-    "gds": ("gds",),
-    "cgg": ("cgg", "cgso", "cgdo"),
+    "id": (("id", 1),),
+    "gm": (("gm", 1),),
+    "gds": (("gds", 1),),
+    "cgg": (("cgg", 1), ("cgso", 1), ("cgdo", 1)),
+    "cdg": (("cdg", 1), ("cgdo", -1)),
 }
+DRAIN = "v(d)"                  # the V_DS of every instance, written beside its columns
 
 
 class TableError(WaltsError):
@@ -42,14 +49,30 @@ class Settings:
     devices: tuple = DEVICES
     corners: tuple = ("tt", "ss", "ff")
     temps_c: tuple = (-40, 27, 125)
-    # Half-octave steps, because the kit's L bins meet at each octave and bend within.
-    lengths_um: tuple = (0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0, 16.0)
-    vsb_v: tuple = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7)
+    # The kit's models are binned in L, and the four devices change bin at 1, 2, 4 and 8 um
+    # (pfet_01v8_lvt at 1.5 um too). Each bin edge is a grid point, and a look-up interpolates
+    # only between the points of the bin that holds its L, because the models bend within a
+    # bin and kink at its edges.
+    lengths_um: tuple = (0.5, 0.6, 0.7, 0.85, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 4.0, 5.5, 8.0,
+                         11.0, 16.0)
+    bin_edges_um: tuple = (1.0, 1.5, 2.0, 4.0, 8.0)
+    vsb_v: tuple = (0.0, 0.2, 0.4, 0.6, 0.8)
+    # Denser near the saturation edge, where g_ds falls by decades
+    vds_v: tuple = (0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 1.8)
     vgs_stop_v: float = 1.8
-    vgs_steps: int = 180        # 10 mV
-    vds_v: float = 0.9
+    vgs_steps: int = 90         # 20 mV
     width_um: float = FINGER_W_UM
     gmin: float = 1e-15
+
+    def __post_init__(self):
+        for name in ("lengths_um", "vsb_v", "vds_v"):
+            axis = getattr(self, name)
+            if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+                raise TableError(f"sweep settings: {name} must rise, with two points at least")
+        for edge in self.bin_edges_um:
+            if edge not in self.lengths_um[1:-1]:
+                raise TableError(f"sweep settings: bin edge {edge:g} um is not an inner "
+                                 "length of the grid")
 
     @property
     def vgs_v(self):
@@ -58,7 +81,7 @@ class Settings:
     @property
     def shape(self):
         return (len(self.devices), len(self.corners), len(self.temps_c), len(self.lengths_um),
-                len(self.vsb_v), self.vgs_steps + 1)
+                len(self.vsb_v), len(self.vds_v), self.vgs_steps + 1)
 
     def text(self):
         return json.dumps(dataclasses.asdict(self), sort_keys=True)
@@ -74,8 +97,16 @@ def cache_path(build_dir, settings):
     for corner in settings.corners:
         digest.update(views.models_digest(views.model_lines(VIEW, locked_corner(corner))).encode())
         for device in settings.devices:
-            digest.update(sweep_deck(device, corner, settings)[0].encode())
+            for temp_c in settings.temps_c:
+                digest.update(sweep_deck(device, corner, temp_c, settings)[0].encode())
     return Path(build_dir) / "gmid" / f"{views.library(VIEW).name}.{digest.hexdigest()[:16]}.npz"
+
+
+def jobs_of(settings):
+    """One ngspice run a device, corner and temperature, so that a pool of a few CPUs
+    finishes them in even rounds."""
+    return [(device, corner, temp_c) for device in settings.devices
+            for corner in settings.corners for temp_c in settings.temps_c]
 
 
 def build(build_dir, settings=SETTINGS):
@@ -86,26 +117,32 @@ def build(build_dir, settings=SETTINGS):
         return load(path, settings)
 
     run_root = Path(build_dir) / "gmid" / "runs"
-    jobs = [(device, corner) for device in settings.devices for corner in settings.corners]
+    jobs = jobs_of(settings)
 
     def folder(job):
-        device, corner = job
-        return run_root / f"{device}_{corner}"
+        device, corner, temp_c = job
+        return run_root / f"{device}_{corner}_{temp_label(temp_c)}"
 
     def one(job):
         return sweep(*job, settings, folder(job))
 
+    start = time.perf_counter()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     results = ngspice.run_pool("gm/ID", jobs, one, folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     arrays = {name: np.empty(settings.shape) for name in QUANTITIES}
-    for (device, corner), result in zip(jobs, results):
-        index = (settings.devices.index(device), settings.corners.index(corner))
+    for (device, corner, temp_c), result in zip(jobs, results):
+        index = (settings.devices.index(device), settings.corners.index(corner),
+                 settings.temps_c.index(temp_c))
         for name in QUANTITIES:
             arrays[name][index] = result[name]
 
     tables = Tables(settings, per_width(arrays, settings.width_um), path)
     save(tables, path)
-    ngspice.say(f"gm/ID     tables swept into {path}")
+    ngspice.say(f"gm/ID     tables swept into {path} in {time.perf_counter() - start:.1f} s, "
+                f"{len(jobs)} ngspice runs, {cpu_s:.0f} s of ngspice CPU time")
     return tables
 
 
@@ -116,6 +153,7 @@ def per_width(arrays, width_um):
         "gm_w": arrays["gm"] / width_um,
         "gds_w": arrays["gds"] / width_um,
         "cgg_w": arrays["cgg"] / width_um,
+        "cdg_w": arrays["cdg"] / width_um,
     }
 
 
@@ -128,37 +166,47 @@ def locked_corner(name):
     raise TableError(f"corner {name} is not a locked corner")
 
 
+def temp_label(temp_c):
+    return f"m{-temp_c:g}c" if temp_c < 0 else f"{temp_c:g}c"
+
+
 def column(device, quantity, length_index, vsb_index):
     """Vector name in the sweep, which names the device, so a table says whose it is."""
     return f"{device}__{quantity}_{length_index}_{vsb_index}"
 
 
-def sweep_deck(device, corner, settings):
-    """One instance per length and V_SB, with V_GS swept at every temperature.
+def sweep_deck(device, corner, temp_c, settings):
+    """One instance per length and V_SB, with V_GS swept at every V_DS of the grid.
 
-    Voltages are magnitudes, so a PMOS is biased with every node below its body."""
+    Voltages are magnitudes, so a PMOS is biased with every node below its body. Each
+    instance's source sits V_SB from the body, and its gate and drain ride on the swept V_GS
+    and V_DS from there."""
     model = KIT_PREFIX + device
     sign = -1 if device.startswith("pfet") else 1
-    lines = [f"* gm/ID sweep of {model}, {VIEW} models, corner {corner}",
+    lines = [f"* gm/ID sweep of {model}, {VIEW} models, corner {corner}, {temp_c:g} C",
              *views.model_lines(VIEW, locked_corner(corner)),
              f".option gmin={settings.gmin:g}",
+             f".temp {temp_c:g}",
              "vgs g 0 0",
+             "vds d 0 0",
              "vb b 0 0"]
-    saved = []
+    saved = [DRAIN]
     lets = []
     for vsb_index, vsb in enumerate(settings.vsb_v):
         lines += [f"vs{vsb_index} s{vsb_index} 0 {sign * vsb:g}",
                   f"vg{vsb_index} g{vsb_index} g {sign * vsb:g}",
-                  f"vd{vsb_index} d{vsb_index} 0 {sign * (vsb + settings.vds_v):g}"]
+                  f"vd{vsb_index} d{vsb_index} d {sign * vsb:g}"]
         for length_index, length in enumerate(settings.lengths_um):
             instance = f"x{length_index}_{vsb_index}"
             lines.append(f"{instance} d{vsb_index} g{vsb_index} s{vsb_index} b {model} "
                          f"w={settings.width_um:g} l={length:g} nf=1")
             for quantity, parameters in INSTANCE_VECTORS.items():
-                vectors = [f"@m.{instance}.m{model}[{parameter}]" for parameter in parameters]
-                saved += vectors
-                lets.append(f"let {column(device, quantity, length_index, vsb_index)} = "
-                            + " + ".join(vectors))
+                vectors = [(f"@m.{instance}.m{model}[{parameter}]", sign)
+                           for parameter, sign in parameters]
+                saved += [vector for vector, _ in vectors if vector not in saved]
+                terms = "".join(f" {'+' if sign > 0 else '-'} {vector}" for vector, sign in vectors)
+                lets.append(f"let {column(device, quantity, length_index, vsb_index)} ="
+                            f"{terms.removeprefix(' +')}")
     step = settings.vgs_stop_v / settings.vgs_steps
     columns = [column(device, quantity, length_index, vsb_index)
                for quantity in QUANTITIES
@@ -167,39 +215,40 @@ def sweep_deck(device, corner, settings):
     lines += [".save " + " ".join(saved),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "let index = 0",
-              f"foreach temp_c {' '.join(f'{temp:g}' for temp in settings.temps_c)}",
-              "option temp=$temp_c",
+              f"foreach drain_v {' '.join(f'{sign * vds:g}' for vds in settings.vds_v)}",
+              "alter vds dc = $drain_v",
               "let index = index + 1",
               "set point = $&index",
               f"dc vgs 0 {sign * settings.vgs_stop_v:g} {sign * step:g}",
               *lets,
-              f"wrdata gmid_{{$point}}.txt {' '.join(columns)}",
+              f"wrdata gmid_{{$point}}.txt {DRAIN} {' '.join(columns)}",
               "end", ".endc", ".end"]
     return "\n".join(lines) + "\n", columns
 
 
-def sweep(device, corner, settings, run_dir):
-    """Per-instance quantities of one device and corner, each shaped (temp, L, V_SB, V_GS)."""
-    deck, columns = sweep_deck(device, corner, settings)
-    name = f"gmid_{device}_{corner}"
+def sweep(device, corner, temp_c, settings, run_dir):
+    """Per-instance quantities of one device, corner and temperature, each shaped
+    (L, V_SB, V_DS, V_GS)."""
+    deck, columns = sweep_deck(device, corner, temp_c, settings)
+    name = f"gmid_{device}_{corner}_{temp_label(temp_c)}"
     ngspice.run(deck, run_dir, name)
 
-    shape = settings.shape[2:]
+    shape = settings.shape[3:]
     result = {quantity: np.empty(shape) for quantity in QUANTITIES}
-    for temp_index, temp in enumerate(settings.temps_c):
-        path = run_dir / f"gmid_{temp_index + 1}.txt"
-        values = read_table(path, device, columns, settings, temp)
+    for vds_index, vds in enumerate(settings.vds_v):
+        path = run_dir / f"gmid_{vds_index + 1}.txt"
+        values = read_table(path, device, columns, settings, vds)
         for quantity in QUANTITIES:
             for length_index in range(len(settings.lengths_um)):
                 for vsb_index in range(len(settings.vsb_v)):
-                    result[quantity][temp_index, length_index, vsb_index] = \
+                    result[quantity][length_index, vsb_index, vds_index] = \
                         values[column(device, quantity, length_index, vsb_index)]
     return result
 
 
-def read_table(path, device, columns, settings, temp_c):
-    """Columns of one swept table, which must be of the device asked for and hold every V_GS
-    point of the settings."""
+def read_table(path, device, columns, settings, vds):
+    """Columns of one swept table, which must be of the device asked for, at the V_DS asked
+    for, and hold every V_GS point of the settings."""
     try:
         first = path.read_text().split("\n", 1)[0].split()
     except OSError:
@@ -207,16 +256,20 @@ def read_table(path, device, columns, settings, temp_c):
     owners = sorted({name.split("__")[0] for name in first if "__" in name})
     if owners and owners != [device]:
         raise SimulationError(f"{path}:1: the table holds {', '.join(owners)}, not {device}")
-    values = ngspice.read_columns(path, ["v-sweep", *columns])
+    values = ngspice.read_columns(path, ["v-sweep", DRAIN, *columns])
     vgs = settings.vgs_v
     count = len(values["v-sweep"])
     if count != len(vgs):
-        raise SimulationError(f"{path}:{count + 1}: {count} V_GS points at {temp_c:g} C, "
+        raise SimulationError(f"{path}:{count + 1}: {count} V_GS points at V_DS = {vds:g} V, "
                               f"expected {len(vgs)}")
     for index, (found, expected) in enumerate(zip(values["v-sweep"], vgs)):
         if abs(abs(found) - expected) > 1e-9:
             raise SimulationError(f"{path}:{index + 2}: V_GS = {found:g} V, the sweep settings "
                                   f"give {expected:g} V")
+    for index, found in enumerate(values[DRAIN]):
+        if abs(abs(found) - vds) > 1e-9:
+            raise SimulationError(f"{path}:{index + 2}: V_DS = {found:g} V, the sweep settings "
+                                  f"give {vds:g} V")
     return values
 
 
@@ -260,43 +313,73 @@ class Tables:
         self.grids = {}
         check(arrays, settings, source)
 
-    def lookup(self, device, corner, temp_c, variable, l_um, vgs, vsb=0.0):
+    @property
+    def vds_range(self):
+        return self.settings.vds_v[0], self.settings.vds_v[-1]
+
+    @property
+    def vsb_range(self):
+        return self.settings.vsb_v[0], self.settings.vsb_v[-1]
+
+    def lookup(self, device, corner, temp_c, variable, l_um, vgs, vds, vsb=0.0):
         grid = self.grid(device, corner, temp_c, variable)
+        self.check_point(device, variable, l_um, vds, vsb, vgs)
+        value = grid.at(l_um, vsb, vds, vgs)
+        return math.exp(value) if variable in LOG_VARIABLES else value
+
+    def check_point(self, device, variable, l_um, vds, vsb, vgs=None):
         settings = self.settings
-        for name, value, axis, unit in (("L", l_um, settings.lengths_um, "um"),
-                                        ("V_SB", vsb, settings.vsb_v, "V"),
-                                        ("V_GS", vgs, (0.0, settings.vgs_stop_v), "V")):
+        axes = [("L", l_um, settings.lengths_um, "um"), ("V_SB", vsb, settings.vsb_v, "V"),
+                ("V_DS", vds, settings.vds_v, "V")]
+        if vgs is not None:
+            axes.append(("V_GS", vgs, (0.0, settings.vgs_stop_v), "V"))
+        for name, value, axis, unit in axes:
             if not min(axis) <= value <= max(axis):
                 raise TableError(f"{device} {variable}: {name} = {value:g} {unit} is outside the "
                                  f"table ({min(axis):g} to {max(axis):g} {unit})")
-        value = grid.at((math.log(l_um), vsb, vgs))
-        return math.exp(value) if variable in LOG_VARIABLES else value
 
-    def vgs_at(self, device, corner, temp_c, l_um, density, vsb=0.0):
-        """V_GS where id_w equals density. id_w rises with V_GS in every table, so the root is
-        unique. The interpolated log(id_w) is linear in V_GS between two grid points, so the
-        root is found by bisection over the grid points and then solved in one step."""
-        def id_w(vgs):
-            return self.lookup(device, corner, temp_c, "id_w", l_um, vgs, vsb)
-
+    def vgs_at(self, device, corner, temp_c, l_um, density, vds, vsb=0.0):
+        """V_GS where id_w equals density. id_w rises with V_GS at every point of the table.
+        The interpolated log(id_w) is linear in V_GS between two grid points, so the root is
+        found by bisection over the grid points and then solved in one step."""
+        grid = self.grid(device, corner, temp_c, "id_w")
+        self.check_point(device, "id_w", l_um, vds, vsb)
+        line = grid.line(l_um, vsb, vds)
         steps = self.settings.vgs_v.tolist()
         low, high = 0, len(steps) - 1
-        least, most = id_w(steps[low]), id_w(steps[high])
-        if not least <= density <= most:
+        bottom, top = line(low), line(high)
+        target = math.log(density) if density > 0 else -math.inf
+        if not bottom <= target <= top:
             raise TableError(f"{device} id_w: {density:.3g} A/um is outside the table "
-                             f"({least:.3g} to {most:.3g} A/um at L = {l_um:g} um, "
-                             f"V_SB = {vsb:g} V, {corner}, {temp_c:g} C)")
-        bottom, top = math.log(least), math.log(most)
-        target = math.log(density)
+                             f"({math.exp(bottom):.3g} to {math.exp(top):.3g} A/um at "
+                             f"L = {l_um:g} um, V_DS = {vds:g} V, V_SB = {vsb:g} V, {corner}, "
+                             f"{temp_c:g} C)")
         while high - low > 1:
             middle = (low + high) // 2
-            value = math.log(id_w(steps[middle]))
+            value = line(middle)
             if value <= target:
                 low, bottom = middle, value
             else:
                 high, top = middle, value
         share = (target - bottom) / (top - bottom)
         return steps[low] + share * (steps[high] - steps[low])
+
+    def diode_vgs(self, device, corner, temp_c, l_um, density, vsb=0.0):
+        """V_GS of a diode-connected device, whose V_DS is its own V_GS. The drain moves its
+        current little in saturation, so a few substitutions settle it."""
+        drains = self.settings.vds_v
+        vgs = self.vgs_at(device, corner, temp_c, l_um, density, drains[len(drains) // 2], vsb)
+        for _ in range(DIODE_ITERATIONS):
+            if not drains[0] <= vgs <= drains[-1]:
+                raise TableError(f"{device} id_w: a diode at {density:.3g} A/um sits at "
+                                 f"V_GS = {vgs:.3f} V, outside the table's V_DS "
+                                 f"({drains[0]:g} to {drains[-1]:g} V)")
+            again = self.vgs_at(device, corner, temp_c, l_um, density, vgs, vsb)
+            if abs(again - vgs) < 1e-7:
+                return again
+            vgs = again
+        raise TableError(f"{device} id_w: the diode V_GS at {density:.3g} A/um did not settle "
+                         f"in {DIODE_ITERATIONS} steps")
 
     def grid(self, device, corner, temp_c, variable):
         settings = self.settings
@@ -320,41 +403,97 @@ class Tables:
             values = self.arrays[variable][index]
             if variable in LOG_VARIABLES:
                 values = np.log(values)
-            axes = (np.log(settings.lengths_um), np.array(settings.vsb_v), settings.vgs_v)
-            self.grids[key] = Grid(axes, values)
+            self.grids[key] = Grid(settings.lengths_um, settings.bin_edges_um,
+                                   (settings.vsb_v, settings.vds_v, settings.vgs_v), values)
         return self.grids[key]
 
 
+DIODE_ITERATIONS = 20
+POLYNOMIAL_POINTS = 4           # cubic along L and V_DS where the points are there
+
+
+def lagrange_weights(axis, x, first, last):
+    """(index, weight) of the Lagrange polynomial through up to POLYNOMIAL_POINTS neighbouring
+    points of axis[first:last + 1] around x."""
+    inside = min(max(bisect.bisect_right(axis, x) - 1, first), last - 1)
+    count = min(POLYNOMIAL_POINTS, last - first + 1)
+    start = min(max(inside - (count - 1) // 2, first), last - count + 1)
+    points = range(start, start + count)
+    weights = []
+    for index in points:
+        weight = 1.0
+        for other in points:
+            if other != index:
+                weight *= (x - axis[other]) / (axis[index] - axis[other])
+        weights.append((index, weight))
+    return weights
+
+
+def linear_weights(axis, x):
+    index = min(max(bisect.bisect_right(axis, x) - 1, 0), len(axis) - 2)
+    share = (x - axis[index]) / (axis[index + 1] - axis[index])
+    return ((index, 1.0 - share), (index + 1, share))
+
+
 class Grid:
-    """Linear interpolation on a rectilinear grid of any dimension.
+    """Interpolation in one slice of a table, shaped (L, V_SB, V_DS, V_GS).
 
-    Scalar look-ups run in plain Python, about thirty times faster than scipy's
-    RegularGridInterpolator on one point. The corners of the cell are weighted and summed in the
-    order of its general path, so in three dimensions both give the same value to the last bit."""
+    Along L it is a cubic in log L through the neighbouring grid points of the bin that holds
+    L, along V_DS a cubic through the neighbouring points, where g_ds falls by decades near the
+    saturation edge and a straight line between points is 20 % off, and along V_SB and V_GS it
+    is linear. Look-ups run in plain Python on a flat view of the values, which is faster than
+    numpy for one point."""
 
-    def __init__(self, axes, values):
+    def __init__(self, lengths_um, bin_edges_um, axes, values):
+        self.lengths = [math.log(length) for length in lengths_um]
+        self.edges = [math.log(edge) for edge in sorted(bin_edges_um)]
+        places = [self.lengths.index(edge) for edge in self.edges]
+        self.bins = list(zip([0, *places], [*places, len(self.lengths) - 1]))
         self.axes = [np.asarray(axis, dtype=float).tolist() for axis in axes]
-        values = np.asarray(values, dtype=float)
-        if values.shape != tuple(len(axis) for axis in self.axes):
+        values = np.ascontiguousarray(values, dtype=float)
+        expected = (len(self.lengths), *(len(axis) for axis in self.axes))
+        if values.shape != expected:
             raise TableError(f"a grid of shape {values.shape} on axes of "
-                             f"{', '.join(str(len(axis)) for axis in self.axes)} points")
-        self.nested = values.tolist()
+                             f"{', '.join(str(size) for size in expected)} points")
+        self.flat = memoryview(values.reshape(-1))
+        self.strides = [size // values.itemsize for size in values.strides]
 
-    def at(self, point):
-        """The interpolated value at a point inside the grid."""
-        ends = []
-        for axis, value in zip(self.axes, point, strict=True):
-            index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
-            distance = (value - axis[index]) / (axis[index + 1] - axis[index])
-            ends.append(((index, 1 - distance), (index + 1, distance)))
+    def length_weights(self, l_um):
+        """The points of the bin that holds l_um, both of its edges among them. The kit's
+        models meet at a bin edge to well within 0.1 % but kink there."""
+        x = math.log(l_um)
+        first, last = self.bins[bisect.bisect_right(self.edges, x)]
+        return lagrange_weights(self.lengths, x, first, last)
+
+    def terms(self, l_um, vsb, vds):
+        """(offset, weight) of every V_GS line that the point mixes."""
+        length_stride, vsb_stride, vds_stride, _ = self.strides
+        drains = self.axes[1]
+        found = []
+        for length_index, length_weight in self.length_weights(l_um):
+            for vsb_index, vsb_weight in linear_weights(self.axes[0], vsb):
+                for vds_index, vds_weight in lagrange_weights(drains, vds, 0, len(drains) - 1):
+                    weight = length_weight * vsb_weight * vds_weight
+                    if weight:
+                        found.append((length_index * length_stride + vsb_index * vsb_stride
+                                      + vds_index * vds_stride, weight))
+        return found
+
+    def line(self, l_um, vsb, vds):
+        """The interpolated values at the V_GS grid points, as a function of the point's index."""
+        terms = self.terms(l_um, vsb, vds)
+        flat = self.flat
+
+        def at(index):
+            return sum(flat[offset + index] * weight for offset, weight in terms)
+        return at
+
+    def at(self, l_um, vsb, vds, vgs):
+        (low, low_share), (high, high_share) = linear_weights(self.axes[2], vgs)
+        flat = self.flat
         total = 0.0
-        for corner in itertools.product(*ends):
-            weight = 1.0
-            entry = self.nested
-            for index, share in corner:
-                weight = weight * share
-                entry = entry[index]
-            total = total + entry * weight
+        for offset, weight in self.terms(l_um, vsb, vds):
+            total += weight * (flat[offset + low] * low_share + flat[offset + high] * high_share)
         return total
 
 

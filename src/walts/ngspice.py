@@ -294,13 +294,21 @@ def read_columns(path, names):
     for name in names:
         if name not in header:
             raise SimulationError(f"{path}:{header_line}: column {name} missing")
+    places = [(name, header.index(name)) for name in names]
     columns = {name: [] for name in names}
     for number, row in lines[1:]:
         if len(row) != len(header):
             raise SimulationError(f"{path}:{number}: expected {len(header)} columns, "
                                   f"found {len(row)}")
-        for name in names:
-            columns[name].append(parse_number(row[header.index(name)], f"{path}:{number}: {name}"))
+        for name, place in places:
+            # The message is only built for a bad cell, since a table holds millions.
+            try:
+                value = float(row[place])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                parse_number(row[place], f"{path}:{number}: {name}")
+            columns[name].append(value)
     return columns
 
 

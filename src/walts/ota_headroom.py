@@ -7,7 +7,7 @@ from walts.spec import SizingError
 PAIR = "nfet_01v8_lvt"
 NMOS = "nfet_01v8"
 MAX_PAIR_FINGERS = 64           # per side
-VSB_ITERATIONS = 8
+TAIL_BISECTIONS = 30          # 0.8 V / 2^30, below a nanovolt
 
 
 # DEVICE LOOK-UPS
@@ -15,30 +15,63 @@ VSB_ITERATIONS = 8
 @dataclass(frozen=True)
 class Bias:
     vgs: float
+    vds: float
     gm: float
     gds: float
     cgg: float
+    cdg: float                  # drain-gate transcapacitance, negative in saturation
     gm_id: float
 
 
-def device_bias(tables, device, point, length, width, current, vsb=0.0):
-    vgs = tables.vgs_at(device, point.process, point.temp_c, length, current / width, vsb)
-
+def bias_at(tables, device, point, length, width, current, vgs, vds, vsb=0.0):
     def value(variable):
-        return tables.lookup(device, point.process, point.temp_c, variable, length, vgs, vsb)
+        return tables.lookup(device, point.process, point.temp_c, variable, length, vgs, vds, vsb)
 
     gm_id = value("gm_id")
-    return Bias(vgs, gm_id * current, value("gds_w") * width, value("cgg_w") * width, gm_id)
+    return Bias(vgs, vds, gm_id * current, value("gds_w") * width, value("cgg_w") * width,
+                value("cdg_w") * width, gm_id)
 
 
-def pair_bias(tables, point, sizes, input_v, current):
-    """The input pair with its source (the tail node) as high above the body as it sits."""
+def device_bias(tables, device, point, length, width, current, vds, vsb=0.0):
+    vgs = tables.vgs_at(device, point.process, point.temp_c, length, current / width, vds, vsb)
+    return bias_at(tables, device, point, length, width, current, vgs, vds, vsb)
+
+
+def diode_bias(tables, device, point, length, width, current):
+    vgs = tables.diode_vgs(device, point.process, point.temp_c, length, current / width)
+    return bias_at(tables, device, point, length, width, current, vgs, vgs)
+
+
+def pair_bias(tables, point, sizes, input_v, current, drain_v):
+    """The input pair with its source, the tail node, as far above the body as it sits, and
+    its drain at drain_v. The tail node V_S solves V_S = input_v - V_GS(V_S) by bisection.
+
+    Where the drain would come nearer to the tail node than the table's least V_DS, the pair
+    is out of saturation. It is then read at that least V_DS, which only a size that fails
+    the pair headroom check comes to, and the returned Bias holds the V_DS that it was read
+    at."""
     width = sizes.pair_w_um * sizes.pair_fingers
-    vsb = 0.0
-    for _ in range(VSB_ITERATIONS):
-        bias = device_bias(tables, PAIR, point, sizes.pair_l_um, width, current, vsb)
-        vsb = max(0.0, input_v - bias.vgs)
-    return bias, vsb
+    least_vds = tables.vds_range[0]
+
+    def bias_at_source(vsb):
+        vds = max(drain_v - vsb, least_vds)
+        return device_bias(tables, PAIR, point, sizes.pair_l_um, width, current, vds, vsb)
+
+    low, high = 0.0, min(input_v, tables.vsb_range[1])
+    if input_v - bias_at_source(low).vgs <= 0:
+        return bias_at_source(low), 0.0
+    if input_v - bias_at_source(high).vgs > high:
+        raise SizingError(f"the input pair's source would sit above {high:g} V, the top of "
+                          f"the table's V_SB, at {point.corner}, {point.temp_c:g} C and "
+                          f"{input_v:g} V in", "pair_gmid")
+    for _ in range(TAIL_BISECTIONS):
+        middle = (low + high) / 2
+        if input_v - bias_at_source(middle).vgs > middle:
+            low = middle
+        else:
+            high = middle
+    vsb = (low + high) / 2
+    return bias_at_source(vsb), vsb
 
 
 def saturation_voltage(gm_id, temp_c):
@@ -52,28 +85,36 @@ class Stage:
     input_v: float
     tail_a: float
     stage_a: float
-    pair: Bias
+    pair: Bias                  # M2, drain on X
     tail_node_v: float
-    tail: Bias
-    load: Bias
-    output: Bias
-    sink: Bias
+    diode: Bias                 # MB, whose current density the tail and the sink copy
+    load: Bias                  # M3, the diode of the mirror load
+    mirror: Bias                # M4, drain on X
+    output: Bias                # M6
+    sink: Bias                  # M7
 
 
 def stage_bias(tables, point, sizes, input_v):
+    """Every device at its own V_DS. X sits where M6 carries its current with its drain on
+    VG, and M2 and M4 have their drains there."""
     units = sizes.bias_units
     tail = point.ibias_a * units["MT"] / units["MB"]
-    output = point.ibias_a * units["M7"] / units["MB"]
-    pair, vsb = pair_bias(tables, point, sizes, input_v, tail / 2)
+    output_a = point.ibias_a * units["M7"] / units["MB"]
     load_width = sizes.load_w_um * sizes.load_fingers
+    output = device_bias(tables, PMOS, point, sizes.load_l_um,
+                         sizes.load_w_um * sizes.stage_fingers, output_a, point.vdd - point.vg_v)
+    x_v = point.vdd - output.vgs
+    pair, vsb = pair_bias(tables, point, sizes, input_v, tail / 2, x_v)
     return Stage(
-        point, input_v, tail, output, pair, vsb,
-        tail=device_bias(tables, NMOS, point, sizes.bias_l_um, sizes.bias_w_um * units["MT"], tail),
-        load=device_bias(tables, PMOS, point, sizes.load_l_um, load_width, tail / 2),
-        output=device_bias(tables, PMOS, point, sizes.load_l_um,
-                           sizes.load_w_um * sizes.stage_fingers, output),
+        point, input_v, tail, output_a, pair, vsb,
+        diode=diode_bias(tables, NMOS, point, sizes.bias_l_um, sizes.bias_w_um * units["MB"],
+                         point.ibias_a),
+        load=diode_bias(tables, PMOS, point, sizes.load_l_um, load_width, tail / 2),
+        mirror=device_bias(tables, PMOS, point, sizes.load_l_um, load_width, tail / 2,
+                           output.vgs),
+        output=output,
         sink=device_bias(tables, NMOS, point, sizes.bias_l_um, sizes.bias_w_um * units["M7"],
-                         output),
+                         output_a, point.vg_v),
     )
 
 
@@ -129,8 +170,10 @@ def headroom_checks(tables, points, sizes, margin):
         where = f"{point.corner}, {point.temp_c:g} C"
         low = stage_bias(tables, point, sizes, lowest[point.temp_c])
         high = stage_bias(tables, point, sizes, highest[point.temp_c])
+        # the tail copies the bias diode's current density, so its saturation voltage is the
+        # diode's, read in saturation whatever the tail node does
         checks.append(tail_headroom(where, low.input_v, low.pair.vgs,
-                                    saturation_voltage(low.tail.gm_id, point.temp_c), margin))
+                                    saturation_voltage(low.diode.gm_id, point.temp_c), margin))
         checks.append(pair_headroom(where, point.vdd, high.load.vgs, high.input_v, high.pair.vgs,
                                     saturation_voltage(high.pair.gm_id, point.temp_c), margin))
         checks.append(output_low_headroom(where, point.vg_v,

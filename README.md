@@ -63,6 +63,7 @@ The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem
 | `make predict` | sizes the core and the OTA, netlists and compares WALTS's predicted I_PTAT, V_CTAT, V_PTAT and OTA DC gain with ngspice at tt, 1.8 V and 27 C, and the predicted I_PTAT with the closed loop of `bgr` | about 1.9 min |
 | `make card` | runs the `bgr_core` and `bgr` benches on the netlisted schematics in both model views at every locked corner, at the card set's resistor corners and in the ratio case, and fails when an ideal-law error passes 5 C | about 1.8 min |
 | `make crossings` | runs the `bgr` and `bgr_startup` benches on the extracted `bgr` at the crossings of process, passives, supply and temperature in both model views, outside `make test` (`doc/bgr.md`); `WORKERS=4` caps the ngspice runs at once | about 2.1 min on 8 workers |
+| `make ota-corners` | runs the `bgr_ota` bench on the extracted `bgr_core` and `bgr_ota` at every locked corner and at -40, 27 and 125 C, and prints WALTS's predicted DC gain and phase margin beside it, outside `make test` (`doc/bgr_ota.md`); `WORKERS=4` caps the ngspice runs at once | about 20 s |
 | `make guard-ring` | checks with KLayout that the PNP array of `bgr_core` lies inside a closed p+ tap ring on VSS | a few seconds |
 
 The times are wall-clock times on this machine with the layouts and netlists already built, except that of `make test`, which is the whole `.ci/run` of commit 9719e28 on a clean clone (8 min 38 s), apt and the Python environment included.
@@ -98,9 +99,9 @@ Every cell of WALTS is one module in `src/walts/`, named after the cell and kept
 
 `walts size --netlist CELL=PATH` reads a needed netlist from another path. Each sizing prints its sizes and writes them to `build/walts/size/CELL.md`.
 
-`bgr_core` chooses the R_P mix from ngspice sweeps in both model views (`libs.tech/combined` and `libs.tech/ngspice`) at every corner, and the summary gives the ideal-law error of each. `bgr_ota` is sized for the mirror gate of the extracted `bgr_core`. It reads gm/ID tables of four MOSFETs at tt, ss and ff and at -40, 27 and 125 C from `build/walts/gmid/`, or sweeps them there when the cache is missing or when the sweep settings, a sweep deck or a model file that a corner's deck loads has changed. It accepts a size only when the headroom of the input pair's tail and drain and of the output at the lowest and highest VG holds at every locked corner, and it fails when the sign-off row `bgr_ota_gain` holds less gain than the error budget asks for. `bgr` is sized for the `[bgr]` table's header drop at the budget's active current, and its start-up chain so that the least copy of the core current beats its highest current by the table's margin at every locked corner and temperature.
+`bgr_core` chooses the R_P mix from ngspice sweeps in both model views (`libs.tech/combined` and `libs.tech/ngspice`) at every corner, and the summary gives the ideal-law error of each. `bgr_ota` is sized for the mirror gate of the extracted `bgr_core`. It reads gm/ID tables of four MOSFETs at tt, ss and ff and at -40, 27 and 125 C from `build/walts/gmid/`, or sweeps them there when the cache is missing or when the sweep settings, a sweep deck or a model file that a corner's deck loads has changed. The tables hold each device against L, V_SB, V_DS and V_GS, and the sizing reads every OTA device at its own V_DS. It accepts a size only when the headroom of the input pair's tail and drain and of the output at the lowest and highest VG holds at every locked corner, and it fails when the sign-off row `bgr_ota_gain` holds less gain than the error budget asks for. `bgr` is sized for the `[bgr]` table's header drop at the budget's active current, and its start-up chain so that the least copy of the core current beats its highest current by the table's margin at every locked corner and temperature.
 
-`walts predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice` is the prediction check, which fails when I_PTAT or V_PTAT is more than 10 % or V_CTAT more than 10 mV away from the simulation. With `--ota-netlist build/xschem/bgr_ota.spice` it also compares the OTA's predicted DC gain at both input levels with the `bgr_ota` bench on the schematics, within 4 dB, and with `--bgr-netlist build/xschem/bgr.spice` the predicted I_PTAT with the closed loop of the `bgr` bench, within 10 %. `walts card --netlist build/xschem/bgr_core.spice` is the card check behind `make card`, and `walts crossings --netlist build/extracted/bgr.spice` the study behind `make crossings`.
+`walts predict spec/tempsens.toml --netlist build/xschem/bgr_core.spice` is the prediction check, which fails when I_PTAT or V_PTAT is more than 10 % or V_CTAT more than 10 mV away from the simulation. With `--ota-netlist build/xschem/bgr_ota.spice` it also compares the OTA's predicted DC gain at both input levels with the `bgr_ota` bench on the schematics, within 4 dB, and with `--bgr-netlist build/xschem/bgr.spice` the predicted I_PTAT with the closed loop of the `bgr` bench, within 10 %. `walts card --netlist build/xschem/bgr_core.spice` is the card check behind `make card`, `walts crossings --netlist build/extracted/bgr.spice` the study behind `make crossings`, and `walts ota-corners` the comparison behind `make ota-corners`, which prints WALTS's predicted DC gain and phase margin of `bgr_ota` beside its bench on the extracted cells at every locked corner and temperature.
 
 Each command runs its sweeps on a pool of workers, one ngspice thread each, and prints a whole line as each ngspice run starts and another, with the count of runs done and to do (`card 7/60` and the run folder), as each ends. Every run has a folder of its own, and a list of runs in which two share a folder is refused before any starts.
 
