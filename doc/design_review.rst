@@ -34,7 +34,7 @@ First review
      - medium
      - No plain input pair covers the comparator's 0.49 to 0.835 V range at ss, -40 C and 1.7 V.
      - A wide ``pfet_01v8_lvt`` pair, and WALTS checks comparator and OTA headroom at every corner.
-     - For the OTA, present: WALTS checks the tail of the input pair at the lowest V_CTAT of each temperature with the largest V_GS, the pair's drain at the highest V_CTAT, and the output at the lowest and highest VG, at every locked corner and at -40, 27 and 125 C, before it accepts a size. ``tests/test_walts_ota.py`` holds each check just inside and just past its limit, moved from either side. The tail check sets the input pair (16 fingers a side of 4/1 um, 0.206 V for 0.203 V at ss_rclow_1v7 and 125 C). For the comparator, and the crossings study at ``ss_1v7`` and ``ss_rclow_1v7``: to come with the comparator sizing.
+     - For the OTA, present: WALTS checks the tail of the input pair at the lowest V_CTAT of each temperature with the largest V_GS, the pair's drain at the highest V_CTAT, and the output at the lowest and highest VG, at every locked corner and at -40, 27 and 125 C, before it accepts a size. ``tests/test_walts_ota.py`` holds each check just inside and just past its limit, moved from either side. Every device is read from the gm/ID tables at its own V_DS. The tail check sets the input pair (18 fingers a side of 4/1 um, 0.206 V for 0.203 V at ss_rclow_1v7 and 125 C, in the `.ci/run` of commit 1b36f8f). For the comparator, and the crossings study at ``ss_1v7`` and ``ss_rclow_1v7``: to come with the comparator sizing.
    * - R5
      - medium
      - Comparator delay and reset time add curvature that the per-corner line keeps, and rounding K to whole segments adds up to 0.84 C.

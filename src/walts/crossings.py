@@ -1,5 +1,4 @@
 import re
-import resource
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -225,13 +224,12 @@ def run(root, netlist_path, build_dir, pool_size=None):
     names = {bench: [figure for owner, figure in wanted if owner == bench] for bench in BENCHES}
 
     jobs = [(case, view, bench) for case in cases() for view in views.VIEWS for bench in BENCHES]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = ngspice.children_cpu_s()
     parts = ngspice.run_pool(
         "crossings", jobs,
         lambda job: run_bench(*job, netlist_text, bench_texts[job[2]], names[job[2]], build_dir),
         lambda job: run_folder(build_dir, *job), pool_size)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu_s = ngspice.children_cpu_s() - before
 
     results = {}
     for part in parts:
@@ -272,14 +270,13 @@ HELP = "bgr benches at the crossings in both model views"
 
 def add_arguments(parser):
     parser.add_argument("--netlist", required=True, help="bgr netlist, extracted or netlisted")
-    parser.add_argument("--workers", type=int, help="ngspice runs at once (default: every CPU)")
+    ngspice.add_workers_argument(parser)
 
 
 def command(arguments):
     root = Path(arguments.root)
-    if arguments.workers is not None and arguments.workers < 1:
-        raise WaltsError(f"--workers {arguments.workers}: at least one ngspice run is needed")
-    results, cpu_s = run(root, Path(arguments.netlist), root / BUILD_DIR, arguments.workers)
+    results, cpu_s = run(root, Path(arguments.netlist), root / BUILD_DIR,
+                         ngspice.pool_size(arguments))
     text, failed = report(results)
     print(text)
     print(f"ngspice CPU time: {cpu_s:.0f} s")

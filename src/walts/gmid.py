@@ -4,7 +4,6 @@ import hashlib
 import json
 import math
 import os
-import resource
 import tempfile
 import time
 from dataclasses import dataclass
@@ -127,10 +126,9 @@ def build(build_dir, settings=SETTINGS):
         return sweep(*job, settings, folder(job))
 
     start = time.perf_counter()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = ngspice.children_cpu_s()
     results = ngspice.run_pool("gm/ID", jobs, one, folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu_s = ngspice.children_cpu_s() - before
 
     arrays = {name: np.empty(settings.shape) for name in QUANTITIES}
     for (device, corner, temp_c), result in zip(jobs, results):
@@ -440,7 +438,7 @@ class Grid:
 
     Along L it is a cubic in log L through the neighbouring grid points of the bin that holds
     L, along V_DS a cubic through the neighbouring points, where g_ds falls by decades near the
-    saturation edge and a straight line between points is 20 % off, and along V_SB and V_GS it
+    saturation edge and a straight line between points can be 20 % off, and along V_SB and V_GS it
     is linear. Look-ups run in plain Python on a flat view of the values, which is faster than
     numpy for one point."""
 
@@ -459,8 +457,8 @@ class Grid:
         self.strides = [size // values.itemsize for size in values.strides]
 
     def length_weights(self, l_um):
-        """The points of the bin that holds l_um, both of its edges among them. The kit's
-        models meet at a bin edge to well within 0.1 % but kink there."""
+        """The points of the bin that holds l_um, both of its edges among them, since the
+        kit's models nearly meet at a bin edge."""
         x = math.log(l_um)
         first, last = self.bins[bisect.bisect_right(self.edges, x)]
         return lagrange_weights(self.lengths, x, first, last)

@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -52,6 +53,22 @@ def say(text):
 def workers():
     """Size of a pool of ngspice runs, one thread each, over the CPUs this process may use."""
     return max(1, len(os.sched_getaffinity(0)))
+
+
+def children_cpu_s():
+    """CPU time, user and system, of every finished child process, ngspice runs among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def add_workers_argument(parser):
+    parser.add_argument("--workers", type=int, help="ngspice runs at once (default: every CPU)")
+
+
+def pool_size(arguments):
+    if arguments.workers is not None and arguments.workers < 1:
+        raise WaltsError(f"--workers {arguments.workers}: at least one ngspice run is needed")
+    return arguments.workers
 
 
 def run_pool(label, jobs, function, folder, pool_size=None):

@@ -1,6 +1,5 @@
 import json
 import math
-import resource
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -120,11 +119,10 @@ def run(root, core_path, ota_path, build_dir, pool_size=None):
              "ota": read_netlist(ota_path, "bgr_ota")[1],
              "bench": read_bench(root, OTA_BENCH)}
     jobs = [(corner, vdd, temp_c) for corner, vdd in locked_corners(root) for temp_c in TEMPS_C]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = ngspice.children_cpu_s()
     results = ngspice.run_pool("ota", jobs, lambda job: run_bench(*job, texts, build_dir),
                                lambda job: run_folder(build_dir, job[0], job[2]), pool_size)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu_s = ngspice.children_cpu_s() - before
     runs = [((corner.name, temp_c), figures) for (corner, _, temp_c), figures in zip(jobs, results)]
     return compare(predictions, runs), cpu_s
 
@@ -165,15 +163,13 @@ HELP = "bgr_ota predictions against its bench at every locked corner"
 def add_arguments(parser):
     parser.add_argument("--core-netlist", required=True, help="bgr_core netlist, the load")
     parser.add_argument("--ota-netlist", required=True, help="bgr_ota netlist")
-    parser.add_argument("--workers", type=int, help="ngspice runs at once (default: every CPU)")
+    ngspice.add_workers_argument(parser)
 
 
 def command(arguments):
     root = Path(arguments.root)
-    if arguments.workers is not None and arguments.workers < 1:
-        raise WaltsError(f"--workers {arguments.workers}: at least one ngspice run is needed")
     comparisons, cpu_s = run(root, Path(arguments.core_netlist), Path(arguments.ota_netlist),
-                             root / BUILD_DIR, arguments.workers)
+                             root / BUILD_DIR, ngspice.pool_size(arguments))
     print(report(comparisons))
     print(f"ngspice CPU time: {cpu_s:.0f} s")
     missed = [item for item in comparisons if item.misses]

@@ -33,9 +33,9 @@ def stage_responses(stages, rz_ohm, cc_f, frequencies=FREQUENCIES_HZ):
     """stage_response of several stages, each with its own resistor and capacitor, solved as
     one array with a row a stage.
 
-    Each transconductance carries its drain-gate transcapacitance, gm + s cdg, which the
-    bench showed to matter: at tt, 1.8 V and 27 C that of M6 alone takes about 3 degrees off
-    the phase margin through its right-half-plane zero."""
+    Each transconductance carries its drain-gate transcapacitance, gm + s cdg, a zero in the
+    right half plane. At tt, 1.8 V and 27 C that of M6 alone is worth about 3 degrees of
+    phase margin."""
     def column(values):
         return numpy.asarray(values, dtype=float)[:, None]
 

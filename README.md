@@ -56,17 +56,19 @@ The machine must already have these tools on PATH: `signoff`, `ngspice`, `xschem
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make` | sizes the cells with WALTS, netlists the schematics, builds the layouts and runs the sign-off | about 5.5 min |
-| `make test` | netlists every schematic, builds every layout, checks that sizing changes no committed file, runs pytest, the prediction check and the card check, then `signoff run signoff/tempsens.toml` | about 9 min |
-| `make size` | `walts size` of every cell in sizing order: `bgr_core`, its layout and extraction (`signoff extract`), then `bgr_ota` for that extracted load, then the `bgr` header and start-up | about 1.3 min cold, 7 s repeated (`make benchmark`) |
-| `make benchmark` | a cold and a repeated `make size`, timed | about 1.4 min |
-| `make check-size` | runs `walts size --check` of every cell on the committed table, which writes no generated file and fails when sizing would change one | about 1.3 min cold, 8 s with the run records of a `make size` |
+| `make test` | netlists every schematic, builds every layout, checks that sizing changes no committed file, runs pytest, the prediction check and the card check, then `signoff run signoff/tempsens.toml` | about 8 min |
+| `make size` | `walts size` of every cell in sizing order: `bgr_core`, its layout and extraction (`signoff extract`), then `bgr_ota` for that extracted load, then the `bgr` header and start-up | about 1.7 min cold, 9 s repeated (`make benchmark`) |
+| `make benchmark` | a cold and a repeated `make size`, timed, and the line of the cold gm/ID table sweep | about 1.9 min |
+| `make check-size` | runs `walts size --check` of every cell on the committed table, which writes no generated file and fails when sizing would change one | about 1.7 min cold, 9 s with the run records of a `make size` |
 | `make predict` | sizes the core and the OTA, netlists and compares WALTS's predicted I_PTAT, V_CTAT, V_PTAT and OTA DC gain with ngspice at tt, 1.8 V and 27 C, and the predicted I_PTAT with the closed loop of `bgr` | about 1.9 min |
 | `make card` | runs the `bgr_core` and `bgr` benches on the netlisted schematics in both model views at every locked corner, at the card set's resistor corners and in the ratio case, and fails when an ideal-law error passes 5 C | about 1.8 min |
 | `make crossings` | runs the `bgr` and `bgr_startup` benches on the extracted `bgr` at the crossings of process, passives, supply and temperature in both model views, outside `make test` (`doc/bgr.md`); `WORKERS=4` caps the ngspice runs at once | about 2.1 min on 8 workers |
 | `make ota-corners` | runs the `bgr_ota` bench on the extracted `bgr_core` and `bgr_ota` at every locked corner and at -40, 27 and 125 C, and prints WALTS's predicted DC gain and phase margin beside it, outside `make test` (`doc/bgr_ota.md`); `WORKERS=4` caps the ngspice runs at once | about 20 s |
 | `make guard-ring` | checks with KLayout that the PNP array of `bgr_core` lies inside a closed p+ tap ring on VSS | a few seconds |
 
-The times are wall-clock times on this machine with the layouts and netlists already built, except that of `make test`, which is the whole `.ci/run` of commit 9719e28 on a clean clone (8 min 38 s), apt and the Python environment included.
+The times are wall-clock times on this machine with the layouts and netlists already built, except that of `make test`, which is the whole `.ci/run` of commit 1b36f8f on a clean clone (7 min 58 s, 35.7 core-minutes, 12.1 of them in `signoff run`), apt and the Python environment included.
+
+The plan keeps CI within about 100 core-minutes, so that a 2-core machine ends within the hour. The `.ci/run` of commit 1b36f8f used 35.7 core-minutes. Of the parts that this change added, the sweep of the gm/ID tables in `make check-size` used 295 s of ngspice CPU time (4.9 core-minutes, in the plan's line for the build, sizing check and pytest, with its 20 core-minutes), and `tests/test_walts_gmid_interpolation.py` 43 s (0.7 core-minutes, measured alone in the same clone). `make ota-corners` (97 s of ngspice CPU time) is not part of CI.
 
 `signoff` is the project's sign-off. Only `SIGNOFF PASS` on the last line of `signoff run signoff/tempsens.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and that is today's verdict: the five binding rows of the specification wait for the oscillator and power benches. The project's own rows of `bgr_core`, `bgr_ota` and `bgr` in `signoff/tempsens.toml` are binding too, so a change that loses one fails. The sign-off loads the kit's combined models, in which `res_xhigh_po` has no temperature coefficient, so it cannot judge the design in the view of the kit's model card. `make card` stands in for that, and `signoff/pending` holds a row for it whose reason starts with 'tool:'. A run leaves its results in `build/signoff/tempsens/`:
 
@@ -109,12 +111,15 @@ Each command runs its sweeps on a pool of workers, one ngspice thread each, and 
 
 Every ngspice run keeps its result in its own run folder, together with a record (`run.json`) that holds the key of the run and the SHA-256 of every file that the run left there. The key is a SHA-256 over the ngspice executable, the `.spiceinit`, the run name, the deck, the extra files and the content of every file that the deck loads through `.lib` and `.include`, nested loads included. A run whose key is unchanged and whose folder is exactly as the run left it is not repeated, and its line reads `reused` in place of `ngspice`, so a second `make size` on an unchanged table runs no deck. A folder with an edited, missing or added file, or with a damaged record, is run again after a `rerun` line that gives the reason, and a failed run writes no record. Files that ngspice reads by other means (its spinit script, code models and shared libraries) are not in the key, so the run folders under `build/` must be deleted after ngspice is reinstalled.
 
-`make benchmark` deletes the run folders and the gm/ID tables of the sizing, runs `make size` (cold) and then runs it again (repeated), with the layouts and the `bgr_core` extraction already built. `make benchmark` on commit ceef551 (8 CPUs, load average 1.16 at the start) gave:
+`make benchmark` deletes the run folders and the gm/ID tables of the sizing, runs `make size` (cold) and then runs it again (repeated), with the layouts and the `bgr_core` extraction already built, and prints the line of the cold table sweep from the cold run's log. `make benchmark` on commit 1b36f8f in a clean clone after its `.ci/run` (8 CPUs, load average 3.29 at the start) gave:
 
-| `make size` | Wall time | CPU time |
+| Step | Wall time | CPU time |
 |---|---|---|
-| cold, gm/ID tables swept, 51 ngspice runs | 75.2 s | 290.4 s user, 10.8 s system |
-| repeated, no ngspice run | 7.2 s | 8.7 s user, 2.1 s system |
+| cold `make size`, 75 ngspice runs | 102.4 s | 491.8 s user, 20.7 s system |
+| its sweep of the gm/ID tables, 36 of those runs | 47.9 s | 295 s of ngspice |
+| repeated `make size`, no ngspice run | 9.0 s | 10.6 s user, 1.8 s system |
+
+The cold `make size` stays within the 2 minutes on 8 cores that it is held to. The tables hold about 6 times the points of the earlier ones at one V_DS, which took 75.2 s cold and 7.2 s repeated on commit ceef551, with load average 1.16.
 
 A missing or garbled table, or a value outside the range that the sizing can serve, stops either command with an error that names the file, the line and the key, before any simulation runs, and then nothing is written. A garbled netlist or swept gm/ID table stops them with an error that names the file and the line, and so does an instance with `m` or `mult` other than 1, because the readers count instances. A missing ngspice, a failed ngspice run or a wrong kit under `PDK_ROOT` stops them too.
 
