@@ -387,7 +387,7 @@ def test_sweep_deck_biases_a_pmos_below_its_body():
 def test_every_job_has_its_own_folder():
     jobs = gmid.jobs_of(gmid.SETTINGS)
     assert len(jobs) == len(set(jobs)) == 36
-    assert gmid.temp_label(-40) == "m40c" and gmid.temp_label(125) == "125c"
+    assert ngspice.temp_label(-40) == "m40c" and ngspice.temp_label(125) == "125c"
 
 
 # CACHE

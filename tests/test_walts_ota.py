@@ -405,6 +405,7 @@ def test_mim_unit_against_the_kit_formula(tmp_path):
 
 class LinearTables:
     """gm/ID = 30 - 10 V_GS and id_w = 1e-6 exp(V_GS), read with the drain at the gate."""
+    vds_range = (0.1, 1.8)
 
     def lookup(self, device, corner, temp_c, variable, l_um, vgs, vds, vsb=0.0):
         assert vds == vgs
@@ -772,11 +773,17 @@ def test_printed_series_keeps_order_and_repeats():
         ngspice.printed_series("dc_gain_db = 8.5.1\n", "dc_gain_db", "run")
 
 
+def figure_point(corner, temp_c, input_v, gain_db):
+    return {"corner": corner, "temp_c": temp_c, "input_v": input_v, "gain_db": gain_db,
+            "ugf_hz": 9.9e5, "phase_margin_deg": 76.1}
+
+
+# the typical points among others, which the prediction check must leave aside
 FIGURES = {"least_gain_db": 70.0, "floor_error_c": 0.018,
-           "typical": [{"input_v": 0.49, "gain_db": 85.3, "ugf_hz": 9.9e5,
-                        "phase_margin_deg": 76.1},
-                       {"input_v": 0.84, "gain_db": 85.5, "ugf_hz": 1.0e6,
-                        "phase_margin_deg": 75.3}]}
+           "points": [figure_point("tt_1v8", -40.0, 0.49, 81.0),
+                      figure_point("tt_1v8", 27.0, 0.49, 85.3),
+                      figure_point("ss_1v7", 27.0, 0.84, 80.0),
+                      figure_point("tt_1v8", 27.0, 0.84, 85.5)]}
 
 
 def write_figures(root, text):
@@ -792,12 +799,12 @@ def test_predicted_gains_are_read(tmp_path):
 
 @pytest.mark.parametrize("text, words", [
     (None, "no bgr_ota figures"),
-    ('{"typical": [', r"bgr_ota.json:1: garbled"),
-    ('{\n"typical": [\n{"input_v" 0.49}]}', r"bgr_ota.json:3: garbled"),
-    ('{"least_gain_db": 70.0}', "garbled"),
-    ('{"typical": [{"input_v": 0.49}]}', "garbled"),
-    ('{"typical": 3}', "garbled"),
-], ids=["missing", "cut_short", "no_colon", "no_typical", "no_gain", "not_a_list"])
+    ('{"points": [', r"bgr_ota.json:1: garbled"),
+    ('{\n"points": [\n{"input_v" 0.49}]}', r"bgr_ota.json:3: garbled"),
+    ('{"least_gain_db": 70.0}', "no per-point figures"),
+    ('{"points": [{"corner": "tt_1v8", "temp_c": 27, "input_v": 0.49}]}', "point 1 is garbled"),
+    ('{"points": 3}', "point 1 is garbled"),
+], ids=["missing", "cut_short", "no_colon", "no_points", "no_gain", "not_a_list"])
 def test_predicted_gains_refuse_missing_or_garbled_figures(tmp_path, text, words):
     if text is not None:
         write_figures(tmp_path, text)
@@ -807,8 +814,9 @@ def test_predicted_gains_refuse_missing_or_garbled_figures(tmp_path, text, words
 
 @pytest.mark.parametrize("gain", ['"85.3"', "null"], ids=["text", "null"])
 def test_predicted_gains_refuse_a_gain_that_is_no_number(tmp_path, gain):
-    write_figures(tmp_path, f'{{"typical": [{{"input_v": 0.49, "gain_db": {gain}}}]}}')
-    with pytest.raises(WaltsError, match="garbled"):
+    point = json.dumps(figure_point("tt_1v8", 27.0, 0.49, "GAIN")).replace('"GAIN"', gain)
+    write_figures(tmp_path, f'{{"points": [{point}]}}')
+    with pytest.raises(WaltsError, match="point 1 holds a figure that is no number"):
         predict.predicted_gains(tmp_path)
 
 
@@ -853,7 +861,7 @@ def test_ota_figures_pair_each_level_with_its_gain(tmp_path, monkeypatch, printe
 
 
 def test_ota_figures_need_a_prediction_at_each_level(tmp_path, monkeypatch):
-    figures = {**FIGURES, "typical": FIGURES["typical"][:1]}
+    figures = {**FIGURES, "points": FIGURES["points"][:3]}
     root, ota_path = ota_project(tmp_path, monkeypatch, "dc_gain_db = 84.0\ndc_gain_db = 86.0\n",
                                  figures)
     with pytest.raises(WaltsError, match="no predicted gain at 0.84 V"):
@@ -1233,4 +1241,5 @@ def test_stage_bias_reads_each_device_at_its_own_drain():
     assert stage.load.vds == pytest.approx(0.75) and stage.diode.vds == pytest.approx(0.5)
     # the pair's drain on X = 1.7 - 0.75, its source at 0.49 - 0.25
     assert stage.pair.vds == pytest.approx(0.95 - 0.24)
+    assert stage.pair_drain_v == pytest.approx(0.95 - 0.24)
     assert stage.tail_node_v == pytest.approx(0.24)

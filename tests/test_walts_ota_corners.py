@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from walts import WaltsError, ota_corners
+from walts import WaltsError, bgr_ota, ota_corners
 from walts.ota_corners import Comparison
 
 POINT = {"corner": "tt_1v8", "temp_c": 27.0, "input_v": 0.49, "gain_db": 83.3,
@@ -17,7 +17,7 @@ def write(tmp_path, content):
 
 def test_predictions_are_read(tmp_path):
     other = dict(POINT, input_v=0.84, gain_db=82.1)
-    found = ota_corners.read_predictions(write(tmp_path, {"points": [POINT, other]}))
+    found = bgr_ota.read_points(write(tmp_path, {"points": [POINT, other]}))
     assert found[("tt_1v8", 27.0, 0.84)]["gain_db"] == 82.1
     assert found[("tt_1v8", 27.0, 0.49)]["phase_margin_deg"] == 87.6
 
@@ -36,7 +36,7 @@ def test_predictions_are_read(tmp_path):
 def test_bad_predictions_fail(tmp_path, content, words):
     path = tmp_path / "bgr_ota.json" if content is None else write(tmp_path, content)
     with pytest.raises(WaltsError, match=words):
-        ota_corners.read_predictions(path)
+        bgr_ota.read_points(path)
 
 
 def comparison(gain_difference, margin_difference, corner="tt_1v8"):
@@ -92,7 +92,7 @@ def test_bench_figures_follow_the_input_levels():
 
 
 @pytest.mark.parametrize("spoil, words", [
-    (lambda text: text.replace("dc_gain_db = 8.245e+01\n", ""), "1 values of dc_gain_db"),
+    (lambda text: text.replace("dc_gain_db = 8.245e+01\n", ""), "1 dc_gain_db values for 2 input levels"),
     (lambda text: text.replace("8.24e+01", "high"), "phase_margin_deg = high is not a number"),
 ])
 def test_bad_bench_output_fails(spoil, words):

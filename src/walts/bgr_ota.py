@@ -40,6 +40,7 @@ CC_SIDES_UM = tuple(range(10, 31, 2))
 MODELS = {"pair": KIT_PREFIX + PAIR, "nmos": KIT_PREFIX + NMOS, "pmos": PFET_MODEL,
           "cc": CC_MODEL}
 FIGURES = Path("build/walts/size/bgr_ota.json")   # what walts size predicts, for walts predict
+POINT_FIGURES = ("gain_db", "ugf_hz", "phase_margin_deg")
 SIGNOFF = Path("signoff/tempsens.toml")
 GAIN_ROW = "bgr_ota_gain"
 
@@ -139,10 +140,11 @@ class OtaDesign:
 def density_at_gmid(tables, device, length, gm_id, key, temp_c=27.0):
     """Current density at tt where gm/ID falls to gm_id, searched down from full drive.
 
-    The drain is read at the gate, as in a diode. Every device that is sized here runs in
-    saturation, where gm/ID hardly follows V_DS."""
+    The drain is read at the gate, as in a diode, so the search stops at the table's least
+    V_DS. Every device that is sized here runs in saturation, where gm/ID hardly follows
+    V_DS."""
     previous = None
-    for vgs in numpy.arange(1.8, 0.1, -0.005):
+    for vgs in numpy.arange(1.8, tables.vds_range[0], -0.005):
         value = tables.lookup(device, "tt", temp_c, "gm_id", length, vgs, vgs)
         if value >= gm_id:
             if previous is None:
@@ -246,9 +248,8 @@ def size(table, core_table, load, corners, build_dir):
     stages = [ota_headroom.stage_bias(tables, point, sized(fingers), level)
               for point in points for level in INPUT_LEVELS_V]
     for stage in stages:
-        drain_v = stage.point.vdd - stage.output.vgs - stage.tail_node_v
-        if drain_v < tables.vds_range[0]:
-            raise SizingError(f"the input pair has {drain_v:.3f} V across it at "
+        if stage.pair_drain_v < tables.vds_range[0]:
+            raise SizingError(f"the input pair has {stage.pair_drain_v:.3f} V across it at "
                               f"{stage.point.corner}, {stage.point.temp_c:g} C and "
                               f"{stage.input_v:g} V in, out of saturation", "pair_gmid")
     compensation = ota_response.choose_compensation(stages, mim, segment_ohm, table["phase_margin_aim_deg"])
@@ -315,20 +316,42 @@ def summary(design, table, source, load_source):
 
 
 def figures(design):
-    """Figures that tests and the prediction check read back."""
-    tt = [pair for pair in design.responses
-          if pair[0].point.corner == "tt_1v8" and pair[0].point.temp_c == 27.0]
+    """Figures that tests, the prediction check and walts ota-corners read back."""
     return {
         "least_gain_db": design.least_gain_db,
         "floor_error_c": design.floor_error_c,
-        "typical": [{"input_v": stage.input_v, "gain_db": response.gain_db,
-                     "ugf_hz": response.ugf_hz, "phase_margin_deg": response.phase_margin_deg}
-                    for stage, response in tt],
         "points": [{"corner": stage.point.corner, "temp_c": stage.point.temp_c,
                     "input_v": stage.input_v, "gain_db": response.gain_db,
                     "ugf_hz": response.ugf_hz, "phase_margin_deg": response.phase_margin_deg}
                    for stage, response in design.responses],
     }
+
+
+def read_points(path):
+    """{(corner, temp_c, input_v): {figure: value}} of every point in a figures file."""
+    try:
+        entries = json.loads(path.read_text())["points"]
+    except OSError:
+        raise WaltsError(f"{path}: no bgr_ota figures (run walts size --cell bgr_ota first)") from None
+    except json.JSONDecodeError as error:
+        raise WaltsError(f"{path}:{error.lineno}: garbled bgr_ota figures ({error.msg})") from None
+    except (KeyError, TypeError):
+        raise WaltsError(f"{path}: no per-point figures (run walts size --cell bgr_ota)") from None
+    found = {}
+    for index, entry in enumerate(entries if isinstance(entries, list) else [None]):
+        try:
+            key = (str(entry["corner"]), float(entry["temp_c"]), float(entry["input_v"]))
+            values = {name: entry[name] for name in POINT_FIGURES}
+        except (KeyError, TypeError, ValueError):
+            raise WaltsError(f"{path}: point {index + 1} is garbled") from None
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                   and math.isfinite(value) for value in values.values()):
+            raise WaltsError(f"{path}: point {index + 1} holds a figure that is no number")
+        if key in found:
+            raise WaltsError(f"{path}: point {index + 1} repeats {key[0]}, {key[1]:g} C, "
+                             f"{key[2]:g} V")
+        found[key] = {name: float(value) for name, value in values.items()}
+    return found
 
 
 # CELL

@@ -36,8 +36,7 @@ class Case:
 
     @property
     def label(self):
-        temp = f"m{-self.temp_c:g}" if self.temp_c < 0 else f"{self.temp_c:g}"
-        return f"{self.name}_{temp}c"
+        return f"{self.name}_{ngspice.temp_label(self.temp_c)}"
 
 
 @dataclass(frozen=True)

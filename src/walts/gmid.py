@@ -120,7 +120,7 @@ def build(build_dir, settings=SETTINGS):
 
     def folder(job):
         device, corner, temp_c = job
-        return run_root / f"{device}_{corner}_{temp_label(temp_c)}"
+        return run_root / f"{device}_{corner}_{ngspice.temp_label(temp_c)}"
 
     def one(job):
         return sweep(*job, settings, folder(job))
@@ -164,10 +164,6 @@ def locked_corner(name):
     raise TableError(f"corner {name} is not a locked corner")
 
 
-def temp_label(temp_c):
-    return f"m{-temp_c:g}c" if temp_c < 0 else f"{temp_c:g}c"
-
-
 def column(device, quantity, length_index, vsb_index):
     """Vector name in the sweep, which names the device, so a table says whose it is."""
     return f"{device}__{quantity}_{length_index}_{vsb_index}"
@@ -199,10 +195,11 @@ def sweep_deck(device, corner, temp_c, settings):
             lines.append(f"{instance} d{vsb_index} g{vsb_index} s{vsb_index} b {model} "
                          f"w={settings.width_um:g} l={length:g} nf=1")
             for quantity, parameters in INSTANCE_VECTORS.items():
-                vectors = [(f"@m.{instance}.m{model}[{parameter}]", sign)
-                           for parameter, sign in parameters]
+                vectors = [(f"@m.{instance}.m{model}[{parameter}]", factor)
+                           for parameter, factor in parameters]
                 saved += [vector for vector, _ in vectors if vector not in saved]
-                terms = "".join(f" {'+' if sign > 0 else '-'} {vector}" for vector, sign in vectors)
+                terms = "".join(f" {'+' if factor > 0 else '-'} {vector}"
+                                for vector, factor in vectors)
                 lets.append(f"let {column(device, quantity, length_index, vsb_index)} ="
                             f"{terms.removeprefix(' +')}")
     step = settings.vgs_stop_v / settings.vgs_steps
@@ -228,7 +225,7 @@ def sweep(device, corner, temp_c, settings, run_dir):
     """Per-instance quantities of one device, corner and temperature, each shaped
     (L, V_SB, V_DS, V_GS)."""
     deck, columns = sweep_deck(device, corner, temp_c, settings)
-    name = f"gmid_{device}_{corner}_{temp_label(temp_c)}"
+    name = f"gmid_{device}_{corner}_{ngspice.temp_label(temp_c)}"
     ngspice.run(deck, run_dir, name)
 
     shape = settings.shape[3:]
@@ -467,10 +464,12 @@ class Grid:
         """(offset, weight) of every V_GS line that the point mixes."""
         length_stride, vsb_stride, vds_stride, _ = self.strides
         drains = self.axes[1]
+        sources = linear_weights(self.axes[0], vsb)
+        drain_weights = lagrange_weights(drains, vds, 0, len(drains) - 1)
         found = []
         for length_index, length_weight in self.length_weights(l_um):
-            for vsb_index, vsb_weight in linear_weights(self.axes[0], vsb):
-                for vds_index, vds_weight in lagrange_weights(drains, vds, 0, len(drains) - 1):
+            for vsb_index, vsb_weight in sources:
+                for vds_index, vds_weight in drain_weights:
                     weight = length_weight * vsb_weight * vds_weight
                     if weight:
                         found.append((length_index * length_stride + vsb_index * vsb_stride

@@ -55,6 +55,11 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
+def temp_label(temp_c):
+    """A temperature as run folders name it: m40c for -40 C."""
+    return f"m{-temp_c:g}c" if temp_c < 0 else f"{temp_c:g}c"
+
+
 def children_cpu_s():
     """CPU time, user and system, of every finished child process, ngspice runs among them."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,19 +1,16 @@
-import json
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from walts import WaltsError, ngspice, views
-from walts.bgr_ota import FIGURES, INPUT_LEVELS_V
+from walts.bgr_ota import FIGURES, INPUT_LEVELS_V, POINT_FIGURES, read_points
 from walts.core_load import TEMPS_C
 from walts.files import markdown_table
-from walts.predict import OTA_BENCH, bench_deck, read_bench, read_netlist
+from walts.predict import OTA_BENCH, level_values, read_bench, read_netlist, run_ota_bench
 from walts.spec import locked_corners
 
 BUILD_DIR = Path("build/walts/ota_corners")
 GAIN_AIM_DB = 1.5
 MARGIN_AIM_DEG = 3.0
-FIGURE_NAMES = ("gain_db", "phase_margin_deg", "ugf_hz")
 BENCH_NAMES = {"gain_db": "dc_gain_db", "phase_margin_deg": "phase_margin_deg",
                "ugf_hz": "ugf_hz"}
 
@@ -39,63 +36,25 @@ class Comparison:
         return found
 
 
-# PREDICTIONS
-
-def read_predictions(path):
-    """{(corner, temp_c, input_v): {figure: value}} of every point that walts size wrote."""
-    try:
-        entries = json.loads(path.read_text())["points"]
-    except OSError:
-        raise WaltsError(f"{path}: no bgr_ota figures (run walts size --cell bgr_ota first)") from None
-    except json.JSONDecodeError as error:
-        raise WaltsError(f"{path}:{error.lineno}: garbled bgr_ota figures ({error.msg})") from None
-    except (KeyError, TypeError):
-        raise WaltsError(f"{path}: no per-point figures (run walts size --cell bgr_ota)") from None
-    found = {}
-    for index, entry in enumerate(entries if isinstance(entries, list) else [None]):
-        try:
-            key = (str(entry["corner"]), float(entry["temp_c"]), float(entry["input_v"]))
-            values = {name: entry[name] for name in FIGURE_NAMES}
-        except (KeyError, TypeError, ValueError):
-            raise WaltsError(f"{path}: point {index + 1} is garbled") from None
-        if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
-                   and math.isfinite(value) for value in values.values()):
-            raise WaltsError(f"{path}: point {index + 1} holds a figure that is no number")
-        if key in found:
-            raise WaltsError(f"{path}: point {index + 1} repeats {key[0]}, {key[1]:g} C, "
-                             f"{key[2]:g} V")
-        found[key] = {name: float(value) for name, value in values.items()}
-    return found
-
-
 # BENCH RUNS
 
 def run_folder(build_dir, corner, temp_c):
-    temp = f"m{-temp_c:g}" if temp_c < 0 else f"{temp_c:g}"
-    return build_dir / f"{corner.name}_{temp}c"
+    return build_dir / f"{corner.name}_{ngspice.temp_label(temp_c)}"
 
 
 def bench_figures(output, source):
-    """{input_v: {figure: value}} of one run, whose bench prints each figure once a level,
-    in the order of INPUT_LEVELS_V."""
+    """{input_v: {figure: value}} of one run of the bench."""
     found = {level: {} for level in INPUT_LEVELS_V}
-    for name in FIGURE_NAMES:
-        series = ngspice.printed_series(output, BENCH_NAMES[name], source)
-        if len(series) != len(INPUT_LEVELS_V):
-            raise WaltsError(f"{source}: {len(series)} values of {BENCH_NAMES[name]} for "
-                             f"{len(INPUT_LEVELS_V)} input levels")
-        for level, value in zip(INPUT_LEVELS_V, series):
+    for name in POINT_FIGURES:
+        for level, value in level_values(output, BENCH_NAMES[name], source).items():
             found[level][name] = value
     return found
 
 
 def run_bench(corner, vdd, temp_c, texts, build_dir):
     folder = run_folder(build_dir, corner, temp_c)
-    deck = bench_deck(texts["bench"], ["bgr_core.spice", "bgr_ota.spice"], temp_c,
-                      models=views.model_lines("flat", corner), vdd=vdd,
-                      note="walts ota-corners")
-    output = ngspice.run(deck, folder, "bgr_ota", extra_files={
-        "bgr_core.spice": texts["core"], "bgr_ota.spice": texts["ota"]})
+    output = run_ota_bench(texts, temp_c, folder, views.model_lines("flat", corner), vdd,
+                           "walts ota-corners")
     return bench_figures(output, folder / "bgr_ota.out")
 
 
@@ -114,7 +73,7 @@ def compare(predictions, runs):
 
 
 def run(root, core_path, ota_path, build_dir, pool_size=None):
-    predictions = read_predictions(root / FIGURES)
+    predictions = read_points(root / FIGURES)
     texts = {"core": read_netlist(core_path, "bgr_core")[1],
              "ota": read_netlist(ota_path, "bgr_ota")[1],
              "bench": read_bench(root, OTA_BENCH)}

@@ -47,9 +47,10 @@ def pair_bias(tables, point, sizes, input_v, current, drain_v):
     its drain at drain_v. The tail node V_S solves V_S = input_v - V_GS(V_S) by bisection.
 
     Where the drain would come nearer to the tail node than the table's least V_DS, the pair
-    is out of saturation. It is then read at that least V_DS, which only a size that fails
-    the pair headroom check comes to, and the returned Bias holds the V_DS that it was read
-    at."""
+    is out of saturation. It is then read at that least V_DS, and the returned Bias holds the
+    V_DS that it was read at. A size that comes to this fails the pair headroom check where
+    the input is the highest V_CTAT, and bgr_ota refuses it at the bench's input levels
+    (Stage.pair_drain_v)."""
     width = sizes.pair_w_um * sizes.pair_fingers
     least_vds = tables.vds_range[0]
 
@@ -93,6 +94,11 @@ class Stage:
     output: Bias                # M6
     sink: Bias                  # M7
 
+    @property
+    def pair_drain_v(self):
+        """V_DS of M2, from X to the tail node, as the circuit sets it."""
+        return self.point.vdd - self.output.vgs - self.tail_node_v
+
 
 def stage_bias(tables, point, sizes, input_v):
     """Every device at its own V_DS. X sits where M6 carries its current with its drain on
@@ -103,8 +109,7 @@ def stage_bias(tables, point, sizes, input_v):
     load_width = sizes.load_w_um * sizes.load_fingers
     output = device_bias(tables, PMOS, point, sizes.load_l_um,
                          sizes.load_w_um * sizes.stage_fingers, output_a, point.vdd - point.vg_v)
-    x_v = point.vdd - output.vgs
-    pair, vsb = pair_bias(tables, point, sizes, input_v, tail / 2, x_v)
+    pair, vsb = pair_bias(tables, point, sizes, input_v, tail / 2, point.vdd - output.vgs)
     return Stage(
         point, input_v, tail, output_a, pair, vsb,
         diode=diode_bias(tables, NMOS, point, sizes.bias_l_um, sizes.bias_w_um * units["MB"],

@@ -1,11 +1,10 @@
-import json
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from walts import WaltsError, cells, devices, law, ngspice, resistors, views
-from walts.bgr_ota import FIGURES, INPUT_LEVELS_V
+from walts.bgr_ota import FIGURES, INPUT_LEVELS_V, read_points
 from walts.netlist import read_subcircuit, refuse_multipliers, restore_top
 from walts.spec import named
 
@@ -235,23 +234,33 @@ def run(table, root, netlist_path, build_dir, ota_path=None, bgr_path=None):
 
 # BGR_OTA DC GAIN
 
+TYPICAL_CORNER = "tt_1v8"
+
+
 def predicted_gains(root):
-    """The typical-corner DC gains that walts size wrote for each input level."""
-    path = root / FIGURES
-    try:
-        figures = json.loads(path.read_text())
-        gains = {float(entry["input_v"]): entry["gain_db"] for entry in figures["typical"]}
-        if not all(isinstance(gain, (int, float)) and not isinstance(gain, bool)
-                   and math.isfinite(gain) for gain in gains.values()):
-            raise ValueError("a gain that is no number")
-        return gains
-    except OSError:
-        raise WaltsError(f"{path}: no bgr_ota figures (run walts size --cell bgr_ota first)") from None
-    except json.JSONDecodeError as error:
-        raise WaltsError(f"{path}:{error.lineno}: garbled bgr_ota figures ({error.msg}; run "
-                         "walts size --cell bgr_ota)") from None
-    except (ValueError, KeyError, TypeError):
-        raise WaltsError(f"{path}: garbled bgr_ota figures (run walts size --cell bgr_ota)") from None
+    """The DC gains that walts size predicted for each input level at tt, 1.8 V and 27 C."""
+    points = read_points(root / FIGURES)
+    return {level: figures["gain_db"] for (corner, temp_c, level), figures in points.items()
+            if corner == TYPICAL_CORNER and temp_c == TYPICAL_TEMP_C}
+
+
+def level_values(output, name, source):
+    """{input_v: value} of a figure that the bgr_ota bench prints once an input level, in the
+    order of INPUT_LEVELS_V."""
+    series = ngspice.printed_series(output, name, source)
+    if len(series) != len(INPUT_LEVELS_V):
+        raise WaltsError(f"{source}: {len(series)} {name} values for {len(INPUT_LEVELS_V)} "
+                         "input levels")
+    return dict(zip(INPUT_LEVELS_V, series))
+
+
+def run_ota_bench(texts, temp_c, run_dir, models=None, vdd=SUPPLY_V, note="walts predict"):
+    """Output of the bgr_ota bench on a core and an OTA netlist. texts holds the two netlists
+    ('core', 'ota') and the bench ('bench')."""
+    deck = bench_deck(texts["bench"], ["bgr_core.spice", "bgr_ota.spice"], temp_c,
+                      models=models, vdd=vdd, note=note)
+    return ngspice.run(deck, run_dir, "bgr_ota", extra_files={
+        "bgr_core.spice": texts["core"], "bgr_ota.spice": texts["ota"]})
 
 
 def ota_figures(root, core_text, ota_path, build_dir):
@@ -259,15 +268,11 @@ def ota_figures(root, core_text, ota_path, build_dir):
     predicted = predicted_gains(root)
 
     run_dir = build_dir / "ota_bench"
-    deck = bench_deck(bench_text, ["bgr_core.spice", "bgr_ota.spice"], TYPICAL_TEMP_C)
-    output = ngspice.run(deck, run_dir, "bgr_ota", extra_files={
-        "bgr_core.spice": core_text, "bgr_ota.spice": ota_text})
-    simulated = ngspice.printed_series(output, "dc_gain_db", run_dir / "bgr_ota.out")
-    if len(simulated) != len(INPUT_LEVELS_V):
-        raise WaltsError(f"{run_dir / 'bgr_ota.out'}: {len(simulated)} dc_gain_db values for "
-                         f"{len(INPUT_LEVELS_V)} input levels")
+    output = run_ota_bench({"core": core_text, "ota": ota_text, "bench": bench_text},
+                           TYPICAL_TEMP_C, run_dir)
+    simulated = level_values(output, "dc_gain_db", run_dir / "bgr_ota.out")
     figures = []
-    for level, gain in zip(INPUT_LEVELS_V, simulated):
+    for level, gain in simulated.items():
         if level not in predicted:
             raise WaltsError(f"{root / FIGURES}: no predicted gain at {level:g} V")
         figures.append(gain_figure(level, predicted[level], gain))
